@@ -1,0 +1,5 @@
+* guardring_20x12_r1: written by farpaircells.cells.guardring
+* fixture nmos inside the ring, bulk on the ring's net
+.subckt guardring_20x12_r1 d g s vss
+XM1 d g s vss sg13_lv_nmos w=1u l=0.13u ng=1
+.ends guardring_20x12_r1

@@ -1,0 +1,42 @@
+# ----------------------------------------------------------------------
+# build.py   Writes every primitive's test cells
+# ----------------------------------------------------------------------
+
+import argparse
+import sys
+
+from .cells import diffpair, guardring
+from .kit import KitError, RuleError
+
+GENERATORS = {
+    "guardring": guardring,
+    "diffpair": diffpair,
+}
+
+
+def cell_names():
+    return [test.name for module in GENERATORS.values() for test in module.SIZES]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="farpaircells.build")
+    parser.add_argument("--gds", default="build/gds")
+    parser.add_argument("--spice", default="cells")
+    parser.add_argument("--list", action="store_true", help="print the test cell names")
+    args = parser.parse_args(argv)
+    if args.list:
+        print("\n".join(cell_names()))
+        return 0
+    try:
+        for name, module in GENERATORS.items():
+            for test in module.SIZES:
+                module.write(test, args.gds, args.spice)
+                print(f"{name}: {test.name}")
+    except (RuleError, KitError) as error:
+        print(f"build: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,282 @@
+# ----------------------------------------------------------------------
+# diffpair.py   Common-centroid NMOS differential pair generator
+# ----------------------------------------------------------------------
+
+from dataclasses import dataclass
+from pathlib import Path
+
+import klayout.db as db
+
+from .. import geometry as geo
+from .. import kit
+from ..kit import RULES, RuleError
+from . import guardring
+
+PORTS = ["dp", "dn", "gp", "gn", "tail", "vss"]
+
+# Poly contact row, measured outward from the Activ edge
+CONT_OFFSET = 0.25
+GATE_BUS = (0.185, 0.475)           # Metal1 gate bus, inner and outer edge
+POLY_PAD = (0.18, 0.48)
+BUS_WIDTH = 0.20                    # Metal2 source and drain buses
+STRAP_WIDTH = 0.30                  # Metal3 straps between rows
+STRAP_SPACE = 0.40
+RING_CLEARANCE = 0.60               # routed pair to the ring's inner edge
+
+
+@dataclass(frozen=True)
+class DiffPair:
+    w: float                        # width of each device, um
+    nf: int                         # fingers of each device
+    l: float = 0.13
+    rows: int = 2
+    ring: float = 0.36
+    model: str = "sg13_lv_nmos"
+
+    @property
+    def finger(self):
+        return round(self.w / self.nf, 6)
+
+    @property
+    def units(self):
+        """Two-finger units of each device in one row."""
+        return self.nf // (2 * self.rows)
+
+    def check(self):
+        if not isinstance(self.nf, int) or self.nf < 1:
+            raise RuleError(f"diffpair: finger count {self.nf} must be a positive integer")
+        if not isinstance(self.rows, int) or self.rows < 1:
+            raise RuleError(f"diffpair: row count {self.rows} must be a positive integer")
+        if self.w <= 0:
+            raise RuleError(f"diffpair: width {self.w} um must be positive")
+        if self.l < kit.MIN_L - 1e-9:
+            raise RuleError(f"diffpair: length {self.l} um is under Gat.a1 ({kit.MIN_L} um)")
+        if abs(geo.snap(self.l) - self.l) > 1e-9:
+            raise RuleError(f"diffpair: length {self.l} um is off the {kit.GRID} um grid")
+        finger = self.w / self.nf
+        if abs(round(finger / kit.FINGER_GRID) * kit.FINGER_GRID - finger) > 1e-9:
+            raise RuleError(f"diffpair: finger width {finger:.4f} um is off the "
+                            f"{kit.FINGER_GRID} um finger grid (the kit's PCell draws no "
+                            f"contacts on such fingers)")
+        if finger < kit.MIN_FINGER_W - 1e-9:
+            raise RuleError(f"diffpair: finger width {finger:.3f} um is under Act.a "
+                            f"({kit.MIN_FINGER_W} um)")
+        if finger < least_finger() - 1e-9:
+            raise RuleError(f"diffpair: finger width {finger:.3f} um leaves no room for three "
+                            f"Metal2 buses over the row (Mn.a, Mn.b: {least_finger():.2f} um)")
+        if self.nf % (2 * self.rows):
+            raise RuleError(f"diffpair: {self.nf} fingers cannot be common-centroid in "
+                            f"{self.rows} rows (two-finger units, the same count in every row)")
+        if self.rows % 2 and self.units % 2:
+            raise RuleError(f"diffpair: {self.nf} fingers in {self.rows} rows cannot be "
+                            f"common-centroid (an odd row count needs an even unit count per row)")
+
+    @property
+    def name(self):
+        text = f"{self.w:g}".replace(".", "p")
+        return f"diffpair_w{text}_nf{self.nf}"
+
+
+def least_finger():
+    """Three Metal2 buses and their spaces over one row."""
+    return 3 * BUS_WIDTH + 2 * RULES["Mn.b"] + 2 * 0.10
+
+
+def device(pair, row, unit):
+    """'p' or 'n' for a unit; 180-degree symmetric for even rows, mirror for odd."""
+    if pair.rows % 2 == 0:
+        return "p" if (unit + row) % 2 == 0 else "n"
+    return "p" if ((unit + 1) // 2) % 2 == 0 else "n"
+
+
+def pattern(pair):
+    return ["".join("A" if device(pair, r, u) == "p" else "B" for u in range(2 * pair.units))
+            for r in range(pair.rows)]
+
+
+def centroids(pair):
+    """Centroid of each device in unit and row coordinates."""
+    sums = {"p": [0.0, 0.0, 0], "n": [0.0, 0.0, 0]}
+    for r in range(pair.rows):
+        for u in range(2 * pair.units):
+            entry = sums[device(pair, r, u)]
+            entry[0] += u
+            entry[1] += r
+            entry[2] += 1
+    return {k: (v[0] / v[2], v[1] / v[2]) for k, v in sums.items()}
+
+
+# ----------------------------------------------------------------------
+# Layout
+# ----------------------------------------------------------------------
+
+def _pcell(layout, pair, gates):
+    library = kit.pcell_library()
+    return layout.create_cell("nmos", library.name(), {
+        "model": pair.model,
+        "w": f"{geo.snap(pair.finger * gates):.4f}u",
+        "l": f"{pair.l:.3f}u",
+        "ng": str(gates),
+    })
+
+
+def _sorted_boxes(cell, name):
+    index = geo.layer(cell.layout(), name)
+    return sorted((shape.dbox for shape in cell.shapes(index).each()), key=lambda b: b.left)
+
+
+def draw(layout, pair):
+    pair.check()
+    top = layout.create_cell(pair.name)
+    gates = 4 * pair.units + 2
+    mos = _pcell(layout, pair, gates)
+    poly = [b for b in _sorted_boxes(mos, "GatPoly")]
+    strips = [b for b in _sorted_boxes(mos, "Metal1")]
+    if len(poly) != gates or len(strips) != gates + 1:
+        raise kit.KitError(f"nmos PCell drew {len(poly)} gates and {len(strips)} strips "
+                           f"for ng={gates}")
+    finger = pair.finger
+    row_pitch = geo.snap(finger + 2 * GATE_BUS[1] + RULES["Gat.b"] + 0.10)
+    length = strips[-1].right + 0.07
+
+    # buses inside each row, centred
+    span = 3 * BUS_WIDTH + 2 * RULES["Mn.b"]
+    first = geo.snap((finger - span) / 2)
+    bus_y = {net: geo.snap(first + k * (BUS_WIDTH + RULES["Mn.b"]))
+             for k, net in enumerate(["tail", "dp", "dn"])}
+
+    # strap positions along x
+    nets = ["gp", "dp", "tail", "dn", "gn"]
+    pitch = STRAP_WIDTH + STRAP_SPACE
+    lo = poly[1].left
+    hi = poly[-2].right
+    start = geo.snap((lo + hi) / 2 - (len(nets) * pitch - STRAP_SPACE) / 2)
+    strap_x = {net: geo.snap(start + k * pitch) for k, net in enumerate(nets)}
+
+    half_pad = (RULES["Cnt.a"] + 2 * RULES["Cnt.d"]) / 2
+    half_cont = RULES["Cnt.a"] / 2
+    for r in range(pair.rows):
+        y0 = r * row_pitch
+        top.insert(db.DCellInstArray(mos.cell_index(), db.DTrans(0, y0)))
+
+        # gate contacts: p below the row, n above, dummies below
+        for index, gate in enumerate(poly):
+            centre = (gate.left + gate.right) / 2
+            if index in (0, gates - 1):
+                side = "below"
+            else:
+                side = "below" if device(pair, r, (index - 1) // 2) == "p" else "above"
+            if side == "below":
+                py1, py2 = y0 - POLY_PAD[1], y0 - POLY_PAD[0]
+                geo.box(top, "GatPoly", gate.left, py1, gate.right, y0)
+                cy = y0 - CONT_OFFSET - half_cont
+            else:
+                py1, py2 = y0 + finger + POLY_PAD[0], y0 + finger + POLY_PAD[1]
+                geo.box(top, "GatPoly", gate.left, y0 + finger, gate.right, py2)
+                cy = y0 + finger + CONT_OFFSET + half_cont
+            geo.box(top, "GatPoly", centre - half_pad, py1, centre + half_pad, py2)
+            geo.box(top, "Cont", centre - half_cont, cy - half_cont, centre + half_cont, cy + half_cont)
+            if index in (0, gates - 1):
+                geo.box(top, "Metal1", centre - 0.13, y0 - GATE_BUS[1], centre + 0.13, y0 - GATE_BUS[0])
+
+        # gate buses
+        bus_lo = (poly[1].left + poly[1].right) / 2 - 0.13
+        bus_hi = (poly[-2].left + poly[-2].right) / 2 + 0.13
+        geo.box(top, "Metal1", bus_lo, y0 - GATE_BUS[1], bus_hi, y0 - GATE_BUS[0])
+        geo.box(top, "Metal1", bus_lo, y0 + finger + GATE_BUS[0], bus_hi, y0 + finger + GATE_BUS[1])
+
+        # source and drain buses
+        for net, y in bus_y.items():
+            geo.box(top, "Metal2", strips[0].left - 0.10, y0 + y, strips[-1].right + 0.10,
+                    y0 + y + BUS_WIDTH)
+        for index, strip in enumerate(strips):
+            if index % 2 or index in (0, gates):
+                net = "tail"
+            else:
+                net = "dp" if device(pair, r, index // 2 - 1) == "p" else "dn"
+            centre = (strip.left + strip.right) / 2
+            y = y0 + bus_y[net]
+            geo.box(top, "Metal1", centre - 0.105, y - 0.045, centre + 0.105, y + BUS_WIDTH + 0.045)
+            geo.box(top, "Via1", centre - 0.095, y + 0.005, centre + 0.095, y + 0.195)
+
+        # straps down to the buses
+        for net in ("tail", "dp", "dn"):
+            x = strap_x[net]
+            y = y0 + bus_y[net]
+            geo.box(top, "Via2", x + 0.055, y + 0.005, x + 0.245, y + 0.195)
+        for net, y in (("gp", y0 - (GATE_BUS[0] + GATE_BUS[1]) / 2),
+                       ("gn", y0 + finger + (GATE_BUS[0] + GATE_BUS[1]) / 2)):
+            x = strap_x[net] + STRAP_WIDTH / 2
+            geo.box(top, "Via1", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+            geo.box(top, "Metal2", x - 0.29, y - 0.145, x + 0.29, y + 0.145)
+            geo.box(top, "Via2", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+
+    # Metal3 straps over every row
+    bottom = -GATE_BUS[1] - 0.05
+    ceiling = (pair.rows - 1) * row_pitch + finger + GATE_BUS[1] + 0.05
+    for net, x in strap_x.items():
+        geo.box(top, "Metal3", x, bottom, x + STRAP_WIDTH, ceiling)
+        geo.label(top, "Metal3", x + STRAP_WIDTH / 2, ceiling - 0.15, net)
+
+    # guard ring and dummy gate ties
+    content = top.dbbox()
+    margin = RING_CLEARANCE
+    ring = guardring.Ring(width=geo.snap(content.width() + 2 * margin),
+                          height=geo.snap(content.height() + 2 * margin),
+                          ring=pair.ring)
+    x0 = geo.snap(content.left - margin)
+    y0 = geo.snap(content.bottom - margin)
+    guardring.draw(top, ring, x0, y0)
+    for r in range(pair.rows):
+        y = r * row_pitch
+        geo.box(top, "Metal1", x0 - ring.ring / 2, y - GATE_BUS[1],
+                (poly[0].left + poly[0].right) / 2, y - GATE_BUS[0])
+        geo.box(top, "Metal1", (poly[-1].left + poly[-1].right) / 2, y - GATE_BUS[1],
+                x0 + ring.width + ring.ring / 2, y - GATE_BUS[0])
+    return top
+
+
+# ----------------------------------------------------------------------
+# Netlist
+# ----------------------------------------------------------------------
+
+def subcircuit(pair):
+    pair.check()
+    w = geo.snap(pair.finger * pair.nf)
+    dummies = 2 * pair.rows
+    wd = geo.snap(pair.finger * dummies)
+    lines = [
+        f"* {pair.name}: written by farpaircells.cells.diffpair",
+        f"* rows {' / '.join(pattern(pair))}, a dummy finger at each row end",
+        f".subckt {pair.name} {' '.join(PORTS)}",
+        f"XMP dp gp tail vss {pair.model} w={w:g}u l={pair.l:g}u ng={pair.nf}",
+        f"XMN dn gn tail vss {pair.model} w={w:g}u l={pair.l:g}u ng={pair.nf}",
+        f"XMD tail vss tail vss {pair.model} w={wd:g}u l={pair.l:g}u ng={dummies}",
+        f".ends {pair.name}",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+# ----------------------------------------------------------------------
+# Test sizes
+# ----------------------------------------------------------------------
+
+SIZES = [
+    DiffPair(w=8.0, nf=4, rows=1),
+    DiffPair(w=16.0, nf=8, rows=2),
+    DiffPair(w=60.0, nf=24, rows=4),
+    DiffPair(w=80.0, nf=32, rows=4),
+]
+
+
+def write(pair, gds_folder, spice_folder):
+    """Write CELL.gds and CELL.spice; nothing is written for bad parameters."""
+    pair.check()
+    layout = geo.new_layout()
+    cell = draw(layout, pair)
+    netlist = subcircuit(pair)
+    Path(gds_folder).mkdir(parents=True, exist_ok=True)
+    Path(spice_folder).mkdir(parents=True, exist_ok=True)
+    layout.write(str(Path(gds_folder) / f"{pair.name}.gds"))
+    (Path(spice_folder) / f"{pair.name}.spice").write_text(netlist)
+    return cell

@@ -1,0 +1,126 @@
+# ----------------------------------------------------------------------
+# geometry.py   Shared drawing helpers on klayout.db
+# ----------------------------------------------------------------------
+
+import math
+
+import klayout.db as db
+
+from . import kit
+from .kit import RULES
+
+
+def snap(value, grid=kit.GRID):
+    """Round um to the manufacturing grid; truncation leaves off-grid edges."""
+    return round(round(value / grid) * grid, 6)
+
+
+def dbu(value):
+    return int(round(value / kit.DBU))
+
+
+def new_layout():
+    layout = db.Layout()
+    layout.dbu = kit.DBU
+    layout.technology_name = kit.TECHNOLOGY
+    return layout
+
+
+def layer(layout, name):
+    number, datatype = kit.LAYERS[name]
+    return layout.layer(number, datatype)
+
+
+def box(cell, name, x1, y1, x2, y2):
+    if x2 < x1:
+        x1, x2 = x2, x1
+    if y2 < y1:
+        y1, y2 = y2, y1
+    shape = db.Box(dbu(snap(x1)), dbu(snap(y1)), dbu(snap(x2)), dbu(snap(y2)))
+    cell.shapes(layer(cell.layout(), name)).insert(shape)
+    return shape
+
+
+def label(cell, metal, x, y, text):
+    """Port label on the metal's text layer, as the LVS extraction reads it."""
+    cell.shapes(layer(cell.layout(), metal + ".text")).insert(
+        db.Text(text, db.Trans(dbu(snap(x)), dbu(snap(y)))))
+
+
+# ----------------------------------------------------------------------
+# Cut arrays
+# ----------------------------------------------------------------------
+
+def cut_positions(start, stop, size, space):
+    """Centres of the most cuts of one size that fit in [start, stop]."""
+    length = stop - start
+    count = int(math.floor((length + space) / (size + space) + 1e-9))
+    if count < 1:
+        return []
+    used = count * size + (count - 1) * space
+    first = snap(start + (length - used) / 2 + size / 2)
+    return [snap(first + k * (size + space)) for k in range(count)]
+
+
+def cut_array(cell, name, x1, y1, x2, y2, size, space, dense_space=None):
+    """Square cuts centred in the box; the dense spacing applies past 4 x 4."""
+    xs = cut_positions(x1, x2, size, space)
+    ys = cut_positions(y1, y2, size, space)
+    if dense_space and len(xs) > 4 and len(ys) > 4:
+        xs = cut_positions(x1, x2, size, dense_space)
+        ys = cut_positions(y1, y2, size, dense_space)
+    half = size / 2
+    for x in xs:
+        for y in ys:
+            box(cell, name, x - half, y - half, x + half, y + half)
+    return len(xs) * len(ys)
+
+
+def contacts(cell, x1, y1, x2, y2):
+    """Cont array in a box that already holds the enclosures."""
+    return cut_array(cell, "Cont", x1, y1, x2, y2, RULES["Cnt.a"], RULES["Cnt.b"],
+                     RULES["Cnt.b1"])
+
+
+def via_stack(cell, bottom, top, x1, y1, x2, y2):
+    """Vias and landing pads from metal bottom to metal top inside a box.
+
+    Every metal gets the end enclosure on all four sides, and the box is
+    grown where needed to the least cut count and the metal's least area.
+    """
+    order = kit.METALS
+    low, high = order.index(bottom), order.index(top)
+    if high <= low:
+        raise kit.RuleError(f"via_stack: {top} is not above {bottom}")
+    enclosure = RULES["V1.c1"]
+    size = RULES["V1.a"]
+    least = size + 2 * enclosure
+    if x2 - x1 < least:
+        centre = (x1 + x2) / 2
+        x1, x2 = centre - least / 2, centre + least / 2
+    if y2 - y1 < least:
+        centre = (y1 + y2) / 2
+        y1, y2 = centre - least / 2, centre + least / 2
+    for index in range(low, high + 1):
+        metal = order[index]
+        area = kit.metal_area(metal)
+        mx1, my1, mx2, my2 = x1, y1, x2, y2
+        if (mx2 - mx1) * (my2 - my1) < area:
+            grow = area / (mx2 - mx1) - (my2 - my1)
+            my1, my2 = my1 - grow / 2 - kit.GRID, my2 + grow / 2 + kit.GRID
+        box(cell, metal, mx1, my1, mx2, my2)
+        if index < high:
+            cut = kit.VIAS[metal]
+            space = RULES["V1.b"] if cut == "Via1" else RULES["Vn.b"]
+            dense = RULES["V1.b1"] if cut == "Via1" else RULES["Vn.b1"]
+            xs = cut_positions(x1 + enclosure, x2 - enclosure, size, space)
+            ys = cut_positions(y1 + enclosure, y2 - enclosure, size, space)
+            if len(xs) > 3 and len(ys) > 3:
+                space = dense
+            cut_array(cell, cut, x1 + enclosure, y1 + enclosure, x2 - enclosure,
+                      y2 - enclosure, size, space)
+    return x1, y1, x2, y2
+
+
+def bbox_um(cell):
+    return cell.dbbox()

@@ -1,0 +1,159 @@
+# ----------------------------------------------------------------------
+# kit.py   SG13G2 layers, layout rules and PCell access
+# ----------------------------------------------------------------------
+
+import os
+import sys
+from pathlib import Path
+
+KIT = "ihp-sg13g2"
+TECHNOLOGY = "sg13g2"
+GRID = 0.005
+DBU = 0.001
+
+
+class KitError(RuntimeError):
+    pass
+
+
+class RuleError(ValueError):
+    """A parameter that breaks a layout rule or a cell's own constraint."""
+
+
+# ----------------------------------------------------------------------
+# Layers
+# ----------------------------------------------------------------------
+
+LAYERS = {
+    "Activ":    (1, 0),
+    "GatPoly":  (5, 0),
+    "Cont":     (6, 0),
+    "nSD":      (7, 0),
+    "Metal1":   (8, 0),
+    "Metal1.text": (8, 25),
+    "Metal2":   (10, 0),
+    "Metal2.text": (10, 25),
+    "pSD":      (14, 0),
+    "Via1":     (19, 0),
+    "Via2":     (29, 0),
+    "Metal3":   (30, 0),
+    "Metal3.text": (30, 25),
+    "NWell":    (31, 0),
+}
+
+METALS = ["Metal1", "Metal2", "Metal3"]
+VIAS = {"Metal1": "Via1", "Metal2": "Via2"}
+
+
+# ----------------------------------------------------------------------
+# Layout rules used by the generators
+# ----------------------------------------------------------------------
+# Names and values as in the SG13G2 layout rules document (um, um2).
+# tests/test_kit.py compares them with the kit's KLayout deck settings.
+
+RULES = {
+    "Act.a":   0.15,    # Activ width
+    "Act.b":   0.21,    # Activ space
+    "Gat.a1":  0.13,    # NFET channel length
+    "Gat.b":   0.18,    # GatPoly space
+    "Gat.c":   0.18,    # GatPoly extension over Activ
+    "Gat.d":   0.07,    # GatPoly space to Activ
+    "pSD.c1":  0.03,    # pSD enclosure of P+Activ in PWell
+    "pSD.d":   0.18,    # pSD space to unrelated N+Activ in PWell
+    "pSD.j":   0.30,    # pSD space to NFET gate
+    "LU.b":    20.0,    # N+Activ in PWell to a substrate tie, max
+    "Cnt.a":   0.16,    # Cont width, exact
+    "Cnt.b":   0.18,    # Cont space
+    "Cnt.b1":  0.20,    # Cont space, arrays over 4 x 4
+    "Cnt.c":   0.07,    # Activ enclosure of Cont
+    "Cnt.d":   0.07,    # GatPoly enclosure of Cont
+    "Cnt.e":   0.14,    # Cont on GatPoly space to Activ
+    "Cnt.f":   0.11,    # Cont on Activ space to GatPoly
+    "Cnt.g2":  0.09,    # pSD overlap of Cont on pSD-Activ
+    "M1.a":    0.16,    # Metal1 width
+    "M1.b":    0.18,    # Metal1 space
+    "M1.c1":   0.05,    # Metal1 end enclosure of Cont
+    "M1.d":    0.09,    # Metal1 area
+    "M1.e":    0.22,    # Metal1 space, wide lines
+    "Mn.a":    0.20,    # Metal2..5 width
+    "Mn.b":    0.21,    # Metal2..5 space
+    "Mn.d":    0.144,   # Metal2..5 area
+    "Mn.e":    0.24,    # Metal2..5 space, wide lines
+    "V1.a":    0.19,    # Via1 width, exact
+    "V1.b":    0.22,    # Via1 space
+    "V1.b1":   0.29,    # Via1 space, arrays over 3 x 3
+    "V1.c1":   0.05,    # Metal1 end enclosure of Via1
+    "Vn.a":    0.19,    # Via2..4 width, exact
+    "Vn.b":    0.22,    # Via2..4 space
+    "Vn.b1":   0.29,    # Via2..4 space, arrays over 3 x 3
+    "Vn.c1":   0.05,    # Metal end enclosure of Via2..4
+}
+
+# Deck settings that carry each rule, for the comparison with the kit
+DECK_KEYS = {name: name.replace(".", "_") for name in RULES}
+
+MIN_FINGER_W = 0.15     # Act.a, and the nmos PCell's Wmin
+MIN_L = RULES["Gat.a1"]
+FINGER_GRID = 0.01      # PCells break fingers under 0.3 um off this grid
+
+
+def rule(name):
+    return RULES[name]
+
+
+def metal_width(metal):
+    return RULES["M1.a"] if metal == "Metal1" else RULES["Mn.a"]
+
+
+def metal_space(metal):
+    return RULES["M1.b"] if metal == "Metal1" else RULES["Mn.b"]
+
+
+def metal_area(metal):
+    return RULES["M1.d"] if metal == "Metal1" else RULES["Mn.d"]
+
+
+# ----------------------------------------------------------------------
+# Kit paths and PCells
+# ----------------------------------------------------------------------
+
+def pdk_root():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise KitError("PDK_ROOT is not set")
+    path = Path(root) / KIT
+    if not path.is_dir():
+        raise KitError(f"kit {KIT} not found under {root}")
+    return path
+
+
+def klayout_tech():
+    return pdk_root() / "libs.tech" / "klayout"
+
+
+def deck_settings():
+    import json
+    path = klayout_tech() / "tech" / "drc" / "rule_decks" / "sg13g2_tech_default.json"
+    return json.loads(path.read_text())["drc_rules"]
+
+
+_library = None
+
+
+def pcell_library():
+    """Load the kit's SG13_dev PCell library into klayout.db once."""
+    global _library
+    if _library is not None:
+        return _library
+    tech = klayout_tech()
+    os.environ["KLAYOUT_PATH"] = str(tech)
+    for folder in (tech / "python", tech / "python" / "pycell4klayout-api" / "source" / "python"):
+        if str(folder) not in sys.path:
+            sys.path.insert(0, str(folder))
+    import klayout.db as db
+    import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+    library = db.Library.library_by_name("SG13_dev")
+    if library is None:
+        raise KitError("PCell library SG13_dev did not load")
+    _library = library
+    return library
