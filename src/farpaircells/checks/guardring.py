@@ -109,6 +109,10 @@ def disc(radius):
     return db.Polygon(points)
 
 
+def plural(count, word):
+    return f"{count} {word}" if count == 1 else f"{count} {word}s"
+
+
 def where(region, unit):
     box = region.bbox()
     return (f"({box.left * unit:.3f}, {box.bottom * unit:.3f}) to "
@@ -125,12 +129,13 @@ def judge_ring(tap_loop, metal, contacts, texts, gates, supplies, reach, unit):
 
     # metal loop
     candidates = metal.overlapping(tap_loop) if tap_loop is not None else metal
+    candidates.min_coherence = True
     metal_loops, most = loops(candidates, gates)
     if metal_loops:
         ring_metal = metal_loops[0][0]
     else:
-        findings.append(f"Metal1 forms no closed loop round all {count} gates "
-                        f"(best hole holds {most})")
+        findings.append(f"Metal1 forms no closed loop round the {plural(count, 'gate')}, "
+                        f"its best hole holds {most}")
         ring_metal = candidates if tap_loop is not None else None
 
     # contacts along the tap loop
@@ -147,8 +152,8 @@ def judge_ring(tap_loop, metal, contacts, texts, gates, supplies, reach, unit):
             if metal_loops:
                 uncovered = on_ring - ring_metal
                 if not uncovered.is_empty():
-                    findings.append(f"{on_ring.count() - on_ring.inside(ring_metal).count()} "
-                                    f"ring contacts are not under the Metal1 loop, "
+                    off = on_ring.count() - on_ring.inside(ring_metal).count()
+                    findings.append(f"{plural(off, 'ring contact')} not under the Metal1 loop, "
                                     f"within {where(uncovered, unit)}")
 
     # net label
@@ -166,8 +171,11 @@ def judge_ring(tap_loop, metal, contacts, texts, gates, supplies, reach, unit):
 
 
 def check(path, cell=None, supplies=SUPPLIES, reach=REACH):
-    if reach <= 0:
+    """Judge the ring of one cell; input faults raise GuardRingInputError."""
+    if not (math.isfinite(reach) and reach > 0):
         raise GuardRingInputError(f"reach {reach} um must be positive")
+    if isinstance(supplies, str):
+        supplies = supplies.split(",")
     supplies = tuple(name.strip().lower() for name in supplies if name.strip())
     if not supplies:
         raise GuardRingInputError("no supply name given")
@@ -198,14 +206,15 @@ def check(path, cell=None, supplies=SUPPLIES, reach=REACH):
                                    supplies, reach, unit)
         if tap_loop is not None and not findings:
             result.passed = True
-            result.messages.append(f"ring on {net} round {gates.count()} gates, "
-                                   f"{regions['Cont'].inside(tap_loop).count()} contacts")
+            contacts = regions["Cont"].inside(tap_loop).count()
+            result.messages.append(f"ring on {net} round {plural(gates.count(), 'gate')}, "
+                                   f"{plural(contacts, 'contact')}")
             return result
         judged.append(findings)
 
     if not tap_loops:
-        result.messages.append(f"p+ tap forms no closed loop round all {gates.count()} gates "
-                               f"(best hole holds {most})")
+        result.messages.append(f"p+ tap forms no closed loop round the "
+                               f"{plural(gates.count(), 'gate')}, its best hole holds {most}")
     result.messages.extend(judged[0])
     return result
 
@@ -259,9 +268,9 @@ def main(argv=None):
         print(f"guardring: FAIL input: {first_error}")
         return 2
     if failed:
-        print(f"guardring: FAIL {failed} of {total} files")
+        print(f"guardring: FAIL {failed} of {plural(total, 'file')}")
         return 1
-    print(f"guardring: PASS {total} files")
+    print(f"guardring: PASS {plural(total, 'file')}")
     return 0
 
 

@@ -1,0 +1,47 @@
+# ----------------------------------------------------------------------
+# Makefile   Layouts, netlists, sign-off runs and tests
+# ----------------------------------------------------------------------
+
+VENV    := build/venv
+PYTHON  := $(VENV)/bin/python
+# The sources are read from src/ so that a patched copy of the tree runs
+# its own code and not the one the venv was installed from.
+RUN     := PYTHONPATH=src $(PYTHON)
+SIGNOFF ?= signoff
+
+.PHONY: all gds signoff test check-guardring clean
+
+all: signoff
+
+# ----------------------------------------------------------------------
+# Environment
+# ----------------------------------------------------------------------
+
+$(VENV)/installed: pyproject.toml
+	python3 -m venv --system-site-packages $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check -e '.[test]'
+	touch $@
+
+# ----------------------------------------------------------------------
+# Layouts and netlists
+# ----------------------------------------------------------------------
+
+gds: $(VENV)/installed
+	$(RUN) -m farpaircells.build --gds build/gds --spice cells
+
+check-guardring: $(VENV)/installed
+	$(RUN) -m farpaircells.checks.guardring build/gds/diffpair_*.gds build/gds/guardring_*.gds
+
+# ----------------------------------------------------------------------
+# Sign-off
+# ----------------------------------------------------------------------
+
+signoff: gds
+	$(SIGNOFF) run signoff/primitives.toml
+	$(SIGNOFF) run signoff/lna.toml
+
+test: $(VENV)/installed
+	$(RUN) -m pytest -q
+
+clean:
+	rm -rf build

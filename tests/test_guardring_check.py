@@ -1,0 +1,377 @@
+# ----------------------------------------------------------------------
+# test_guardring_check.py   Cases for the guard-ring check
+# ----------------------------------------------------------------------
+
+import random
+import subprocess
+import sys
+
+import klayout.db as db
+import pytest
+
+from farpaircells import geometry as geo
+from farpaircells.cells import guardring
+from farpaircells.checks.guardring import GuardRingInputError, check, main
+
+SIZES = [(2.0, 1.5), (5.0, 3.0), (12.0, 8.0)]
+GAPS = [1, 5]               # database units, one unit and one grid step
+
+
+# ----------------------------------------------------------------------
+# Layout builders
+# ----------------------------------------------------------------------
+
+def device(cell, x, y):
+    """An nmos gate with no pSD on it, centred at (x, y)."""
+    geo.box(cell, "Activ", x - 0.40, y - 0.20, x + 0.40, y + 0.20)
+    geo.box(cell, "GatPoly", x - 0.065, y - 0.38, x + 0.065, y + 0.38)
+
+
+def ring_cell(ring=None, label=True, centre=True):
+    ring = ring or guardring.Ring(5.0, 3.0)
+    layout = geo.new_layout()
+    cell = layout.create_cell("guarded")
+    guardring.draw(cell, ring, 0.0, 0.0, label=label)
+    if centre:
+        device(cell, ring.width / 2, ring.height / 2)
+    return layout, cell, ring
+
+
+def write(layout, tmp_path, name="ring.gds"):
+    path = tmp_path / name
+    layout.write(str(path))
+    return path
+
+
+def layer(cell, name):
+    return geo.layer(cell.layout(), name)
+
+
+def cut(cell, name, box):
+    shapes = cell.shapes(layer(cell, name))
+    region = db.Region(shapes) - db.Region(box)
+    shapes.clear()
+    shapes.insert(region)
+
+
+def side_gap(cell, ring, width):
+    """A cut across the right side, between its two lowest contacts."""
+    left = geo.dbu(ring.width)
+    centres = sorted(shape.box.center().y for shape in cell.shapes(layer(cell, "Cont")).each()
+                     if shape.box.left >= left)
+    middle = (centres[0] + centres[1]) // 2
+    return db.Box(left - geo.dbu(0.1), middle, geo.dbu(ring.width + ring.ring + 0.1),
+                  middle + width)
+
+
+def failed_with(result, word):
+    return not result.passed and any(word in message for message in result.messages)
+
+
+# ----------------------------------------------------------------------
+# Closed rings
+# ----------------------------------------------------------------------
+
+@pytest.mark.parametrize("width, height", SIZES)
+def test_closed_ring_passes(tmp_path, width, height):
+    layout, _, _ = ring_cell(guardring.Ring(width, height))
+    result = check(write(layout, tmp_path))
+    assert result.passed, result.messages
+
+
+def test_wide_ring_at_coarse_pitch_passes(tmp_path):
+    layout, _, _ = ring_cell(guardring.Ring(8.0, 6.0, ring=0.5, pitch=0.8))
+    assert check(write(layout, tmp_path)).passed
+
+
+def test_ring_from_a_subcell_passes(tmp_path):
+    layout, cell, _ = ring_cell()
+    top = layout.create_cell("top")
+    top.insert(db.CellInstArray(cell.cell_index(), db.Trans(db.Point(7000, -3000))))
+    assert check(write(layout, tmp_path)).passed
+
+
+# ----------------------------------------------------------------------
+# Gaps, one layer at a time
+# ----------------------------------------------------------------------
+
+@pytest.mark.parametrize("gap", GAPS)
+@pytest.mark.parametrize("name, word", [("Activ", "p+ tap"), ("pSD", "p+ tap"),
+                                        ("Metal1", "Metal1")])
+def test_gap_in_one_layer_fails(tmp_path, name, word, gap):
+    layout, cell, ring = ring_cell()
+    cut(cell, name, side_gap(cell, ring, gap))
+    result = check(write(layout, tmp_path))
+    assert failed_with(result, word), result.messages
+
+
+def test_metal_stub_joined_from_inside_passes(tmp_path):
+    layout, cell, ring = ring_cell()
+    geo.box(cell, "Metal1", 0.0, 0.5, ring.width / 2 - 0.6, 0.8)
+    assert check(write(layout, tmp_path)).passed
+
+
+@pytest.mark.parametrize("name, word", [("Activ", "p+ tap"), ("Metal1", "Metal1")])
+def test_corner_touch_does_not_close_the_ring(tmp_path, name, word):
+    layout, cell, ring = ring_cell()
+    gap = side_gap(cell, ring, 50)
+    left, right = geo.dbu(ring.width), geo.dbu(ring.width + ring.ring)
+    middle = (left + right) // 2
+    cut(cell, name, db.Box(left, gap.bottom, middle, gap.top))
+    cut(cell, name, db.Box(middle, gap.top, right, gap.top + 50))
+    result = check(write(layout, tmp_path))
+    assert failed_with(result, word), result.messages
+
+
+@pytest.mark.parametrize("gap", GAPS)
+def test_gap_in_metal_leaves_the_tap_loop(tmp_path, gap):
+    layout, cell, ring = ring_cell()
+    cut(cell, "Metal1", side_gap(cell, ring, gap))
+    result = check(write(layout, tmp_path))
+    assert not any("p+ tap" in message for message in result.messages)
+
+
+def test_nsd_over_the_tap_fails(tmp_path):
+    layout, cell, ring = ring_cell()
+    box = side_gap(cell, ring, 5)
+    cell.shapes(layer(cell, "nSD")).insert(box)
+    assert failed_with(check(write(layout, tmp_path)), "p+ tap")
+
+
+# ----------------------------------------------------------------------
+# Net of the ring
+# ----------------------------------------------------------------------
+
+def test_signal_net_fails(tmp_path):
+    layout, _, _ = ring_cell(guardring.Ring(5.0, 3.0, net="dp"))
+    assert failed_with(check(write(layout, tmp_path)), "not a supply")
+
+
+def test_signal_net_named_as_supply_passes(tmp_path):
+    layout, _, _ = ring_cell(guardring.Ring(5.0, 3.0, net="dp"))
+    assert check(write(layout, tmp_path), supplies=["dp"]).passed
+
+
+def test_missing_label_fails(tmp_path):
+    layout, _, _ = ring_cell(label=False)
+    assert failed_with(check(write(layout, tmp_path)), "no Metal1 label")
+
+
+@pytest.mark.parametrize("second", ["vdd", "avss"])
+def test_two_supply_names_fail(tmp_path, second):
+    layout, cell, ring = ring_cell()
+    x2, y2 = ring.width + ring.ring / 2, ring.height + ring.ring / 2
+    geo.label(cell, "Metal1", x2, y2, second)
+    assert failed_with(check(write(layout, tmp_path)), "several names")
+
+
+def test_supply_names_ignore_case(tmp_path):
+    layout, _, _ = ring_cell(guardring.Ring(5.0, 3.0, net="VSS"))
+    assert check(write(layout, tmp_path)).passed
+
+
+def test_label_off_the_ring_is_ignored(tmp_path):
+    layout, cell, ring = ring_cell()
+    geo.label(cell, "Metal1", ring.width / 2, ring.height / 2, "dp")
+    assert check(write(layout, tmp_path)).passed
+
+
+# ----------------------------------------------------------------------
+# Contacts
+# ----------------------------------------------------------------------
+
+def strip_right_contacts(cell, ring):
+    shapes = cell.shapes(layer(cell, "Cont"))
+    doomed = [shape for shape in shapes.each() if shape.box.left >= geo.dbu(ring.width)]
+    for shape in doomed:
+        shapes.erase(shape)
+    return len(doomed)
+
+
+def test_contacts_missing_from_one_side_fail(tmp_path):
+    layout, cell, ring = ring_cell(guardring.Ring(5.0, 4.0))
+    assert strip_right_contacts(cell, ring) > 0
+    assert failed_with(check(write(layout, tmp_path)), "from a contact")
+
+
+def test_contacts_missing_from_one_side_pass_at_long_reach(tmp_path):
+    layout, cell, ring = ring_cell(guardring.Ring(5.0, 4.0))
+    strip_right_contacts(cell, ring)
+    assert check(write(layout, tmp_path), reach=3.0).passed
+
+
+def test_no_contacts_fail(tmp_path):
+    layout, cell, _ = ring_cell()
+    cell.shapes(layer(cell, "Cont")).clear()
+    geo.box(cell, "Cont", 20.0, 20.0, 20.16, 20.16)
+    assert failed_with(check(write(layout, tmp_path)), "no contact")
+
+
+def test_contact_off_the_metal_fails(tmp_path):
+    layout, cell, ring = ring_cell()
+    _, _, x2, y2 = ring.outer
+    corner = db.Box(geo.dbu(x2 - 0.3), geo.dbu(y2 - 0.3), geo.dbu(x2), geo.dbu(y2))
+    cut(cell, "Metal1", corner)
+    result = check(write(layout, tmp_path))
+    assert failed_with(result, "not under the Metal1 loop"), result.messages
+    assert len(result.messages) == 1
+
+
+# ----------------------------------------------------------------------
+# Devices
+# ----------------------------------------------------------------------
+
+def test_device_outside_the_hole_fails(tmp_path):
+    layout, cell, ring = ring_cell()
+    device(cell, ring.width + ring.ring + 1.5, ring.height / 2)
+    assert failed_with(check(write(layout, tmp_path)), "p+ tap")
+
+
+def test_only_device_outside_fails(tmp_path):
+    layout, cell, ring = ring_cell(centre=False)
+    device(cell, ring.width / 2, -ring.ring - 1.5)
+    assert failed_with(check(write(layout, tmp_path)), "p+ tap")
+
+
+def test_no_device_fails(tmp_path):
+    layout, _, _ = ring_cell(centre=False)
+    assert failed_with(check(write(layout, tmp_path)), "nothing to guard")
+
+
+def test_two_devices_inside_pass(tmp_path):
+    layout, cell, ring = ring_cell(guardring.Ring(8.0, 3.0))
+    device(cell, 1.5, 1.5)
+    device(cell, 6.5, 1.5)
+    assert check(write(layout, tmp_path)).passed
+
+
+# ----------------------------------------------------------------------
+# Inputs
+# ----------------------------------------------------------------------
+
+def garbled(tmp_path):
+    path = tmp_path / "garbled.gds"
+    path.write_bytes(random.Random(13).randbytes(4096))
+    return path
+
+
+def truncated(tmp_path):
+    layout, _, _ = ring_cell()
+    whole = write(layout, tmp_path, "whole.gds").read_bytes()
+    path = tmp_path / "truncated.gds"
+    path.write_bytes(whole[:len(whole) // 2])
+    return path
+
+
+def no_metal(tmp_path):
+    layout, cell, _ = ring_cell()
+    layout.clear_layer(layer(cell, "Metal1"))
+    return write(layout, tmp_path, "no_metal.gds")
+
+
+def empty_layout(tmp_path):
+    return write(geo.new_layout(), tmp_path, "empty.gds")
+
+
+def two_tops(tmp_path):
+    layout, _, _ = ring_cell()
+    layout.create_cell("other")
+    return write(layout, tmp_path, "two_tops.gds")
+
+
+BAD_INPUTS = {
+    "missing": lambda tmp_path: tmp_path / "missing.gds",
+    "garbled": garbled,
+    "truncated": truncated,
+    "no_metal": no_metal,
+    "empty": empty_layout,
+    "two_tops": two_tops,
+}
+
+
+@pytest.mark.parametrize("kind", BAD_INPUTS)
+def test_bad_input_raises(tmp_path, kind):
+    with pytest.raises(GuardRingInputError):
+        check(BAD_INPUTS[kind](tmp_path))
+
+
+@pytest.mark.parametrize("kind", BAD_INPUTS)
+def test_bad_input_exits_2(tmp_path, capsys, kind):
+    code = main([str(BAD_INPUTS[kind](tmp_path))])
+    lines = capsys.readouterr().out.splitlines()
+    assert code == 2
+    assert lines[-1].startswith("guardring: FAIL")
+
+
+def test_unknown_cell_raises(tmp_path):
+    layout, _, _ = ring_cell()
+    with pytest.raises(GuardRingInputError):
+        check(write(layout, tmp_path), cell="absent")
+
+
+def test_cell_option_picks_one_top(tmp_path, capsys):
+    path = two_tops(tmp_path)
+    assert main([str(path), "--cell", "guarded"]) == 0
+    assert main([str(path), "--cell", "other"]) == 2
+    assert capsys.readouterr().out.splitlines()[-1].startswith("guardring: FAIL")
+
+
+@pytest.mark.parametrize("reach", [0.0, -1.0, float("nan")])
+def test_reach_must_be_positive(tmp_path, reach):
+    layout, _, _ = ring_cell()
+    with pytest.raises(GuardRingInputError):
+        check(write(layout, tmp_path), reach=reach)
+
+
+# ----------------------------------------------------------------------
+# Command line
+# ----------------------------------------------------------------------
+
+def test_cli_pass(tmp_path, capsys):
+    layout, _, _ = ring_cell()
+    code = main([str(write(layout, tmp_path))])
+    lines = capsys.readouterr().out.splitlines()
+    assert code == 0
+    assert lines[-1].startswith("guardring: PASS")
+
+
+def test_cli_fail(tmp_path, capsys):
+    layout, _, _ = ring_cell(label=False)
+    code = main([str(write(layout, tmp_path))])
+    lines = capsys.readouterr().out.splitlines()
+    assert code == 1
+    assert lines[-1].startswith("guardring: FAIL")
+    assert any("no Metal1 label" in line for line in lines[:-1])
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_cli_one_failing_file_of_two_fails(tmp_path, capsys, order):
+    good, _, _ = ring_cell()
+    bad, _, _ = ring_cell(guardring.Ring(5.0, 3.0, net="dp"))
+    paths = [str(write(good, tmp_path, "good.gds")), str(write(bad, tmp_path, "bad.gds"))]
+    if order:
+        paths.reverse()
+    code = main(paths)
+    assert code == 1
+    assert capsys.readouterr().out.splitlines()[-1].startswith("guardring: FAIL")
+
+
+def test_cli_supply_option(tmp_path, capsys):
+    layout, _, _ = ring_cell(guardring.Ring(5.0, 3.0, net="dp"))
+    path = str(write(layout, tmp_path))
+    assert main([path, "--supply", "vss,dp"]) == 0
+    assert main([path, "--supply", "vss,vdd"]) == 1
+
+
+def test_cli_without_files_exits_2(capsys):
+    assert main([]) == 2
+    assert capsys.readouterr().out.splitlines()[-1].startswith("guardring: FAIL input")
+
+
+def test_module_entry(tmp_path):
+    layout, _, _ = ring_cell()
+    path = write(layout, tmp_path)
+    run = subprocess.run([sys.executable, "-m", "farpaircells.checks.guardring", str(path)],
+                         capture_output=True, text=True, check=False)
+    assert run.returncode == 0
+    assert run.stdout.splitlines()[-1].startswith("guardring: PASS")
