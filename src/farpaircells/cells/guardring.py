@@ -115,7 +115,7 @@ FIXTURE_L = 0.13
 
 
 @dataclass(frozen=True)
-class TestRing:
+class RingCell:
     ring: Ring
 
     @property
@@ -127,9 +127,9 @@ class TestRing:
 
 
 SIZES = [
-    TestRing(Ring(width=3.0, height=3.0, ring=0.36, pitch=0.50)),
-    TestRing(Ring(width=8.0, height=5.0, ring=0.50, pitch=0.60)),
-    TestRing(Ring(width=20.0, height=12.0, ring=1.00, pitch=0.40)),
+    RingCell(Ring(width=3.0, height=3.0, ring=0.36, pitch=0.50)),
+    RingCell(Ring(width=8.0, height=5.0, ring=0.50, pitch=0.60)),
+    RingCell(Ring(width=20.0, height=12.0, ring=1.00, pitch=0.40)),
 ]
 
 

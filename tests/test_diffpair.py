@@ -1,0 +1,95 @@
+# ----------------------------------------------------------------------
+# test_diffpair.py   Pair generator, placement and netlist
+# ----------------------------------------------------------------------
+
+import klayout.db as db
+import pytest
+
+from farpaircells import geometry as geo
+from farpaircells.cells import diffpair
+from farpaircells.cells.diffpair import DiffPair
+from farpaircells.kit import RuleError
+
+
+@pytest.mark.parametrize("pair", diffpair.SIZES, ids=lambda p: p.name)
+def test_one_centroid_in_x_and_y(pair):
+    centres = diffpair.centroids(pair)
+    assert centres["p"] == pytest.approx(centres["n"])
+    middle = ((2 * pair.units - 1) / 2, (pair.rows - 1) / 2)
+    assert centres["p"] == pytest.approx(middle)
+
+
+def test_stage_sizes_are_built():
+    widths = {pair.w for pair in diffpair.SIZES}
+    assert {60.0, 80.0} <= widths
+    assert len(diffpair.SIZES) >= 3
+
+
+def test_patterns():
+    assert diffpair.pattern(DiffPair(w=8.0, nf=4, rows=1)) == ["ABBA"]
+    assert diffpair.pattern(DiffPair(w=16.0, nf=8, rows=2)) == ["ABAB", "BABA"]
+
+
+# ----------------------------------------------------------------------
+# Bad parameters
+# ----------------------------------------------------------------------
+
+BAD = [
+    (dict(w=-8.0, nf=4, rows=1), "must be positive"),
+    (dict(w=8.0, nf=0, rows=1), "positive integer"),
+    (dict(w=8.004, nf=4, rows=1), "finger grid"),
+    (dict(w=0.56, nf=4, rows=1), "Act.a"),
+    (dict(w=3.2, nf=4, rows=1), "Metal2 buses"),
+    (dict(w=8.0, nf=4, rows=1, l=0.12), "Gat.a1"),
+    (dict(w=8.0, nf=4, rows=1, l=0.1325), "grid"),
+    (dict(w=12.0, nf=6, rows=2), "cannot be common-centroid"),
+    (dict(w=6.0, nf=3, rows=1), "cannot be common-centroid"),
+    (dict(w=12.0, nf=6, rows=3), "cannot be common-centroid"),
+]
+
+
+@pytest.mark.parametrize("values,words", BAD, ids=[words for _, words in BAD])
+def test_bad_parameters_raise_and_write_nothing(values, words, tmp_path):
+    pair = DiffPair(**values)
+    with pytest.raises(RuleError, match=words):
+        diffpair.write(pair, tmp_path / "gds", tmp_path / "cells")
+    assert not (tmp_path / "gds").exists()
+    assert not (tmp_path / "cells").exists()
+
+
+def test_least_finger_just_passes():
+    finger = diffpair.least_finger()
+    finger = round(-(-finger // 0.01) * 0.01, 2)
+    DiffPair(w=finger * 4, nf=4, rows=1).check()
+    with pytest.raises(RuleError):
+        DiffPair(w=(finger - 0.01) * 4, nf=4, rows=1).check()
+
+
+# ----------------------------------------------------------------------
+# Layout and netlist
+# ----------------------------------------------------------------------
+
+def flat_region(cell, name):
+    layout = cell.layout()
+    return db.Region(cell.begin_shapes_rec(geo.layer(layout, name)))
+
+
+@pytest.mark.parametrize("pair", diffpair.SIZES[:2], ids=lambda p: p.name)
+def test_gate_count_and_labels(pair):
+    layout = geo.new_layout()
+    cell = diffpair.draw(layout, pair)
+    gates = (flat_region(cell, "GatPoly") & flat_region(cell, "Activ")).merged()
+    assert gates.count() == 2 * pair.nf + 2 * pair.rows
+    labels = set()
+    for name in ("Metal1.text", "Metal3.text"):
+        for shape in cell.shapes(geo.layer(layout, name)).each():
+            labels.add(shape.text.string)
+    assert labels == set(diffpair.PORTS)
+
+
+def test_subcircuit_has_no_multiplier():
+    for pair in diffpair.SIZES:
+        netlist = diffpair.subcircuit(pair)
+        assert " m=" not in netlist
+        assert f".subckt {pair.name} dp dn gp gn tail vss" in netlist
+        assert f"ng={pair.nf}" in netlist

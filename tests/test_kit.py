@@ -1,0 +1,52 @@
+# ----------------------------------------------------------------------
+# test_kit.py   Layout rules against the kit's deck settings
+# ----------------------------------------------------------------------
+
+import pytest
+
+from farpaircells import geometry as geo
+from farpaircells import kit
+
+
+def test_rules_equal_the_deck():
+    settings = kit.deck_settings()
+    for name, value in kit.RULES.items():
+        key = kit.DECK_KEYS[name]
+        assert key in settings, f"{name} has no deck setting {key}"
+        assert settings[key] == pytest.approx(value), name
+
+
+def test_pcell_library_loads():
+    library = kit.pcell_library()
+    assert "nmos" in library.layout().pcell_names()
+
+
+def test_wrong_kit_root(monkeypatch, tmp_path):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    with pytest.raises(kit.KitError):
+        kit.pdk_root()
+
+
+def test_missing_kit_root(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(kit.KitError):
+        kit.pdk_root()
+
+
+# ----------------------------------------------------------------------
+# Grid and cut arrays
+# ----------------------------------------------------------------------
+
+def test_snap_rounds_and_never_truncates():
+    assert geo.snap(0.1249) == pytest.approx(0.125)
+    assert geo.snap(0.1224) == pytest.approx(0.120)
+    assert geo.snap(-0.0026) == pytest.approx(-0.005)
+
+
+def test_cut_positions_keep_the_space():
+    size, space = kit.RULES["Cnt.a"], kit.RULES["Cnt.b"]
+    centres = geo.cut_positions(0.0, 2.0, size, space)
+    gaps = [b - a - size for a, b in zip(centres, centres[1:])]
+    assert len(centres) == 6
+    assert min(gaps) >= space - 1e-9
+    assert centres[0] - size / 2 >= 0.0 and centres[-1] + size / 2 <= 2.0
