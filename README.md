@@ -1,0 +1,74 @@
+# farpaircells
+
+SG13G2 layout primitives for neutralized differential RF gain stages, and
+the blocks built from them. Each primitive is a Python generator that draws
+its layout with klayout.db and writes the matching SPICE subcircuit in the
+same call. The core block is a two-stage inductorless differential
+common-source LNA at 1.2 V with cross-coupled Cgd neutralization, fed by a
+constant-gm bias reference.
+
+The guard ring and the common-centroid differential pair are built and
+signed off. The neutralization capacitor, the cascode mirror, the rppd
+array, the LNA and its bias reference are not built yet; signoff/pending
+lists every row, cell, fault, study and view that is still open.
+
+## 1 Use
+
+Two commands build and check everything from a clean clone. Both set up a
+virtual environment in build/venv on first use.
+
+    make test       # pytest
+    make            # every layout and netlist, then every signoff run
+
+`make gds` writes the test cells alone (build/gds/CELL.gds and
+cells/CELL.spice), and `make check-guardring` runs the guard-ring check on
+them.
+
+## 2 Required tools
+
+The tools below must be on the PATH, with the ihp-sg13g2 kit under
+`$PDK_ROOT`.
+
+| tool       | version | used for                                    |
+|------------|---------|---------------------------------------------|
+| signoff    | 1.6     | sign-off: DRC, LVS, extraction, benches     |
+| ngspice    | 45      | benches, through signoff                    |
+| KLayout    | 0.30    | layout generation (Python module), DRC      |
+| Magic      | 8.3     | extraction, through signoff                 |
+| netgen     | 1.5     | LVS, through signoff                        |
+| OpenVAF    | reloaded | Verilog-A hand-over view (not built yet)   |
+| Python     | 3.11    | generators, checks and tests                |
+
+`signoff` is the project's sign-off. Its last line is the verdict, and only
+a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every
+failing item stands in signoff/pending.
+
+## 3 Layout
+
+The repository is laid out as follows.
+
+| folder                     | contents                                       |
+|----------------------------|------------------------------------------------|
+| src/farpaircells/kit.py    | SG13G2 layers, the layout rules used, PCells   |
+| src/farpaircells/geometry.py | drawing helpers                              |
+| src/farpaircells/cells/    | one generator per primitive                    |
+| src/farpaircells/checks/   | the guard-ring check                           |
+| cells/                     | generated subcircuits (written by `make gds`)  |
+| benches/                   | ngspice decks that signoff runs                |
+| signoff/                   | sign-off configurations, locked limits, pending |
+| tests/                     | pytest, own inputs in tests/cases/, planted faults in tests/faults/ |
+| doc/                       | primitives datasheet and the design review     |
+
+## 4 Build times
+
+The steps of `.ci/run` took the times below on a clean clone with an
+empty HOME, on the 8-core development machine (run of 2026-12-22, commit
+of this README). The budget is 60 minutes on 2 cores in all.
+
+| step                                  | time   |
+|---------------------------------------|--------|
+| install and `make test`               | 8 s    |
+| `make gds`                            | 1 s    |
+| `signoff run signoff/primitives.toml` | 10 s   |
+| `signoff run signoff/lna.toml`        | 1 s    |
+| whole `.ci/run`                       | 19 s   |
