@@ -61,14 +61,17 @@ The repository is laid out as follows.
 
 ## 4 Build times
 
-The steps of `.ci/run` took the times below on a clean clone with an
-empty HOME, on the 8-core development machine (run of 2026-12-22, commit
-of this README). The budget is 60 minutes on 2 cores in all.
+The budget for `.ci/run` is 60 minutes on 2 cores, installs included. The
+times below were taken on 2026-12-22 from a clean clone with an empty HOME.
+The 2-core column is `.ci/run` pinned to two cores of the development
+machine with `taskset -c 0,1`; the 8-core column is each step run alone on
+the whole machine.
 
-| step                                  | time   |
-|---------------------------------------|--------|
-| install and `make test`               | 8 s    |
-| `make gds`                            | 1 s    |
-| `signoff run signoff/primitives.toml` | 10 s   |
-| `signoff run signoff/lna.toml`        | 1 s    |
-| whole `.ci/run`                       | 19 s   |
+| step                                  | 2 cores | 8 cores |
+|---------------------------------------|---------|---------|
+| install and `make test`               | 9 s     | 10 s    |
+| `make gds`                            |         | 0.4 s   |
+| `signoff run signoff/primitives.toml` |         | 8.7 s   |
+| `signoff run signoff/lna.toml`        |         | 0.5 s   |
+| `make` (the three steps above)        | 28 s    |         |
+| whole `.ci/run`                       | 37 s    |         |
