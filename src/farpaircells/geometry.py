@@ -47,6 +47,12 @@ def label(cell, metal, x, y, text):
         db.Text(text, db.Trans(dbu(snap(x)), dbu(snap(y)))))
 
 
+def pin(cell, metal, x1, y1, x2, y2, text):
+    """Pin shape on the metal's pin layer with its label at the centre."""
+    box(cell, metal + ".pin", x1, y1, x2, y2)
+    label(cell, metal, (x1 + x2) / 2, (y1 + y2) / 2, text)
+
+
 # ----------------------------------------------------------------------
 # Cut arrays
 # ----------------------------------------------------------------------
@@ -76,10 +82,14 @@ def cut_array(cell, name, x1, y1, x2, y2, size, space, dense_space=None):
     return len(xs) * len(ys)
 
 
-def contacts(cell, x1, y1, x2, y2):
-    """Cont array in a box that already holds the enclosures."""
-    return cut_array(cell, "Cont", x1, y1, x2, y2, RULES["Cnt.a"], RULES["Cnt.b"],
-                     RULES["Cnt.b1"])
+def cut(cell, name, x, y, size):
+    """One square cut centred at (x, y)."""
+    half = size / 2
+    return box(cell, name, x - half, y - half, x + half, y + half)
+
+
+def contact(cell, x, y):
+    return cut(cell, "Cont", x, y, RULES["Cnt.a"])
 
 
 def via_stack(cell, bottom, top, x1, y1, x2, y2):
@@ -121,6 +131,3 @@ def via_stack(cell, bottom, top, x1, y1, x2, y2):
                       y2 - enclosure, size, space)
     return x1, y1, x2, y2
 
-
-def bbox_um(cell):
-    return cell.dbbox()

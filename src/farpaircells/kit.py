@@ -30,6 +30,7 @@ LAYERS = {
     "Cont":     (6, 0),
     "nSD":      (7, 0),
     "Metal1":   (8, 0),
+    "Metal1.pin":  (8, 2),
     "Metal1.text": (8, 25),
     "Metal2":   (10, 0),
     "Metal2.text": (10, 25),
@@ -37,6 +38,7 @@ LAYERS = {
     "Via1":     (19, 0),
     "Via2":     (29, 0),
     "Metal3":   (30, 0),
+    "Metal3.pin":  (30, 2),
     "Metal3.text": (30, 25),
     "NWell":    (31, 0),
 }

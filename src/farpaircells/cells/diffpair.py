@@ -175,7 +175,7 @@ def draw(layout, pair):
                 geo.box(top, "GatPoly", gate.left, y0 + finger, gate.right, py2)
                 cy = y0 + finger + CONT_OFFSET + half_cont
             geo.box(top, "GatPoly", centre - half_pad, py1, centre + half_pad, py2)
-            geo.box(top, "Cont", centre - half_cont, cy - half_cont, centre + half_cont, cy + half_cont)
+            geo.contact(top, centre, cy)
             if index in (0, gates - 1):
                 geo.box(top, "Metal1", centre - 0.13, y0 - GATE_BUS[1], centre + 0.13, y0 - GATE_BUS[0])
 
@@ -207,16 +207,14 @@ def draw(layout, pair):
         for net, y in (("gp", y0 - (GATE_BUS[0] + GATE_BUS[1]) / 2),
                        ("gn", y0 + finger + (GATE_BUS[0] + GATE_BUS[1]) / 2)):
             x = strap_x[net] + STRAP_WIDTH / 2
-            geo.box(top, "Via1", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-            geo.box(top, "Metal2", x - 0.29, y - 0.145, x + 0.29, y + 0.145)
-            geo.box(top, "Via2", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+            geo.via_stack(top, "Metal1", "Metal3", x - 0.29, y - 0.145, x + 0.29, y + 0.145)
 
     # Metal3 straps over every row
     bottom = -GATE_BUS[1] - 0.05
     ceiling = (pair.rows - 1) * row_pitch + finger + GATE_BUS[1] + 0.05
     for net, x in strap_x.items():
         geo.box(top, "Metal3", x, bottom, x + STRAP_WIDTH, ceiling)
-        geo.label(top, "Metal3", x + STRAP_WIDTH / 2, ceiling - 0.15, net)
+        geo.pin(top, "Metal3", x, ceiling - 0.30, x + STRAP_WIDTH, ceiling, net)
 
     # guard ring and dummy gate ties
     content = top.dbbox()

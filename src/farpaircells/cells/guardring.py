@@ -87,11 +87,11 @@ def draw(cell, ring, x0=0.0, y0=0.0, label=True):
     edge = inset - half
     for y in (y1 + inset, ring.height + inset):
         for x in contact_centres(x1 + edge, x2 - edge, ring.pitch):
-            geo.box(cell, "Cont", x0 + x - half, y0 + y - half, x0 + x + half, y0 + y + half)
+            geo.contact(cell, x0 + x, y0 + y)
     gap = RULES["Cnt.b"] + half
     for x in (x1 + inset, ring.width + inset):
         for y in contact_centres(0.0 + gap - half, ring.height - gap + half, ring.pitch):
-            geo.box(cell, "Cont", x0 + x - half, y0 + y - half, x0 + x + half, y0 + y + half)
+            geo.contact(cell, x0 + x, y0 + y)
 
     if label:
         geo.label(cell, "Metal1", x0 + x1 + inset, y0 + y1 + inset, ring.net)
@@ -151,10 +151,9 @@ def draw_test(layout, test):
                     key=lambda b: b.left)
     centre = x0 + (gate.left + gate.right) / 2
     half_pad = (RULES["Cnt.a"] + 2 * RULES["Cnt.d"]) / 2
-    half = RULES["Cnt.a"] / 2
     geo.box(top, "GatPoly", x0 + gate.left, y0 - 0.48, x0 + gate.right, y0)
     geo.box(top, "GatPoly", centre - half_pad, y0 - 0.48, centre + half_pad, y0 - 0.18)
-    geo.box(top, "Cont", centre - half, y0 - 0.41, centre + half, y0 - 0.25)
+    geo.contact(top, centre, y0 - 0.33)
     geo.box(top, "Metal1", centre - 0.20, y0 - 0.475, centre + 0.20, y0 - 0.185)
     geo.label(top, "Metal1", centre, y0 - 0.33, "g")
     for strip, net in zip(strips, ("s", "d")):

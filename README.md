@@ -20,10 +20,6 @@ virtual environment in build/venv on first use.
     make test       # pytest
     make            # every layout and netlist, then every signoff run
 
-`make gds` writes the test cells alone (build/gds/CELL.gds and
-cells/CELL.spice), and `make check-guardring` runs the guard-ring check on
-them.
-
 ## 2 Required tools
 
 The tools below must be on the PATH, with the ihp-sg13g2 kit under
@@ -53,7 +49,7 @@ The repository is laid out as follows.
 | src/farpaircells/geometry.py | drawing helpers                              |
 | src/farpaircells/cells/    | one generator per primitive                    |
 | src/farpaircells/checks/   | the guard-ring check                           |
-| cells/                     | generated subcircuits (written by `make gds`)  |
+| cells/                     | subcircuits written by the generators          |
 | benches/                   | ngspice decks that signoff runs                |
 | signoff/                   | sign-off configurations, locked limits, pending |
 | tests/                     | pytest, own inputs in tests/cases/, planted faults in tests/faults/ |
