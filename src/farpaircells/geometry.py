@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------
 
 import math
+from pathlib import Path
 
 import klayout.db as db
 
@@ -131,3 +132,12 @@ def via_stack(cell, bottom, top, x1, y1, x2, y2):
                       y2 - enclosure, size, space)
     return x1, y1, x2, y2
 
+
+
+def write_cell(layout, cell, netlist, gds_folder, spice_folder):
+    """Write CELL.gds and CELL.spice once both are drawn and written out."""
+    Path(gds_folder).mkdir(parents=True, exist_ok=True)
+    Path(spice_folder).mkdir(parents=True, exist_ok=True)
+    layout.write(str(Path(gds_folder) / f"{cell.name}.gds"))
+    (Path(spice_folder) / f"{cell.name}.spice").write_text(netlist)
+    return cell

@@ -3,7 +3,6 @@
 # ----------------------------------------------------------------------
 
 from dataclasses import dataclass
-from pathlib import Path
 
 import klayout.db as db
 
@@ -269,12 +268,6 @@ SIZES = [
 
 def write(pair, gds_folder, spice_folder):
     """Write CELL.gds and CELL.spice; nothing is written for bad parameters."""
-    pair.check()
     layout = geo.new_layout()
     cell = draw(layout, pair)
-    netlist = subcircuit(pair)
-    Path(gds_folder).mkdir(parents=True, exist_ok=True)
-    Path(spice_folder).mkdir(parents=True, exist_ok=True)
-    layout.write(str(Path(gds_folder) / f"{pair.name}.gds"))
-    (Path(spice_folder) / f"{pair.name}.spice").write_text(netlist)
-    return cell
+    return geo.write_cell(layout, cell, subcircuit(pair), gds_folder, spice_folder)

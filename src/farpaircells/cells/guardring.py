@@ -173,14 +173,6 @@ def test_subcircuit(test):
 
 def write(test, gds_folder, spice_folder):
     """Write CELL.gds and CELL.spice; nothing is written for bad parameters."""
-    from pathlib import Path
-
-    test.ring.check()
     layout = geo.new_layout()
     cell = draw_test(layout, test)
-    netlist = test_subcircuit(test)
-    Path(gds_folder).mkdir(parents=True, exist_ok=True)
-    Path(spice_folder).mkdir(parents=True, exist_ok=True)
-    layout.write(str(Path(gds_folder) / f"{test.name}.gds"))
-    (Path(spice_folder) / f"{test.name}.spice").write_text(netlist)
-    return cell
+    return geo.write_cell(layout, cell, test_subcircuit(test), gds_folder, spice_folder)
