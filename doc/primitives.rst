@@ -94,8 +94,10 @@ are listed in section 2.4 (A is the ``p`` device).
 
 Gates of the ``p`` device and the dummies are contacted below their row,
 gates of the ``n`` device above it, each on a Metal1 gate bus. Three Metal2
-buses run along every row over the diffusion (``tail``, ``dp``, ``dn``),
-with a Via1 on each strip of their own net. Five Metal3 straps (``gp``,
+buses run along every row over the diffusion, with a Via1 on each strip of
+their own net. From the bottom they carry ``dn``, ``tail`` and ``dp``, so
+that each drain bus has the tail on one side and the other device's gate
+bus on the other, and the wiring of the two halves is the same. Five Metal3 straps (``gp``,
 ``dp``, ``tail``, ``dn``, ``gn``) join the rows and carry the port labels.
 The guard ring of section 1 surrounds the pair 0.6 um clear of its routing,
 and Metal1 ties run from the dummy gates to the ring.
@@ -219,6 +221,27 @@ of the core block must therefore treat 0.19 mS/um at 20 uA/um as the
 device's real value at that corner, not as a margin. With 40 samples the
 sigma of the offset is itself uncertain by about 11 % (one sigma), which
 is of the order of the spread between the four sizes.
+
+2.8 Extracted wiring
+--------------------
+
+The coupling capacitances below were read from the extracted netlists of
+the same run (build/signoff/primitives/netlists). A drain's coupling to its
+own gate adds to the device's Cgd, and its coupling to the other gate
+neutralizes part of it, so the core block's capacitor must cancel the
+difference. Both halves agree within 0.2 %.
+
+==================  ===========  ===========  ===========  ===========  ============
+cell                dp-gp (fF)   dn-gn (fF)   dp-gn (fF)   dn-gp (fF)   d-tail (fF)
+==================  ===========  ===========  ===========  ===========  ============
+diffpair_w8_nf4     0.524        0.515        0.202        0.183        2.55
+diffpair_w60_nf24   2.834        2.838        0.984        0.988        15.48
+diffpair_w80_nf32   3.172        3.168        1.232        1.228        19.59
+==================  ===========  ===========  ===========  ===========  ============
+
+An earlier bus order (``tail``, ``dp``, ``dn``) gave 15.4 fF from ``dp`` to
+the tail and 9.0 fF from ``dn`` in the 60 um pair, and 7.3 fF between the
+drains, which unbalanced the two drain poles.
 
 3 Planted fault
 ===============

@@ -142,7 +142,7 @@ def draw(layout, pair):
     span = 3 * BUS_WIDTH + 2 * RULES["Mn.b"]
     first = geo.snap((finger - span) / 2)
     bus_y = {net: geo.snap(first + k * (BUS_WIDTH + RULES["Mn.b"]))
-             for k, net in enumerate(["tail", "dp", "dn"])}
+             for k, net in enumerate(["dn", "tail", "dp"])}
 
     # strap positions along x
     nets = ["gp", "dp", "tail", "dn", "gn"]
