@@ -229,7 +229,8 @@ The coupling capacitances below were read from the extracted netlists of
 the same run (build/signoff/primitives/netlists). A drain's coupling to its
 own gate adds to the device's Cgd, and its coupling to the other gate
 neutralizes part of it, so the core block's capacitor must cancel the
-difference. Both halves agree within 0.2 %.
+difference. The halves of the 60 um and 80 um pairs agree within 0.2 %,
+and those of the single-row 8 um pair within 2 %.
 
 ==================  ===========  ===========  ===========  ===========  ============
 cell                dp-gp (fF)   dn-gn (fF)   dp-gn (fF)   dn-gp (fF)   d-tail (fF)
