@@ -136,7 +136,8 @@ parameter   meaning                                refused when
 ``l``       channel length, um                     under Gat.a1 (0.13 um), off the 5 nm grid
 finger      ``w / nf``                             off the 10 nm grid, under Act.a (0.15 um),
                                                    or under 1.22 um for the three Metal2 buses
-units       ``nf / (2 rows)``                      not an integer, or odd with an odd row count
+units       ``nf / (2 rows)``                      not an integer, odd with an odd row count,
+                                                   or too few for the five Metal3 straps
 ==========  =====================================  =========================================
 
 The 10 nm finger grid follows from the kit's PCell, which draws fingers

@@ -43,6 +43,7 @@ BAD = [
     (dict(w=8.0, nf=4, rows=1, l=0.12), "Gat.a1"),
     (dict(w=8.0, nf=4, rows=1, l=0.1325), "grid"),
     (dict(w=12.0, nf=6, rows=2), "cannot be common-centroid"),
+    (dict(w=8.0, nf=4, rows=2), "Metal3 straps"),
     (dict(w=6.0, nf=3, rows=1), "cannot be common-centroid"),
     (dict(w=12.0, nf=6, rows=3), "cannot be common-centroid"),
 ]
@@ -55,6 +56,16 @@ def test_bad_parameters_raise_and_write_nothing(values, words, tmp_path):
         diffpair.write(pair, tmp_path / "gds", tmp_path / "cells")
     assert not (tmp_path / "gds").exists()
     assert not (tmp_path / "cells").exists()
+
+
+@pytest.mark.parametrize("pair", diffpair.SIZES, ids=lambda p: p.name)
+def test_gate_bus_span_matches_the_pcell(pair):
+    layout = geo.new_layout()
+    cell = diffpair.draw(layout, pair)
+    mos = next(layout.cell(index) for index in cell.each_child_cell())
+    gates = sorted(shape.dbox.center().x for shape in mos.shapes(geo.layer(layout, "GatPoly")).each())
+    drawn = gates[-2] - gates[1] + 2 * diffpair.GATE_PAD
+    assert diffpair.gate_bus_span(pair) == pytest.approx(drawn, abs=1e-6)
 
 
 def test_least_finger_just_passes():

@@ -21,6 +21,8 @@ BUS_WIDTH = 0.20                    # Metal2 source and drain buses
 STRAP_WIDTH = 0.30                  # Metal3 straps between rows
 STRAP_SPACE = 0.40
 RING_CLEARANCE = 0.60               # routed pair to the ring's inner edge
+GATE_PAD = 0.13                     # Metal1 half width over a poly contact
+VIA_PAD = 0.29                      # half width of a gate bus via landing
 
 
 @dataclass(frozen=True)
@@ -69,6 +71,10 @@ class DiffPair:
         if self.rows % 2 and self.units % 2:
             raise RuleError(f"diffpair: {self.nf} fingers in {self.rows} rows cannot be "
                             f"common-centroid (an odd row count needs an even unit count per row)")
+        if strap_span() > gate_bus_span(self) + 1e-9:
+            raise RuleError(f"diffpair: {self.units} unit(s) per row leave a gate bus of "
+                            f"{gate_bus_span(self):.2f} um, under the {strap_span():.2f} um "
+                            f"that the five Metal3 straps need (use fewer rows)")
 
     @property
     def name(self):
@@ -79,6 +85,20 @@ class DiffPair:
 def least_finger():
     """Three Metal2 buses and their spaces over one row."""
     return 3 * BUS_WIDTH + 2 * RULES["Mn.b"] + 2 * 0.10
+
+
+def gate_pitch(pair):
+    """Finger pitch of the kit's nmos PCell."""
+    return pair.l + RULES["Cnt.a"] + 2 * RULES["Cnt.f"]
+
+
+def gate_bus_span(pair):
+    return (4 * pair.units - 1) * gate_pitch(pair) + 2 * GATE_PAD
+
+
+def strap_span():
+    """Five straps and the via landing that overhangs the outer ones."""
+    return 5 * STRAP_WIDTH + 4 * STRAP_SPACE + 2 * (VIA_PAD - STRAP_WIDTH / 2)
 
 
 def device(pair, row, unit):
@@ -129,14 +149,13 @@ def draw(layout, pair):
     top = layout.create_cell(pair.name)
     gates = 4 * pair.units + 2
     mos = _pcell(layout, pair, gates)
-    poly = [b for b in _sorted_boxes(mos, "GatPoly")]
-    strips = [b for b in _sorted_boxes(mos, "Metal1")]
+    poly = _sorted_boxes(mos, "GatPoly")
+    strips = _sorted_boxes(mos, "Metal1")
     if len(poly) != gates or len(strips) != gates + 1:
         raise kit.KitError(f"nmos PCell drew {len(poly)} gates and {len(strips)} strips "
                            f"for ng={gates}")
     finger = pair.finger
     row_pitch = geo.snap(finger + 2 * GATE_BUS[1] + RULES["Gat.b"] + 0.10)
-    length = strips[-1].right + 0.07
 
     # buses inside each row, centred
     span = 3 * BUS_WIDTH + 2 * RULES["Mn.b"]
@@ -147,9 +166,8 @@ def draw(layout, pair):
     # strap positions along x
     nets = ["gp", "dp", "tail", "dn", "gn"]
     pitch = STRAP_WIDTH + STRAP_SPACE
-    lo = poly[1].left
-    hi = poly[-2].right
-    start = geo.snap((lo + hi) / 2 - (len(nets) * pitch - STRAP_SPACE) / 2)
+    middle = (poly[1].left + poly[-2].right) / 2
+    start = geo.snap(middle - (len(nets) * pitch - STRAP_SPACE) / 2)
     strap_x = {net: geo.snap(start + k * pitch) for k, net in enumerate(nets)}
 
     half_pad = (RULES["Cnt.a"] + 2 * RULES["Cnt.d"]) / 2
@@ -176,11 +194,12 @@ def draw(layout, pair):
             geo.box(top, "GatPoly", centre - half_pad, py1, centre + half_pad, py2)
             geo.contact(top, centre, cy)
             if index in (0, gates - 1):
-                geo.box(top, "Metal1", centre - 0.13, y0 - GATE_BUS[1], centre + 0.13, y0 - GATE_BUS[0])
+                geo.box(top, "Metal1", centre - GATE_PAD, y0 - GATE_BUS[1], centre + GATE_PAD,
+                        y0 - GATE_BUS[0])
 
         # gate buses
-        bus_lo = (poly[1].left + poly[1].right) / 2 - 0.13
-        bus_hi = (poly[-2].left + poly[-2].right) / 2 + 0.13
+        bus_lo = (poly[1].left + poly[1].right) / 2 - GATE_PAD
+        bus_hi = (poly[-2].left + poly[-2].right) / 2 + GATE_PAD
         geo.box(top, "Metal1", bus_lo, y0 - GATE_BUS[1], bus_hi, y0 - GATE_BUS[0])
         geo.box(top, "Metal1", bus_lo, y0 + finger + GATE_BUS[0], bus_hi, y0 + finger + GATE_BUS[1])
 
@@ -206,7 +225,7 @@ def draw(layout, pair):
         for net, y in (("gp", y0 - (GATE_BUS[0] + GATE_BUS[1]) / 2),
                        ("gn", y0 + finger + (GATE_BUS[0] + GATE_BUS[1]) / 2)):
             x = strap_x[net] + STRAP_WIDTH / 2
-            geo.via_stack(top, "Metal1", "Metal3", x - 0.29, y - 0.145, x + 0.29, y + 0.145)
+            geo.via_stack(top, "Metal1", "Metal3", x - VIA_PAD, y - 0.145, x + VIA_PAD, y + 0.145)
 
     # Metal3 straps over every row
     bottom = -GATE_BUS[1] - 0.05
