@@ -66,7 +66,8 @@ guardring_20x12_r1       20 x 12      1.00    0.40     310.2
 ``python -m farpaircells.checks.guardring FILE.gds ...`` (``make
 check-guardring`` on every test cell) judges the ring in a GDS. The p+ tap
 (Activ in pSD, not in nSD) and the Metal1 ring must each form one closed
-loop whose hole holds every gate of the cell. Every point of the tap loop
+loop with every gate of the cell inside its outer edge. A strap across the
+hole, which splits it in two, is allowed. Every point of the tap loop
 must lie within 1 um of a contact under the Metal1 loop, and the Metal1
 loop must carry exactly one label, which must name a supply net (vss, vdd,
 gnd, avss, avdd, dvss or dvdd). The last line is ``guardring: PASS`` or

@@ -111,6 +111,35 @@ def test_metal_stub_joined_from_inside_passes(tmp_path):
     assert check(write(layout, tmp_path)).passed
 
 
+@pytest.mark.parametrize("layers", [("Metal1",), ("Activ", "pSD", "Metal1")])
+def test_strap_across_the_hole_passes(tmp_path, layers):
+    """A strap from side to side splits the hole, with a device in each half."""
+    layout, cell, ring = ring_cell(guardring.Ring(8.0, 3.0), centre=False)
+    device(cell, 2.0, 1.5)
+    device(cell, 6.0, 1.5)
+    for name in layers:
+        geo.box(cell, name, 3.8, -0.1, 4.2, ring.height + 0.1)
+    if "Activ" in layers:
+        for y in (0.5, 1.0, 1.5, 2.0, 2.5):
+            geo.contact(cell, 4.0, y)
+    assert check(write(layout, tmp_path)).passed
+
+
+def test_strap_across_an_open_ring_fails(tmp_path):
+    layout, cell, ring = ring_cell(guardring.Ring(8.0, 3.0), centre=False)
+    device(cell, 2.0, 1.5)
+    device(cell, 6.0, 1.5)
+    geo.box(cell, "Metal1", 3.8, -0.1, 4.2, ring.height + 0.1)
+    cut(cell, "Metal1", db.Box(geo.dbu(-1.0), geo.dbu(0.5), geo.dbu(0.1), geo.dbu(0.505)))
+    assert failed_with(check(write(layout, tmp_path)), "Metal1")
+
+
+def test_metal_over_a_gate_passes(tmp_path):
+    layout, cell, ring = ring_cell()
+    geo.box(cell, "Metal1", 0.0, ring.height / 2 - 0.1, ring.width / 2 + 0.2, ring.height / 2 + 0.1)
+    assert check(write(layout, tmp_path)).passed
+
+
 @pytest.mark.parametrize("name, word", [("Activ", "p+ tap"), ("Metal1", "Metal1")])
 def test_corner_touch_does_not_close_the_ring(tmp_path, name, word):
     layout, cell, ring = ring_cell()
@@ -198,6 +227,37 @@ def test_contacts_missing_from_one_side_pass_at_long_reach(tmp_path):
     layout, cell, ring = ring_cell(guardring.Ring(5.0, 4.0))
     strip_right_contacts(cell, ring)
     assert check(write(layout, tmp_path), reach=3.0).passed
+
+
+def farthest_from_contacts(cell):
+    """Largest distance from the ring's tap to a contact, by sampling on a 10 nm grid."""
+    import numpy
+
+    tap = (db.Region(cell.shapes(layer(cell, "Activ")))
+           & db.Region(cell.shapes(layer(cell, "pSD")))).merged()
+    boxes = numpy.array([[shape.box.left, shape.box.bottom, shape.box.right, shape.box.top]
+                         for shape in cell.shapes(layer(cell, "Cont")).each()], dtype=float)
+    worst = 0.0
+    for polygon in tap.decompose_trapezoids_to_region().each():
+        box = polygon.bbox()
+        xs = numpy.arange(box.left, box.right + 1, 10, dtype=float)
+        ys = numpy.arange(box.bottom, box.top + 1, 10, dtype=float)
+        grid_x, grid_y = numpy.meshgrid(xs, ys)
+        points_x, points_y = grid_x.ravel()[:, None], grid_y.ravel()[:, None]
+        dx = numpy.maximum(numpy.maximum(boxes[:, 0] - points_x, points_x - boxes[:, 2]), 0)
+        dy = numpy.maximum(numpy.maximum(boxes[:, 1] - points_y, points_y - boxes[:, 3]), 0)
+        worst = max(worst, numpy.sqrt(dx * dx + dy * dy).min(axis=1).max())
+    return worst * cell.layout().dbu
+
+
+@pytest.mark.parametrize("pitch", [0.6, 1.5])
+def test_reach_just_past_the_farthest_point(tmp_path, pitch):
+    layout, cell, ring = ring_cell(guardring.Ring(6.0, 4.0, ring=0.36, pitch=pitch))
+    path = write(layout, tmp_path)
+    farthest = farthest_from_contacts(cell)
+    assert farthest > 0.1
+    assert check(path, reach=farthest * 1.03).passed
+    assert failed_with(check(path, reach=farthest * 0.97), "from a contact")
 
 
 def test_no_contacts_fail(tmp_path):

@@ -86,18 +86,23 @@ def flat_texts(layout, top, name):
 # ----------------------------------------------------------------------
 
 def loops(region, gates):
-    """Polygons of region with a hole that holds every gate, innermost first."""
+    """Closed polygons of region whose outline holds every gate, innermost first.
+
+    A polygon counts when it has a hole and every gate lies inside its outer
+    edge. A strap across the hole splits it in two and still counts, while an
+    open ring has no hole round the gates and fails.
+    """
     found = []
     most = 0
     for polygon in region.each_merged():
-        for number in range(polygon.holes()):
-            hole = db.Region(db.Polygon(list(polygon.each_point_hole(number))))
-            inside = gates.inside(hole).count()
-            most = max(most, inside)
-            if (gates - hole).is_empty():
-                found.append((hole.area(), db.Region(polygon), hole))
+        if polygon.holes() == 0:
+            continue
+        outline = db.Region(db.Polygon(list(polygon.each_point_hull())))
+        most = max(most, gates.inside(outline).count())
+        if (gates - outline).is_empty():
+            found.append((outline.area(), db.Region(polygon)))
     found.sort(key=lambda item: item[0])
-    return [(loop, hole) for _, loop, hole in found], most
+    return [loop for _, loop in found], most
 
 
 def disc(radius):
@@ -132,10 +137,10 @@ def judge_ring(tap_loop, metal, contacts, texts, gates, supplies, reach, unit):
     candidates.min_coherence = True
     metal_loops, most = loops(candidates, gates)
     if metal_loops:
-        ring_metal = metal_loops[0][0]
+        ring_metal = metal_loops[0]
     else:
         findings.append(f"Metal1 forms no closed loop round the {plural(count, 'gate')}, "
-                        f"its best hole holds {most}")
+                        f"its best loop holds {most}")
         ring_metal = candidates if tap_loop is not None else None
 
     # contacts along the tap loop
@@ -201,7 +206,7 @@ def check(path, cell=None, supplies=SUPPLIES, reach=REACH):
 
     # each tap loop in turn
     judged = []
-    for tap_loop, _ in tap_loops or [(None, None)]:
+    for tap_loop in tap_loops or [None]:
         findings, net = judge_ring(tap_loop, regions["Metal1"], regions["Cont"], texts, gates,
                                    supplies, reach, unit)
         if tap_loop is not None and not findings:
@@ -214,7 +219,7 @@ def check(path, cell=None, supplies=SUPPLIES, reach=REACH):
 
     if not tap_loops:
         result.messages.append(f"p+ tap forms no closed loop round the "
-                               f"{plural(gates.count(), 'gate')}, its best hole holds {most}")
+                               f"{plural(gates.count(), 'gate')}, its best loop holds {most}")
     result.messages.extend(judged[0])
     return result
 
