@@ -65,9 +65,9 @@ the whole machine.
 
 | step                                  | 2 cores | 8 cores |
 |---------------------------------------|---------|---------|
-| install and `make test`               | 9 s     | 10 s    |
+| install and `make test`               | 10 s    | 10 s    |
 | `make gds`                            |         | 0.4 s   |
 | `signoff run signoff/primitives.toml` |         | 8.7 s   |
 | `signoff run signoff/lna.toml`        |         | 0.5 s   |
-| `make` (the three steps above)        | 28 s    |         |
-| whole `.ci/run`                       | 37 s    |         |
+| `make` (the three steps above)        | 26 s    |         |
+| whole `.ci/run`                       | 36 s    |         |
