@@ -8,8 +8,11 @@ cells/CELL.spice in one call. Every test cell is signed off by
 ``signoff run signoff/primitives.toml``: zero DRC errors in the kit's
 KLayout deck, an LVS match by Magic and netgen, and the characterisation
 rows below on the extracted netlist at the seven corners of the
-specification. Figures quoted here come from the run of 2026-12-22 on the
-revision that added this page (build/signoff/primitives/report.json).
+specification. Figures quoted here come from ``signoff run
+signoff/primitives.toml`` of 2026-12-22 on the revision that set the bus
+order of section 2.1 (its report.json and extracted netlists under
+build/signoff/primitives), and the later runs of that day gave the same
+figures.
 
 1 Guard ring
 ============
