@@ -50,3 +50,15 @@ def test_cut_positions_keep_the_space():
     assert len(centres) == 6
     assert min(gaps) >= space - 1e-9
     assert centres[0] - size / 2 >= 0.0 and centres[-1] + size / 2 <= 2.0
+
+
+@pytest.mark.parametrize("side, count, space", [(0.8, 2, "V1.b"), (2.0, 4, "V1.b1")])
+def test_via_stack_spacing(side, count, space):
+    layout = geo.new_layout()
+    cell = layout.create_cell("vias")
+    geo.via_stack(cell, "Metal1", "Metal3", 0.0, 0.0, side, side)
+    for via in ("Via1", "Via2"):
+        lefts = sorted({round(shape.dbox.left, 3) for shape in cell.shapes(geo.layer(layout, via)).each()})
+        gaps = [b - a - kit.RULES["V1.a"] for a, b in zip(lefts, lefts[1:])]
+        assert len(lefts) == count
+        assert min(gaps) >= kit.RULES[space] - 1e-9

@@ -69,11 +69,11 @@ def cut_positions(start, stop, size, space):
     return [snap(first + k * (size + space)) for k in range(count)]
 
 
-def cut_array(cell, name, x1, y1, x2, y2, size, space, dense_space=None):
-    """Square cuts centred in the box; the dense spacing applies past 4 x 4."""
+def cut_array(cell, name, x1, y1, x2, y2, size, space, dense_space=None, dense_after=3):
+    """Square cuts centred in the box, at the dense spacing past dense_after squared."""
     xs = cut_positions(x1, x2, size, space)
     ys = cut_positions(y1, y2, size, space)
-    if dense_space and len(xs) > 4 and len(ys) > 4:
+    if dense_space and len(xs) > dense_after and len(ys) > dense_after:
         xs = cut_positions(x1, x2, size, dense_space)
         ys = cut_positions(y1, y2, size, dense_space)
     half = size / 2
@@ -121,21 +121,16 @@ def via_stack(cell, bottom, top, x1, y1, x2, y2):
             my1, my2 = my1 - grow / 2 - kit.GRID, my2 + grow / 2 + kit.GRID
         box(cell, metal, mx1, my1, mx2, my2)
         if index < high:
-            cut = kit.VIAS[metal]
-            space = RULES["V1.b"] if cut == "Via1" else RULES["Vn.b"]
-            dense = RULES["V1.b1"] if cut == "Via1" else RULES["Vn.b1"]
-            xs = cut_positions(x1 + enclosure, x2 - enclosure, size, space)
-            ys = cut_positions(y1 + enclosure, y2 - enclosure, size, space)
-            if len(xs) > 3 and len(ys) > 3:
-                space = dense
-            cut_array(cell, cut, x1 + enclosure, y1 + enclosure, x2 - enclosure,
-                      y2 - enclosure, size, space)
+            via = kit.VIAS[metal]
+            space = RULES["V1.b"] if via == "Via1" else RULES["Vn.b"]
+            dense = RULES["V1.b1"] if via == "Via1" else RULES["Vn.b1"]
+            cut_array(cell, via, x1 + enclosure, y1 + enclosure, x2 - enclosure,
+                      y2 - enclosure, size, space, dense_space=dense, dense_after=3)
     return x1, y1, x2, y2
 
 
-
 def write_cell(layout, cell, netlist, gds_folder, spice_folder):
-    """Write CELL.gds and CELL.spice once both are drawn and written out."""
+    """Write CELL.gds and CELL.spice into their folders."""
     Path(gds_folder).mkdir(parents=True, exist_ok=True)
     Path(spice_folder).mkdir(parents=True, exist_ok=True)
     layout.write(str(Path(gds_folder) / f"{cell.name}.gds"))

@@ -66,7 +66,6 @@ RULES = {
     "LU.b":    20.0,    # N+Activ in PWell to a substrate tie, max
     "Cnt.a":   0.16,    # Cont width, exact
     "Cnt.b":   0.18,    # Cont space
-    "Cnt.b1":  0.20,    # Cont space, arrays over 4 x 4
     "Cnt.c":   0.07,    # Activ enclosure of Cont
     "Cnt.d":   0.07,    # GatPoly enclosure of Cont
     "Cnt.e":   0.14,    # Cont on GatPoly space to Activ
