@@ -4,7 +4,8 @@
 * 60 um stage-1 pair), drains held 0.36 V under the supply as behind the
 * stage-1 load, gates at 0.7 V common mode. A differential sweep of
 * +-20 mV gives gm at balance and the input offset where the two drain
-* currents are equal.
+* currents are equal. Without mismatch that offset is the systematic one
+* that the wiring's resistance leaves.
 
 .param vcm=0.7 vload=0.36 idens=20u
 
@@ -52,7 +53,12 @@ let avt_w8 = vos8 * 1e3 * sqrt(8 * 0.13)
 let avt_w16 = vos16 * 1e3 * sqrt(16 * 0.13)
 let avt_w60 = vos60 * 1e3 * sqrt(60 * 0.13)
 let avt_w80 = vos80 * 1e3 * sqrt(80 * 0.13)
+let vos_w8 = abs(vos8) * 1e3
+let vos_w16 = abs(vos16) * 1e3
+let vos_w60 = abs(vos60) * 1e3
+let vos_w80 = abs(vos80) * 1e3
 print gmw_w8 gmw_w16 gmw_w60 gmw_w80
 print avt_w8 avt_w16 avt_w60 avt_w80
+print vos_w8 vos_w16 vos_w60 vos_w80
 .endc
 .end

@@ -71,9 +71,9 @@ class DiffPair:
         if self.rows % 2 and self.units % 2:
             raise RuleError(f"diffpair: {self.nf} fingers in {self.rows} rows cannot be "
                             f"common-centroid (an odd row count needs an even unit count per row)")
-        if strap_span() > gate_bus_span(self) + 1e-9:
+        if strap_span(self) > gate_bus_span(self) + 1e-9:
             raise RuleError(f"diffpair: {self.units} unit(s) per row leave a gate bus of "
-                            f"{gate_bus_span(self):.2f} um, under the {strap_span():.2f} um "
+                            f"{gate_bus_span(self):.2f} um, under the {strap_span(self):.2f} um "
                             f"that the five Metal3 straps need (use fewer rows)")
 
     @property
@@ -96,9 +96,18 @@ def gate_bus_span(pair):
     return (4 * pair.units - 1) * gate_pitch(pair) + 2 * GATE_PAD
 
 
-def strap_span():
+def strap_pitch(pair):
+    """One finger pitch in a single row, so every strap lies over its own strip."""
+    return gate_pitch(pair) if pair.rows == 1 else STRAP_WIDTH + STRAP_SPACE
+
+
+def gate_via_pad(pair):
+    return STRAP_WIDTH / 2 if pair.rows == 1 else VIA_PAD
+
+
+def strap_span(pair):
     """Five straps and the via landing that overhangs the outer ones."""
-    return 5 * STRAP_WIDTH + 4 * STRAP_SPACE + 2 * (VIA_PAD - STRAP_WIDTH / 2)
+    return 4 * strap_pitch(pair) + STRAP_WIDTH + 2 * (gate_via_pad(pair) - STRAP_WIDTH / 2)
 
 
 def device(pair, row, unit):
@@ -164,10 +173,14 @@ def draw(layout, pair):
              for k, net in enumerate(["dn", "tail", "dp"])}
 
     # strap positions along x
+    # A single row has no second row with the devices exchanged, so a gate
+    # strap over a drain strip would couple one gate to one drain only. There
+    # the straps sit one finger pitch apart round the middle tail strip, which
+    # puts both gate straps over tail strips.
     nets = ["gp", "dp", "tail", "dn", "gn"]
-    pitch = STRAP_WIDTH + STRAP_SPACE
+    pitch = strap_pitch(pair)
     middle = (poly[1].left + poly[-2].right) / 2
-    start = geo.snap(middle - (len(nets) * pitch - STRAP_SPACE) / 2)
+    start = geo.snap(middle - 2 * pitch - STRAP_WIDTH / 2)
     strap_x = {net: geo.snap(start + k * pitch) for k, net in enumerate(nets)}
 
     half_pad = (RULES["Cnt.a"] + 2 * RULES["Cnt.d"]) / 2
@@ -222,10 +235,14 @@ def draw(layout, pair):
             x = strap_x[net]
             y = y0 + bus_y[net]
             geo.box(top, "Via2", x + 0.055, y + 0.005, x + 0.245, y + 0.195)
-        for net, y in (("gp", y0 - (GATE_BUS[0] + GATE_BUS[1]) / 2),
-                       ("gn", y0 + finger + (GATE_BUS[0] + GATE_BUS[1]) / 2)):
+        # The narrow landing of a single row is made tall enough for M1.d
+        # here, because the stack would grow it towards the strip ends.
+        pad = gate_via_pad(pair)
+        height = max(GATE_BUS[1] - GATE_BUS[0], kit.metal_area("Metal1") / (2 * pad))
+        for net, y1, y2 in (("gp", y0 - GATE_BUS[0] - height, y0 - GATE_BUS[0]),
+                            ("gn", y0 + finger + GATE_BUS[0], y0 + finger + GATE_BUS[0] + height)):
             x = strap_x[net] + STRAP_WIDTH / 2
-            geo.via_stack(top, "Metal1", "Metal3", x - VIA_PAD, y - 0.145, x + VIA_PAD, y + 0.145)
+            geo.via_stack(top, "Metal1", "Metal3", x - pad, y1, x + pad, y2)
 
     # Metal3 straps over every row
     bottom = -GATE_BUS[1] - 0.05
