@@ -13,8 +13,12 @@ from farpaircells import geometry as geo
 from farpaircells.cells import guardring
 from farpaircells.checks.guardring import GuardRingInputError, check, main
 
+from cases import guardring_cells
+
 SIZES = [(2.0, 1.5), (5.0, 3.0), (12.0, 8.0)]
 GAPS = [1, 5]               # database units, one unit and one grid step
+STACK = ["Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4", "Metal5",
+         "TopVia1", "TopMetal1", "TopVia2", "TopMetal2"]
 
 
 # ----------------------------------------------------------------------
@@ -84,10 +88,30 @@ def test_wide_ring_at_coarse_pitch_passes(tmp_path):
     assert check(write(layout, tmp_path)).passed
 
 
-def test_ring_from_a_subcell_passes(tmp_path):
-    layout, cell, _ = ring_cell()
+def subcell_ring(top_net=None):
+    """The ring cell placed in a new top cell, with a top-cell label on the ring if named."""
+    layout, cell, ring = ring_cell()
     top = layout.create_cell("top")
     top.insert(db.CellInstArray(cell.cell_index(), db.Trans(db.Point(7000, -3000))))
+    if top_net:
+        geo.label(top, "Metal1", 7.0 - ring.ring / 2, -3.0 + ring.height / 2, top_net)
+    return layout, cell, ring
+
+
+def test_ring_from_a_subcell_passes(tmp_path):
+    layout, _, _ = subcell_ring(top_net="vss")
+    assert check(write(layout, tmp_path)).passed
+
+
+def test_ring_from_a_subcell_with_only_its_own_label_fails(tmp_path):
+    layout, _, _ = subcell_ring()
+    result = check(write(layout, tmp_path))
+    assert failed_with(result, "reaches no ground pin of the top cell"), result.messages
+
+
+def test_subcell_labels_are_never_read(tmp_path):
+    layout, cell, ring = subcell_ring(top_net="vss")
+    geo.label(cell, "Metal1", ring.width + ring.ring / 2, ring.height / 2, "vdd")
     assert check(write(layout, tmp_path)).passed
 
 
@@ -173,17 +197,51 @@ def test_nsd_over_the_tap_fails(tmp_path):
 
 def test_signal_net_fails(tmp_path):
     layout, _, _ = ring_cell(guardring.Ring(5.0, 3.0, net="dp"))
-    assert failed_with(check(write(layout, tmp_path)), "not a supply")
+    assert failed_with(check(write(layout, tmp_path)), "not a ground")
 
 
-def test_signal_net_named_as_supply_passes(tmp_path):
+def test_signal_net_named_as_ground_passes(tmp_path):
     layout, _, _ = ring_cell(guardring.Ring(5.0, 3.0, net="dp"))
-    assert check(write(layout, tmp_path), supplies=["dp"]).passed
+    assert check(write(layout, tmp_path), grounds=["dp"]).passed
+
+
+def test_ring_on_vdd_fails(tmp_path):
+    layout, _, _ = ring_cell(guardring.Ring(5.0, 3.0, net="vdd"))
+    result = check(write(layout, tmp_path))
+    assert failed_with(result, "is on vdd, not a ground"), result.messages
+
+
+@pytest.mark.parametrize("net", ["vss", "gnd", "avss", "dvss"])
+def test_ground_names_pass(tmp_path, net):
+    layout, _, _ = ring_cell(guardring.Ring(5.0, 3.0, net=net))
+    assert check(write(layout, tmp_path)).passed
+
+
+@pytest.mark.parametrize("grounds", ["", " , "])
+def test_empty_ground_list_raises(tmp_path, grounds):
+    layout, _, _ = ring_cell()
+    with pytest.raises(GuardRingInputError):
+        check(write(layout, tmp_path), grounds=grounds)
 
 
 def test_missing_label_fails(tmp_path):
     layout, _, _ = ring_cell(label=False)
-    assert failed_with(check(write(layout, tmp_path)), "no Metal1 label")
+    assert failed_with(check(write(layout, tmp_path)), "no ground pin of the top cell")
+
+
+@pytest.mark.parametrize("name", ["Metal1.text", "Metal1.pin", "Metal1"])
+@pytest.mark.parametrize("net, passed", [("vss", True), ("vdd", False)])
+def test_label_on_each_metal1_datatype(tmp_path, name, net, passed):
+    layout, cell, ring = ring_cell(label=False)
+    spot = db.Trans(geo.dbu(-ring.ring / 2), geo.dbu(ring.height / 2))
+    cell.shapes(layer(cell, name)).insert(db.Text(net, spot))
+    assert check(write(layout, tmp_path)).passed is passed
+
+
+def test_label_on_another_metal_is_ignored(tmp_path):
+    layout, cell, ring = ring_cell(label=False)
+    geo.label(cell, "Metal2", -ring.ring / 2, ring.height / 2, "vss")
+    assert failed_with(check(write(layout, tmp_path)), "no ground pin of the top cell")
 
 
 @pytest.mark.parametrize("second", ["vdd", "avss"])
@@ -194,7 +252,7 @@ def test_two_supply_names_fail(tmp_path, second):
     assert failed_with(check(write(layout, tmp_path)), "several names")
 
 
-def test_supply_names_ignore_case(tmp_path):
+def test_ground_names_ignore_case(tmp_path):
     layout, _, _ = ring_cell(guardring.Ring(5.0, 3.0, net="VSS"))
     assert check(write(layout, tmp_path)).passed
 
@@ -203,6 +261,166 @@ def test_label_off_the_ring_is_ignored(tmp_path):
     layout, cell, ring = ring_cell()
     geo.label(cell, "Metal1", ring.width / 2, ring.height / 2, "dp")
     assert check(write(layout, tmp_path)).passed
+
+
+# ----------------------------------------------------------------------
+# Straps to a top-cell pin
+# ----------------------------------------------------------------------
+
+def strapped_ring(pin_metal, missing=None, pin_net="vss"):
+    """A subcell ring with its own vss label, strapped up the stack to a top-cell pin."""
+    layout, cell, ring = ring_cell()
+    top = layout.create_cell("top")
+    top.insert(db.CellInstArray(cell.cell_index(), db.Trans()))
+    x1, x2 = ring.width, ring.width + ring.ring + 1.0
+
+    # stub out of the right side
+    geo.box(top, "Metal1", x1, 1.2, x2, 1.8)
+
+    # stack at the stub's end, then a bar to the pin
+    for name in STACK[:STACK.index(pin_metal) + 1]:
+        if name == missing:
+            continue
+        if "Via" in name:
+            geo.box(top, name, x2 - 0.4, 1.4, x2 - 0.2, 1.6)
+        else:
+            geo.box(top, name, x2 - 0.6, 1.2, x2, 1.8)
+    geo.box(top, pin_metal, x2 - 0.6, 1.2, x2 + 2.0, 1.8)
+    geo.pin(top, pin_metal, x2 + 1.4, 1.2, x2 + 2.0, 1.8, pin_net)
+    return layout, top, ring
+
+
+def test_strap_through_via1_to_a_metal2_pin_passes(tmp_path):
+    layout, _, _ = strapped_ring("Metal2")
+    assert check(write(layout, tmp_path)).passed
+
+
+def test_strap_without_its_via1_fails(tmp_path):
+    layout, _, _ = strapped_ring("Metal2", missing="Via1")
+    result = check(write(layout, tmp_path))
+    assert failed_with(result, "reaches no ground pin of the top cell"), result.messages
+
+
+def test_via1_abutting_the_strap_fails(tmp_path):
+    layout, top, ring = strapped_ring("Metal2", missing="Via1")
+    x2 = ring.width + ring.ring + 1.0
+    geo.box(top, "Via1", x2, 1.4, x2 + 0.2, 1.6)
+    assert failed_with(check(write(layout, tmp_path)), "no ground pin of the top cell")
+
+
+@pytest.mark.parametrize("pin_metal", STACK[0::2])
+def test_pin_on_every_metal_passes(tmp_path, pin_metal):
+    layout, _, _ = strapped_ring(pin_metal)
+    assert check(write(layout, tmp_path)).passed
+
+
+@pytest.mark.parametrize("missing", STACK[1::2])
+def test_every_via_of_the_stack_is_needed(tmp_path, missing):
+    layout, _, _ = strapped_ring("TopMetal2", missing=missing)
+    assert failed_with(check(write(layout, tmp_path)), "no ground pin of the top cell")
+
+
+def test_strap_touching_a_corner_fails(tmp_path):
+    layout, cell, ring = ring_cell(label=False)
+    _, _, x2, y2 = ring.outer
+    geo.box(cell, "Metal1", x2, y2, x2 + 1.0, y2 + 1.0)
+    geo.pin(cell, "Metal1", x2 + 0.4, y2 + 0.4, x2 + 1.0, y2 + 1.0, "vss")
+    assert failed_with(check(write(layout, tmp_path)), "no ground pin of the top cell")
+
+
+def test_ground_strapped_to_a_signal_pin_is_a_short(tmp_path):
+    layout, top, ring = strapped_ring("Metal2", pin_net="dp")
+    geo.label(top, "Metal1", -ring.ring / 2, ring.height / 2, "vss")
+    result = check(write(layout, tmp_path))
+    assert failed_with(result, "a short between dp, vss"), result.messages
+
+
+def bottom_gap(cell, ring, width):
+    """A cut across the bottom side, between its two middle contacts."""
+    centres = sorted(shape.box.center().x for shape in cell.shapes(layer(cell, "Cont")).each()
+                     if shape.box.top <= 0)
+    half = len(centres) // 2
+    middle = (centres[half - 1] + centres[half]) // 2
+    return db.Box(middle, geo.dbu(-ring.ring - 0.1), middle + width, geo.dbu(0.1))
+
+
+def strapped_below(gap):
+    """Two straps and a bar below the ring, which close a loop round any gap between them."""
+    layout, cell, ring = ring_cell()
+    for x in (0.5, ring.width - 0.9):
+        geo.box(cell, "Metal1", x, -2.0, x + 0.4, -ring.ring / 2)
+    geo.box(cell, "Metal1", 0.5, -2.6, ring.width - 0.5, -2.0)
+    if gap:
+        cut(cell, "Metal1", bottom_gap(cell, ring, gap))
+    return layout
+
+
+def test_ring_strapped_twice_from_below_passes(tmp_path):
+    assert check(write(strapped_below(0), tmp_path)).passed
+
+
+def test_metal_gap_bridged_by_straps_outside_the_ring_fails(tmp_path):
+    result = check(write(strapped_below(1), tmp_path))
+    assert failed_with(result, "Metal1 forms no closed loop"), result.messages
+
+
+# ----------------------------------------------------------------------
+# Several rings
+# ----------------------------------------------------------------------
+
+def test_two_ringed_pairs_pass(tmp_path):
+    layout, _ = guardring_cells.two_pairs()
+    result = check(write(layout, tmp_path))
+    assert result.passed, result.messages
+    assert len(result.messages) == 2
+
+
+@pytest.mark.parametrize("which", [0, 1])
+@pytest.mark.parametrize("name, word", [
+    ("Activ", "p+ tap forms no closed loop round 10 gates of 20"),
+    ("pSD", "p+ tap forms no closed loop round 10 gates of 20"),
+    ("Metal1", "Metal1 forms no closed loop round the 10 gates"),
+])
+def test_one_opened_ring_of_two_fails(tmp_path, name, word, which):
+    layout, _ = guardring_cells.two_pairs(opened=name, which=which)
+    result = check(write(layout, tmp_path))
+    assert failed_with(result, word), result.messages
+    assert len(result.messages) == 1
+
+
+@pytest.mark.parametrize("which", [0, 1])
+def test_one_cut_strap_of_two_fails(tmp_path, which):
+    layout, _ = guardring_cells.two_pairs(strap_cut=True, which=which)
+    result = check(write(layout, tmp_path))
+    assert failed_with(result, "reaches no ground pin of the top cell"), result.messages
+    assert len(result.messages) == 1
+
+
+def nested_rings(stripped, between):
+    """A closed ring inside another, one of them stripped of its contacts."""
+    layout, cell, inner = ring_cell()
+    guardring.draw(cell, guardring.Ring(9.0, 7.0), -2.0, -2.0)
+    if between:
+        device(cell, inner.width / 2, -1.2)
+    x1, y1, x2, y2 = (geo.dbu(value) for value in inner.outer)
+    shapes = cell.shapes(layer(cell, "Cont"))
+    doomed = [shape for shape in shapes.each()
+              if db.Box(x1, y1, x2, y2).contains(shape.box.center()) == (stripped == "inner")]
+    for shape in doomed:
+        shapes.erase(shape)
+    return layout
+
+
+@pytest.mark.parametrize("stripped, between, passed", [
+    ("inner", False, False),
+    ("outer", False, True),
+    ("inner", True, False),
+    ("outer", True, False),
+])
+def test_each_gate_is_judged_by_its_innermost_ring(tmp_path, stripped, between, passed):
+    result = check(write(nested_rings(stripped, between), tmp_path))
+    assert result.passed is passed, result.messages
+    assert passed or failed_with(result, "no contact on the tap loop")
 
 
 # ----------------------------------------------------------------------
@@ -284,7 +502,8 @@ def test_contact_off_the_metal_fails(tmp_path):
 def test_device_outside_the_hole_fails(tmp_path):
     layout, cell, ring = ring_cell()
     device(cell, ring.width + ring.ring + 1.5, ring.height / 2)
-    assert failed_with(check(write(layout, tmp_path)), "p+ tap")
+    result = check(write(layout, tmp_path))
+    assert failed_with(result, "p+ tap forms no closed loop round 1 gate of 2"), result.messages
 
 
 def test_only_device_outside_fails(tmp_path):
@@ -401,7 +620,7 @@ def test_cli_fail(tmp_path, capsys):
     lines = capsys.readouterr().out.splitlines()
     assert code == 1
     assert lines[-1].startswith("guardring: FAIL")
-    assert any("no Metal1 label" in line for line in lines[:-1])
+    assert any("no ground pin of the top cell" in line for line in lines[:-1])
 
 
 @pytest.mark.parametrize("order", [0, 1])
@@ -416,11 +635,23 @@ def test_cli_one_failing_file_of_two_fails(tmp_path, capsys, order):
     assert capsys.readouterr().out.splitlines()[-1].startswith("guardring: FAIL")
 
 
-def test_cli_supply_option(tmp_path, capsys):
+def test_cli_ground_option(tmp_path, capsys):
     layout, _, _ = ring_cell(guardring.Ring(5.0, 3.0, net="dp"))
     path = str(write(layout, tmp_path))
-    assert main([path, "--supply", "vss,dp"]) == 0
-    assert main([path, "--supply", "vss,vdd"]) == 1
+    assert main([path, "--ground", "vss,dp"]) == 0
+    assert main([path, "--ground", "vss,vdd"]) == 1
+
+
+def test_cli_supply_option_is_refused(tmp_path, capsys):
+    layout, _, _ = ring_cell(guardring.Ring(5.0, 3.0, net="dp"))
+    assert main([str(write(layout, tmp_path)), "--supply", "vss,dp"]) == 2
+    assert capsys.readouterr().out.splitlines()[-1].startswith("guardring: FAIL input")
+
+
+def test_cli_empty_ground_list_exits_2(tmp_path, capsys):
+    layout, _, _ = ring_cell()
+    assert main([str(write(layout, tmp_path)), "--ground", ","]) == 2
+    assert capsys.readouterr().out.splitlines()[-1].startswith("guardring: FAIL input")
 
 
 def test_cli_without_files_exits_2(capsys):

@@ -12,10 +12,16 @@ import klayout.db as db
 
 from ..kit import LAYERS
 
-SUPPLIES = ("vss", "vdd", "gnd", "avss", "avdd", "dvss", "dvdd")
+GROUNDS = ("vss", "gnd", "avss", "dvss")
 REACH = 1.0                 # um, tap loop to the nearest contact, max
 REQUIRED = ("Activ", "pSD", "Cont", "Metal1")
 CIRCLE_POINTS = 64
+
+# Metal stack bottom up, each via between the metals either side of it
+STACK = ("Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4",
+         "Metal5", "TopVia1", "TopMetal1", "TopVia2", "TopMetal2")
+METALS = STACK[0::2]
+VIAS = STACK[1::2]
 
 
 class GuardRingInputError(RuntimeError):
@@ -74,16 +80,35 @@ def flat_region(layout, top, name, required=False):
     return region
 
 
-def flat_texts(layout, top, name):
-    index = layer_index(layout, name)
-    if index is None:
-        return db.Texts()
-    return db.Texts(top.begin_shapes_rec(index))
+def top_labels(layout, top, metal):
+    """Labels drawn in the top cell itself on the metal's text, pin or drawing layer.
+
+    Labels in subcells are never read, because a ring instance keeps its
+    generator's own vss label after its strap to the block's ground is cut.
+    """
+    texts = db.Texts()
+    for name in (metal + ".text", metal + ".pin", metal):
+        index = layer_index(layout, name)
+        if index is not None:
+            texts += db.Texts(top.shapes(index))
+    return texts
 
 
 # ----------------------------------------------------------------------
 # Geometry
 # ----------------------------------------------------------------------
+
+def outline(polygon):
+    return db.Region(db.Polygon(list(polygon.each_point_hull())))
+
+
+def closed(region):
+    """Polygons of region with a hole, each with its outline, smallest outline first."""
+    found = [(outline(polygon), db.Region(polygon))
+             for polygon in region.each_merged() if polygon.holes() > 0]
+    found.sort(key=lambda item: item[0].area())
+    return found
+
 
 def loops(region, gates):
     """Closed polygons of region whose outline holds every gate, innermost first.
@@ -94,15 +119,37 @@ def loops(region, gates):
     """
     found = []
     most = 0
-    for polygon in region.each_merged():
-        if polygon.holes() == 0:
-            continue
-        outline = db.Region(db.Polygon(list(polygon.each_point_hull())))
-        most = max(most, gates.inside(outline).count())
-        if (gates - outline).is_empty():
-            found.append((outline.area(), db.Region(polygon)))
-    found.sort(key=lambda item: item[0])
-    return [loop for _, loop in found], most
+    for hull, polygon in closed(region):
+        most = max(most, gates.inside(hull).count())
+        if (gates - hull).is_empty():
+            found.append(polygon)
+    return found, most
+
+
+def guarded(tap, gates):
+    """Each tap loop with the gates it is the innermost loop round, and the rest."""
+    rings = []
+    left = gates
+    for hull, polygon in closed(tap):
+        held = left.inside(hull)
+        if not held.is_empty():
+            rings.append((hull, polygon, held))
+            left = left.not_inside(hull)
+    return rings, left
+
+
+def trace(start, regions):
+    """Pieces of every metal joined to start through metal and vias."""
+    net = {name: db.Region() for name in METALS}
+    net["Metal1"] = regions["Metal1"].overlapping(start)
+    while True:
+        before = sum(piece.count() for piece in net.values())
+        for lower, via, upper in zip(METALS, VIAS, METALS[1:]):
+            cuts = regions[via].overlapping(net[lower] + net[upper])
+            for name in (lower, upper):
+                net[name] = regions[name].overlapping(net[name] + cuts)
+        if sum(piece.count() for piece in net.values()) == before:
+            return net
 
 
 def disc(radius):
@@ -128,99 +175,106 @@ def where(region, unit):
 # Check
 # ----------------------------------------------------------------------
 
-def judge_ring(tap_loop, metal, contacts, texts, gates, supplies, reach, unit):
+def judge_ring(hull, tap_loop, gates, regions, labels, grounds, reach, unit):
     findings = []
     count = gates.count()
+    contacts = regions["Cont"]
+    place = f"ring at {where(tap_loop, unit)}"
 
-    # metal loop
-    candidates = metal.overlapping(tap_loop) if tap_loop is not None else metal
+    # Metal1 outside the tap loop's outline is cut away first, because two
+    # straps to one ground pin can close a loop round a ring open in its own Metal1.
+    candidates = (regions["Metal1"] & hull).overlapping(tap_loop)
     candidates.min_coherence = True
     metal_loops, most = loops(candidates, gates)
     if metal_loops:
         ring_metal = metal_loops[0]
     else:
-        findings.append(f"Metal1 forms no closed loop round the {plural(count, 'gate')}, "
-                        f"its best loop holds {most}")
-        ring_metal = candidates if tap_loop is not None else None
+        findings.append(f"{place}: Metal1 forms no closed loop round the "
+                        f"{plural(count, 'gate')}, its best loop holds {most}")
+        ring_metal = candidates
 
     # contacts along the tap loop
-    if tap_loop is not None:
-        on_ring = contacts.inside(tap_loop)
-        if on_ring.is_empty():
-            findings.append("no contact on the tap loop")
-        else:
-            reached = on_ring.minkowski_sum(disc(reach / unit))
-            bare = tap_loop - reached
-            if not bare.is_empty():
-                findings.append(f"tap loop lies farther than {reach:g} um from a contact "
-                                f"over {where(bare, unit)}")
-            if metal_loops:
-                uncovered = on_ring - ring_metal
-                if not uncovered.is_empty():
-                    off = on_ring.count() - on_ring.inside(ring_metal).count()
-                    findings.append(f"{plural(off, 'ring contact')} not under the Metal1 loop, "
-                                    f"within {where(uncovered, unit)}")
+    on_ring = contacts.inside(tap_loop)
+    if on_ring.is_empty():
+        findings.append(f"{place}: no contact on the tap loop")
+    else:
+        reached = on_ring.minkowski_sum(disc(reach / unit))
+        bare = tap_loop - reached
+        if not bare.is_empty():
+            findings.append(f"{place}: tap loop lies farther than {reach:g} um from a "
+                            f"contact over {where(bare, unit)}")
+        if metal_loops:
+            uncovered = on_ring - ring_metal
+            if not uncovered.is_empty():
+                off = on_ring.count() - on_ring.inside(ring_metal).count()
+                findings.append(f"{place}: {plural(off, 'ring contact')} not under the "
+                                f"Metal1 loop, within {where(uncovered, unit)}")
 
-    # net label
-    names = []
-    if ring_metal is not None and not ring_metal.is_empty():
-        names = sorted({text.string.lower() for text in texts.interacting(ring_metal).each()})
-        if not names:
-            findings.append("no Metal1 label on the ring")
-        elif len(names) > 1:
-            findings.append(f"ring carries several names: {', '.join(names)}")
-        elif names[0] not in supplies:
-            findings.append(f"ring is on {names[0]}, not a supply ({', '.join(supplies)})")
+    # top-cell labels on the ring's net
+    net = trace(ring_metal, regions)
+    names = sorted({text.string.lower()
+                    for metal in METALS for text in labels[metal].interacting(net[metal]).each()})
+    if not names:
+        findings.append(f"{place} reaches no ground pin of the top cell")
+    elif len(names) > 1:
+        findings.append(f"{place} carries several names, a short between {', '.join(names)}")
+    elif names[0] not in grounds:
+        findings.append(f"{place} is on {names[0]}, not a ground ({', '.join(grounds)})")
 
     return findings, ", ".join(names)
 
 
-def check(path, cell=None, supplies=SUPPLIES, reach=REACH):
-    """Judge the ring of one cell; input faults raise GuardRingInputError."""
+def check(path, cell=None, grounds=GROUNDS, reach=REACH):
+    """Judge every ring of one cell; input faults raise GuardRingInputError."""
     if not (math.isfinite(reach) and reach > 0):
         raise GuardRingInputError(f"reach {reach} um must be positive")
-    if isinstance(supplies, str):
-        supplies = supplies.split(",")
-    supplies = tuple(name.strip().lower() for name in supplies if name.strip())
-    if not supplies:
-        raise GuardRingInputError("no supply name given")
+    if isinstance(grounds, str):
+        grounds = grounds.split(",")
+    grounds = tuple(name.strip().lower() for name in grounds if name.strip())
+    if not grounds:
+        raise GuardRingInputError("no ground name given")
 
     layout, top = load(path, cell)
     unit = layout.dbu
     try:
         regions = {name: flat_region(layout, top, name, required=name in REQUIRED)
-                   for name in ("Activ", "GatPoly", "Cont", "nSD", "Metal1", "pSD")}
+                   for name in ("Activ", "GatPoly", "Cont", "nSD", "pSD") + STACK}
     except GuardRingInputError as error:
         raise GuardRingInputError(f"{path}: {error}") from None
-    texts = flat_texts(layout, top, "Metal1.text")
-    result = Result(str(path), top.name, False)
+    labels = {metal: top_labels(layout, top, metal) for metal in METALS}
+    result = Result(str(path), top.name, True)
 
     # devices and tap
     gates = (regions["GatPoly"] & regions["Activ"]).merged()
     if gates.is_empty():
+        result.passed = False
         result.messages.append("no gate (GatPoly over Activ) inside, nothing to guard")
         return result
     tap = (regions["Activ"] & regions["pSD"]) - regions["nSD"]
     tap.min_coherence = True
-    tap_loops, most = loops(tap, gates)
+    rings, outside = guarded(tap, gates)
 
-    # each tap loop in turn
-    judged = []
-    for tap_loop in tap_loops or [None]:
-        findings, net = judge_ring(tap_loop, regions["Metal1"], regions["Cont"], texts, gates,
-                                   supplies, reach, unit)
-        if tap_loop is not None and not findings:
-            result.passed = True
+    # gates in no loop
+    if not outside.is_empty():
+        result.passed = False
+        result.messages.append(f"p+ tap forms no closed loop round "
+                               f"{plural(outside.count(), 'gate')} of {gates.count()}, "
+                               f"within {where(outside, unit)}")
+
+    # each ring round its own gates
+    passes = []
+    for hull, tap_loop, held in rings:
+        findings, net = judge_ring(hull, tap_loop, held, regions, labels, grounds, reach, unit)
+        if findings:
+            result.passed = False
+            result.messages.extend(findings)
+        else:
             contacts = regions["Cont"].inside(tap_loop).count()
-            result.messages.append(f"ring on {net} round {plural(gates.count(), 'gate')}, "
-                                   f"{plural(contacts, 'contact')}")
-            return result
-        judged.append(findings)
+            passes.append(f"ring on {net} round {plural(held.count(), 'gate')}, "
+                          f"{plural(contacts, 'contact')}, at {where(tap_loop, unit)}")
 
-    if not tap_loops:
-        result.messages.append(f"p+ tap forms no closed loop round the "
-                               f"{plural(gates.count(), 'gate')}, its best loop holds {most}")
-    result.messages.extend(judged[0])
+    if result.passed:
+        result.messages.extend(passes)
     return result
 
 
@@ -238,8 +292,8 @@ def parse(argv):
     parser = Parser(prog="guardring", description="Judge the P+ guard ring of a GDS cell.")
     parser.add_argument("files", nargs="+", metavar="FILE.gds")
     parser.add_argument("--cell", help="cell to judge, default the only top cell")
-    parser.add_argument("--supply", default=",".join(SUPPLIES),
-                        help="comma-separated supply net names")
+    parser.add_argument("--ground", default=",".join(GROUNDS),
+                        help="comma-separated ground net names")
     parser.add_argument("--reach", type=float, default=REACH,
                         help="largest distance from the tap loop to a contact, um")
     return parser.parse_args(argv)
@@ -252,13 +306,13 @@ def main(argv=None):
     except GuardRingInputError as error:
         print(f"guardring: FAIL input: {error}")
         return 2
-    supplies = options.supply.split(",")
+    grounds = options.ground.split(",")
 
     failed = 0
     first_error = None
     for path in options.files:
         try:
-            result = check(path, cell=options.cell, supplies=supplies, reach=options.reach)
+            result = check(path, cell=options.cell, grounds=grounds, reach=options.reach)
         except GuardRingInputError as error:
             print(f"input: {error}")
             first_error = first_error or str(error)

@@ -1,0 +1,83 @@
+# ----------------------------------------------------------------------
+# guardring_cells.py   Blocks of two ringed pairs for the ring check
+# ----------------------------------------------------------------------
+
+import klayout.db as db
+
+from farpaircells import geometry as geo
+from farpaircells.cells import diffpair
+from farpaircells.cells.diffpair import DiffPair
+
+PAIR = DiffPair(w=8.0, nf=4, rows=1)
+SPACE = 2.0                 # um, ring to ring
+STRAP = 0.60                # um, Metal1 strap width
+DROP = 1.50                 # um, ring's outer edge to the pin bar
+BAR = 0.60                  # um, pin bar height
+GAP = 1                     # database units, every cut
+OPENINGS = ("Activ", "pSD", "Metal1")
+
+
+def ring_box(cell):
+    """Outer edge of the pair's own ring, in database units."""
+    return cell.bbox(geo.layer(cell.layout(), "Activ"))
+
+
+def cut(cell, name, box):
+    shapes = cell.shapes(geo.layer(cell.layout(), name))
+    region = db.Region(shapes) - db.Region(box)
+    shapes.clear()
+    shapes.insert(region)
+
+
+def open_ring(cell, name):
+    """One cut of one unit across a side, placed as the planted fault places it."""
+    box = ring_box(cell)
+    width = geo.dbu(PAIR.ring)
+    margin = geo.dbu(0.1)
+    middle_x, middle_y = box.center().x, box.center().y
+    cuts = {
+        "Activ":  db.Box(box.right - width - margin, middle_y, box.right + margin, middle_y + GAP),
+        "pSD":    db.Box(box.left - margin, middle_y, box.left + width + margin, middle_y + GAP),
+        "Metal1": db.Box(middle_x, box.top - width - margin, middle_x + GAP, box.top + margin),
+    }
+    cut(cell, name, cuts[name])
+
+
+def two_pairs(opened=None, strap_cut=False, which=0):
+    """A block of two ringed pairs side by side and a Metal1 vss pin below them.
+
+    The pair at position which, 0 on the left, gets its ring opened in the
+    layer named by opened, or its strap to the pin cut.
+    """
+    layout = geo.new_layout()
+    pair = diffpair.draw(layout, PAIR)
+    edited = pair.dup() if opened else pair
+    if opened:
+        open_ring(edited, opened)
+    block = layout.create_cell("block")
+
+    # pairs side by side
+    box = ring_box(pair)
+    step = box.width() + geo.dbu(SPACE)
+    cells = [edited if position == which else pair for position in (0, 1)]
+    for position, cell in enumerate(cells):
+        block.insert(db.CellInstArray(cell.cell_index(), db.Trans(db.Point(position * step, 0))))
+
+    # pin bar and straps
+    unit = layout.dbu
+    left, bottom = box.left * unit, box.bottom * unit
+    right = (box.right + step) * unit
+    bar_top = bottom - DROP
+    geo.box(block, "Metal1", left, bar_top - BAR, right, bar_top)
+    geo.pin(block, "Metal1", left, bar_top - BAR, left + BAR, bar_top, "vss")
+    half = STRAP / 2
+    for position in (0, 1):
+        centre = (box.center().x + position * step) * unit
+        geo.box(block, "Metal1", centre - half, bar_top - BAR / 2, centre + half,
+                bottom + PAIR.ring / 2)
+    if strap_cut:
+        centre = box.center().x + which * step
+        middle = geo.dbu(bottom - DROP / 2)
+        cut(block, "Metal1", db.Box(centre - geo.dbu(STRAP), middle,
+                                    centre + geo.dbu(STRAP), middle + GAP))
+    return layout, block
