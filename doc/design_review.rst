@@ -2,13 +2,15 @@
 farpaircells design review
 ==========================
 
-The plan of the project was reviewed twice. The first review worked
-concrete cases on the kit models, and its findings R1 to R10 are carried
-in the plan. The second review read the plan and the specification
+The plan of the project went through three design reviews. The first
+worked concrete cases on the kit models, and its findings R1 to R10 are
+carried in the plan. The second read the plan and the specification
 without simulation, and its cases C1 to C4 are entered here where they
-held for the plan. Each row names the test or run that covers it, or
-says that the part is not built yet. Every part that is not built yet has
-a row in signoff/pending.
+held for the plan. The third followed the guard ring and the pair, and its
+findings P1, P2 and R11 to R17 are in section 3. Section 4 holds what the
+repairs of the pair and the ring found on the built cells. Each row names
+the test or run that covers it, or says that the part is not built yet.
+Every part that is not built yet has a row in signoff/pending.
 
 1 First review
 ==============
@@ -151,3 +153,157 @@ is built.
        voltages are given in the symbol and the datasheet. One bench runs
        with 50 ohm per side to ground through such blocks.
      - Not built yet (pending row ``review:dc_blocks``).
+
+3 Review of the changed plan
+============================
+
+The findings below came from a second reading of the specification, from
+edited copies of the ring and pair test cells run through the guard-ring
+check, and from a re-run of the plan's first numbers on the kit models.
+C1 to C4 of this review are the cases of section 2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 32 8 26 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - P1
+     - The guard-ring check passed a p+ ring labelled vdd (the 8 x 5 ring
+       with its label renamed), although a p+ tap on vdd shorts the supply
+       to the substrate.
+     - medium
+     - The ring must reach a ground pin of the top cell.
+     - ``test_ring_on_vdd_fails`` and ``test_ground_names_pass`` in
+       tests/test_guardring_check.py.
+   * - P2
+     - A top cell holding two diffpair_w8_nf4 instances, each in its own
+       closed ring, failed the check, because no loop held all 20 gates.
+     - high
+     - Each pair is judged against its own ring.
+     - The two-pair cases of tests/test_guardring_check.py, built by
+       tests/cases/guardring_cells.py, whole and with one ring opened in
+       Activ, pSD or Metal1, on the left and on the right pair.
+   * - R11
+     - A standard cascode tail needs about 0.7 V and does not fit under a
+       pair at 1.14 V, and a capacitively degenerated pair has a negative
+       common-mode input resistance that a small common-mode inductance
+       can turn into an oscillation.
+     - high
+     - No mandatory tail, the low-voltage cascode where a tail is used,
+       and the topology chosen by common-mode mu and headroom at ss_cold.
+     - Not built yet (pending rows ``review:common_mode`` and
+       ``review:cold_slow_headroom``).
+   * - R12
+     - On the first numbers the -3 dB edge falls near 1.6 to 1.7 GHz and
+       B2 is short at ff_cold_rhigh, so a least-current study may find no
+       feasible trial.
+     - high
+     - A hand budget of gm/C and current at ss_hot_rlow, ff_cold_rhigh and
+       ss_hot before the study, and the reference copying the pairs' length
+       and density.
+     - Not built yet (pending row ``study:hand_budget``).
+   * - R13
+     - Cn buys nothing on B1 to B4, so a least-current study drives it
+       down until the doubled-capacitor fault no longer fails B5.
+     - high
+     - The neutralization sweep sets Cn/Cgd and the study keeps the ratio.
+     - Not built yet (pending rows ``study:neutralization`` and
+       ``fault:neutcap_doubled``).
+   * - R14
+     - Every ring instance carries its generator's vss label, so a ring
+       whose strap to the block's ground is cut still read vss.
+     - high
+     - The ring is traced through metal and vias to a ground pin of the
+       top cell, and labels below the top cell are not read.
+     - The cut-strap cases of the two-pair cell and
+       ``test_ring_from_a_subcell_with_only_its_own_label_fails`` in
+       tests/test_guardring_check.py. The planted patch that cuts the
+       strap in the core block's layout is not built yet (pending row
+       ``fault:lna_guardring_strap``).
+   * - R15
+     - A sentence of the plan read as if rows decided by the kit's models
+       gated nothing.
+     - low
+     - Reworded, such rows bind, and layout-sensitive rows stand beside
+       them.
+     - The locked DP_GM and DP_OS rows, and the rows of section 4.
+   * - R16
+     - The first numbers were taken between 200 ohm differential ports.
+       Between 100 ohm ports S21 is 10.4 dB, and a search of about 4,000
+       schematics found none with 14 dB and a 2 GHz edge at 8 mA or less.
+     - high
+     - The study maximises worst-corner S21 against worst-corner current,
+       B2 stays unmet with its best figure unless a topology lever closes
+       it, and the negative-capacitance pair is the first lever.
+     - Not built yet (pending rows ``study:sizing`` and ``lna:spec:B2``).
+       The gm floor of the pair was derived from the 200 ohm figure, and
+       the primitives datasheet, section 2.6, says so.
+   * - R17
+     - With the negative-capacitance lever and a first-cut reference, no
+       sample met B2 and B3 at every corner, because the reference let
+       gm RL spread over the corners.
+     - high
+     - The reference holds gm RL flat over the corners, the pair's boost
+       stays modest, and the study judges all eight corners.
+     - Not built yet (pending rows ``study:sizing`` and ``cell:cgm_bias``).
+
+4 Repairs of the pair and the ring
+==================================
+
+The findings below came from the rc extraction of the test cells and from
+the rows that the pair's layout moves, with the figures of the primitives
+datasheet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 32 8 26 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - W1
+     - The pair was extracted with capacitance alone, so the gm rows did
+       not see the source, drain and gate wiring, and the least gm lay
+       within 1 % of its floor at ss_hot.
+     - medium
+     - Every test cell is extracted with "rc". The least gm is then
+       0.19018 mS/um, within 0.1 % of the floor, and the row passes.
+     - ``signoff run signoff/primitives.toml`` (rows DP_GM_*), the "c"
+       and "rc" table of the datasheet, section 2.7, and
+       ``test_tail_resistance_against_the_hand_calculation`` in
+       tests/test_diffpair_wiring.py (3.99 against 4.04 ohm).
+   * - L1
+     - No row measured the offset that the layout itself leaves. With
+       "rc" the single-row 8 um pair shows 0.31 mV, because its end
+       source strips carry one finger and the others two.
+     - medium
+     - Rows DP_VOS_* bound the systematic offset at 0.9 mV at every
+       corner.
+     - ``signoff run signoff/primitives.toml`` (rows DP_VOS_*), and
+       ``test_offset_has_its_size_and_sense`` in
+       tests/test_diffpair_bench.py for the figure's size and sense.
+   * - L2
+     - No row measured the balance of the halves' drain-to-gate coupling,
+       which the earlier bus order had upset.
+     - medium
+     - Rows DP_BAL_OWN_* and DP_BAL_CROSS_* on the extracted netlist,
+       read by the project's balance bench, and the planted fault
+       ``pair_bus_order``.
+     - tests/test_balance.py, ``test_balance_against_the_datasheet`` in
+       tests/test_diffpair_wiring.py, and the fault run of
+       ``signoff run signoff/primitives.toml`` (9.40 % against 3 %).
+   * - L3
+     - In the single-row 8 um pair both gate straps lay over ``dp``
+       strips, so ``gp`` coupled to its own drain and ``gn`` across to
+       ``dp`` (0.202 against 0.183 fF), with no second row to balance it.
+     - low
+     - A single row puts its straps one finger pitch apart, with both
+       gate straps over tail strips.
+     - ``test_single_row_gate_straps_lie_over_tail_strips`` in
+       tests/test_diffpair.py, and rows DP_BAL_*_W8.

@@ -7,12 +7,16 @@ src/farpaircells/cells/, each of which writes build/gds/CELL.gds and
 cells/CELL.spice in one call. Every test cell is signed off by
 ``signoff run signoff/primitives.toml``: zero DRC errors in the kit's
 KLayout deck, an LVS match by Magic and netgen, and the characterisation
-rows below on the extracted netlist at the seven corners of the
-specification. Figures quoted here come from ``signoff run
-signoff/primitives.toml`` of 2026-12-22 on the revision that set the bus
-order of section 2.1 (its report.json and extracted netlists under
-build/signoff/primitives), and the later runs of that day gave the same
-figures.
+rows below on the extracted netlist at the eight corners of the
+specification. Every test cell is extracted with wire resistance as well
+as capacitance (``parasitics = "rc"``). Magic's resistance extraction
+fails on some cells with no MOS device, but every test cell here holds at
+least one nmos, and all seven were extracted with "rc" without a warning
+(the ring cells with 4 resistors each). Figures quoted here come from
+``signoff run signoff/primitives.toml`` of 2026-12-22 on the layout
+sources of commit 331f862 (its report.json, spec/values.csv and extracted
+netlists under build/signoff/primitives), unless a section names another
+run.
 
 1 Guard ring
 ============
@@ -67,16 +71,31 @@ guardring_20x12_r1       20 x 12      1.00    0.40     310.2
 ----------------
 
 ``python -m farpaircells.checks.guardring FILE.gds ...`` (``make
-check-guardring`` on every test cell) judges the ring in a GDS. The p+ tap
-(Activ in pSD, not in nSD) and the Metal1 ring must each form one closed
-loop with every gate of the cell inside its outer edge. A strap across the
-hole, which splits it in two, is allowed. Every point of the tap loop
-must lie within 1 um of a contact under the Metal1 loop, and the Metal1
-loop must carry exactly one label, which must name a supply net (vss, vdd,
-gnd, avss, avdd, dvss or dvdd). The last line is ``guardring: PASS`` or
+check-guardring`` on every test cell) judges every p+ ring in the top
+cell of a GDS. Each gate (GatPoly over Activ) must lie inside a closed
+loop of p+ tap, which is Activ inside pSD and outside nSD, and each gate
+is judged against the innermost loop round it, so a block with one ring
+round each pair is judged ring by ring. Every loop that holds gates must
+have its own closed Metal1 loop within its outline, and every ring contact
+must lie under that Metal1 loop. Every point of the tap loop must lie
+within 1 um of a contact. A corner touch never closes a loop, a strap
+across the hole is allowed, and a gap of 1 nm in any one layer fails the
+cell.
+
+The ring's Metal1 is traced through the metals and vias from Metal1 to
+TopMetal2, and its net must carry a pin label of the top cell whose name
+is a ground (vss, gnd, avss or dvss, or the names given with
+``--ground``). A p+ tap on vdd would short the supply to the substrate.
+Labels inside subcells are not read, because every ring instance keeps its
+generator's own vss label when its strap to the block's ground is cut. A
+ring on vdd, on a signal net, on a net with two different names or on a
+net with no top-cell label fails. The last line is ``guardring: PASS`` or
 ``guardring: FAIL``, and a missing, garbled or incomplete file fails with
 exit code 2. tests/test_guardring_check.py holds its cases, among them a
-gap of 1 nm and of 5 nm in Activ alone, in pSD alone and in Metal1 alone.
+gap of 1 nm and of 5 nm in Activ alone, in pSD alone and in Metal1 alone,
+a ring on vdd, and a block of two 8 um pairs built by
+tests/cases/guardring_cells.py, whole, with one ring opened in each layer
+in turn and with one strap to the top cell's vss pin cut.
 
 2 Differential pair
 ===================
@@ -101,10 +120,17 @@ gates of the ``n`` device above it, each on a Metal1 gate bus. Three Metal2
 buses run along every row over the diffusion, with a Via1 on each strip of
 their own net. From the bottom they carry ``dn``, ``tail`` and ``dp``, so
 that each drain bus has the tail on one side and the other device's gate
-bus on the other, and the wiring of the two halves is the same. Five Metal3 straps (``gp``,
-``dp``, ``tail``, ``dn``, ``gn``) join the rows and carry the port labels.
-The guard ring of section 1 surrounds the pair 0.6 um clear of its routing,
-and Metal1 ties run from the dummy gates to the ring.
+bus on the other, and the wiring of the two halves is the same. Five
+Metal3 straps (``gp``, ``dp``, ``tail``, ``dn``, ``gn``) join the rows and
+carry the port labels. With two or more rows they lie 0.7 um apart, and a
+strap that passes over a drain strip of one device in one row passes over
+the other device's strip in the next. A single row has no such partner, so
+there the straps lie one finger pitch (0.51 um) apart round the middle tail
+strip, which puts both gate straps over tail strips. The first layout of
+the 8 um pair had both gate straps over ``dp`` strips and gave 0.202 fF
+from ``dp`` to ``gn`` against 0.183 fF from ``dn`` to ``gp``. The guard ring
+of section 1 surrounds the pair 0.6 um clear of its routing, and Metal1
+ties run from the dummy gates to the ring.
 
 2.2 Ports
 ---------
@@ -156,14 +182,14 @@ stage-1 and stage-2 sizes of the core block's first numbers.
 ==================  =======  ====  =====  ============  ==============================  ===========
 cell                w (um)   nf    rows   finger (um)   row order                       area (um2)
 ==================  =======  ====  =====  ============  ==============================  ===========
-diffpair_w8_nf4     8        4     1      2.0           ABBA                            37.4
+diffpair_w8_nf4     8        4     1      2.0           ABBA                            38.2
 diffpair_w16_nf8    16       8     2      2.0           ABAB / BABA                     61.5
 diffpair_w60_nf24   60       24    4      2.5           ABABAB / BABABA, twice          158.5
 diffpair_w80_nf32   80       32    4      2.5           ABABABAB / BABABABA, twice      192.6
 ==================  =======  ====  =====  ============  ==============================  ===========
 
-2.5 Characterisation bench
---------------------------
+2.5 Characterisation benches
+----------------------------
 
 benches/diffpair.sp runs on the extracted netlists of all four pairs at
 once. Each device carries 20 uA per um, which is the stage-1 density of
@@ -172,31 +198,65 @@ once. Each device carries 20 uA per um, which is the stage-1 density of
 the gates sit at 0.7 V common mode. A differential sweep of +-20 mV gives
 gm at balance as the slope of the drain-current difference, and the input
 offset as the input at which the two drain currents are equal. The bench
-prints gm per um of device width and the offset times sqrt(W L).
+prints gm per um of device width, the offset times sqrt(W L), and the
+magnitude of the offset in mV. Under mismatch the offset is the random
+one, and without it the offset is the systematic one that the wiring's
+resistance leaves.
+
+The bench ``bal_w*`` of each pair is ``python -m
+farpaircells.benches.balance CELL``, which reads the extracted netlist
+that signoff gives in ``$SIGNOFF_NETLIST``. It sums the coupling
+capacitors between every pair of nets of the cell, taking the pieces
+NET__* of the resistance extraction as their net, and prints the couplings
+C(dp,gp), C(dn,gn), C(dp,gn) and C(dn,gp) in fF with two balance figures,
+each the difference of two couplings over their mean.
+
+========================  ==============================================
+figure                    definition
+========================  ==============================================
+``own_pct``               \|C(dp,gp) - C(dn,gn)\| over their mean, %
+``cross_pct``             \|C(dp,gn) - C(dn,gp)\| over their mean, %
+========================  ==============================================
+
+The capacitances do not depend on the corner, so the bench runs once. A
+missing netlist, a missing subcircuit, a capacitor line that cannot be
+read, a negative value or a pair with no coupling on either side makes it
+exit with code 2. tests/test_balance.py holds its cases, and
+tests/test_diffpair_wiring.py compares it on a fresh extraction of the
+60 um pair with the table of section 2.8.
 
 2.6 Rows and their reasons
 --------------------------
 
-The pair's own rows are listed below. They hold at every size.
+The pair's rows are listed below. They hold at every size. DP_GM and DP_OS
+stand in the locked specification file, and the other rows in
+signoff/primitives.toml.
 
-=============  ==============================  ==============  ==================================
-row            figure                          limit           condition
-=============  ==============================  ==============  ==================================
-DP_GM_*        ``dp.gmw_*``                    >= 0.19 mS/um   20 uA/um, every corner
-DP_OS_*        ``dp.avt_*``                    <= 8 mV um      sigma of 40 mismatch samples, tt
-=============  ==============================  ==============  ==================================
+================  ==============================  ==============  ==================================
+row               figure                          limit           condition
+================  ==============================  ==============  ==================================
+DP_GM_*           ``dp.gmw_*``                    >= 0.19 mS/um   20 uA/um, every corner
+DP_OS_*           ``dp.avt_*``                    <= 8 mV um      sigma of 40 mismatch samples, tt
+DP_VOS_*          ``dp.vos_*``                    <= 0.9 mV       no mismatch, every corner
+DP_BAL_OWN_*      ``bal_w*.own_pct``              <= 3 %          extracted wiring
+DP_BAL_CROSS_*    ``bal_w*.cross_pct``            <= 15 %         extracted wiring
+================  ==============================  ==============  ==================================
 
-**Transconductance.** The first numbers of the core block reach 15.3 dB of
-S21 at tt against the 14 dB of B2, a margin of 1.3 dB. At low frequency
-S21 goes with the product of the two stages' gm at fixed loads, and both
-stages run at nearly the same density, so each stage may lose at most
-1 - 10^(-1.3/40) = 7.2 % of its tt gm before B2 is gone. The bench gives
-0.2035 mS/um at tt for the stage-1 size, so the floor is
-0.928 x 0.2035 = 0.189 mS/um, rounded to 0.19 mS/um. A lower value must be
-made up by current, which B1 leaves little room for.
+**Transconductance.** The floor was derived from the first numbers of the
+core block, which gave 15.3 dB of S21 at tt against the 14 dB of B2, a
+margin of 1.3 dB. At low frequency S21 goes with the product of the two
+stages' gm at fixed loads, and both stages run at nearly the same density,
+so each stage could lose at most 1 - 10^(-1.3/40) = 7.2 % of its tt gm.
+The bench gave 0.2035 mS/um at tt for the stage-1 size, so the floor is
+0.928 x 0.2035 = 0.189 mS/um, rounded to 0.19 mS/um. The 15.3 dB figure
+was later traced to 200 ohm differential ports, and between the 100 ohm
+ports of the specification the same circuit gives 10.4 dB (architecture,
+section 3). The row stands unchanged in the locked file, and B2 has no
+margin left to give away, so 0.19 mS/um at 20 uA/um is the least gm that
+the sizing may count on at ss_hot.
 
-**Offset.** The offset of stage 1 unbalances the two halves in two ways.
-Their gm differs by up to (gm/Id) Vos, which is 10.2 /V x Vos at the
+**Random offset.** The offset of stage 1 unbalances the two halves in two
+ways. Their gm differs by up to (gm/Id) Vos, which is 10.2 /V x Vos at the
 stage-1 bias (12.2 mS at 1.2 mA a side on this bench), and a 3-sigma gm
 imbalance of 10 % converts common-mode signal and upsets the balance that
 the cross-coupled neutralization relies on. That gives sigma(Vos) <= 3.3 mV
@@ -206,55 +266,162 @@ stay within 20 mV of the 50 mV headroom margin at ss_hot, and with a 300
 ohm load this allows 3.6 mV, or 10 mV um. The limit is set at 8 mV um,
 under both, to leave room for the imbalance that the block's routing adds.
 
+**Systematic offset.** The layout's own offset takes one tenth of the 10 %
+gm imbalance that the random offset may cause, so it may unbalance the
+halves' gm by 1 %. gm/Id at 20 uA/um is highest at ss_cold, 0.2219 mS/um
+over 20 uA/um or 11.1 /V, and 1 % of gm there is 0.90 mV of offset, which
+sets the limit at 0.9 mV.
+
+**Coupling balance.** The wiring couples each drain to its own gate, which
+adds to the device's Cgd, and to the other gate, which adds to the
+neutralization capacitor. The +-20 % tolerance on Cn moves both capacitors
+of a stage together, because they are mirror images in one cell, while an
+imbalance of the pair's wiring moves the two halves apart. That imbalance
+is held to 1 % of the device's Cgd, a twentieth of the Cn tolerance. At
+the least NMOS Miller capacitance of the process specification (0.32 fF/um,
+section 2.1), the 8 um pair has 2.56 fF of Cgd, and 1 % of it is 0.0256 fF.
+Over its own coupling of 0.850 fF this is 3.0 %, and over its cross
+coupling of 0.171 fF it is 15 %. The 8 um pair has the largest wiring share
+of its Cgd among the test sizes, so these limits hold the rule at every
+size. A new size must be checked against the rule, not against the
+percentages.
+
 2.7 Results
 -----------
 
-The signed-off run gave the figures below. The gm rows are worst at
-ss_hot, and the offset rows are the sigma of 40 fixed-seed samples at tt.
+The table below gives the least and the greatest gm over the eight
+corners, the sigma of the random offset over 40 fixed-seed samples at tt,
+and the largest systematic offset over the eight corners. The gm rows are
+least at ss_hot (equal to ss_hot_rlow, whose only change is the rppd
+corner) and greatest at ss_cold. The systematic offset is largest at
+ss_hot.
 
-==================  =================  ==================  ========================
-cell                least gm (mS/um)   best gm (mS/um)     sigma of offset (mV um)
-==================  =================  ==================  ========================
-diffpair_w8_nf4     0.1911             0.2166              6.02
-diffpair_w16_nf8    0.1911             0.2166              4.86
-diffpair_w60_nf24   0.1920             0.2176              4.51
-diffpair_w80_nf32   0.1920             0.2176              5.82
-==================  =================  ==================  ========================
+==================  ===============  ===============  ======================  ====================
+cell                least gm         greatest gm      sigma of offset         systematic offset
+                    (mS/um)          (mS/um)          (mV um)                 (mV)
+==================  ===============  ===============  ======================  ====================
+diffpair_w8_nf4     0.19018          0.22028          6.02                    0.306
+diffpair_w16_nf8    0.19067          0.22093          4.86                    0.0045
+diffpair_w60_nf24   0.19131          0.22191          4.51                    0.0168
+diffpair_w80_nf32   0.19121          0.22181          5.83                    0.0222
+==================  ===============  ===============  ======================  ====================
 
-Note that the least gm is within 1 % of its floor at ss_hot. The sizing
-of the core block must therefore treat 0.19 mS/um at 20 uA/um as the
-device's real value at that corner, not as a margin. With 40 samples the
-sigma of the offset is itself uncertain by about 11 % (one sigma), which
-is of the order of the spread between the four sizes.
+The pair's figures at ss_cold (ss, -40 C, 1.14 V), the headroom corner of
+the core block, are given below.
+
+==================  =============  ====================
+cell                gm (mS/um)     systematic offset
+                                   (mV)
+==================  =============  ====================
+diffpair_w8_nf4     0.22028        0.301
+diffpair_w16_nf8    0.22093        0.0033
+diffpair_w60_nf24   0.22191        0.0123
+diffpair_w80_nf32   0.22181        0.0161
+==================  =============  ====================
+
+The wire resistance costs gm through the source wiring. The table below
+sets gm per um at ss_hot with capacitance alone beside the figure with
+resistance as well. The "c" column is a run of the same configuration
+with ``parasitics = "c"`` on the same layout sources, made for this table
+only.
+
+==================  =================  =================  ==========
+cell                "c" (mS/um)        "rc" (mS/um)       change
+==================  =================  =================  ==========
+diffpair_w8_nf4     0.19113            0.19018            -0.50 %
+diffpair_w16_nf8    0.19113            0.19067            -0.24 %
+diffpair_w60_nf24   0.19203            0.19131            -0.37 %
+diffpair_w80_nf32   0.19203            0.19121            -0.43 %
+==================  =================  =================  ==========
+
+Note that the least gm lies within 0.1 % of its floor at ss_hot once the
+wire resistance is counted. The sizing of the core block must therefore
+treat 0.19 mS/um at 20 uA/um as the device's real value at that corner,
+not as a margin. With 40 samples the sigma of the offset is itself
+uncertain by about 11 % (one sigma), which is of the order of the spread
+between the four sizes.
+
+The systematic offset of the single-row 8 um pair comes from its source
+wiring. Each source strip has one Via1 to the tail bus. In the ABBA row the
+two end strips carry one ``p`` finger each, while every other strip carries
+two fingers, so the ``n`` device sees the larger mean drop. With "c" alone
+the same bench gives under 1e-7 mV for every size. Pairs of two or more
+rows exchange the devices from row to row and stay under 0.025 mV.
 
 2.8 Extracted wiring
 --------------------
 
-The coupling capacitances below were read from the extracted netlists of
-the same run (build/signoff/primitives/netlists). A drain's coupling to its
-own gate adds to the device's Cgd, and its coupling to the other gate
-neutralizes part of it, so the core block's capacitor must cancel the
-difference. The halves of the 60 um and 80 um pairs agree within 0.2 %,
-and those of the single-row 8 um pair within 2 %.
+The coupling capacitances below were read with the balance bench from the
+extracted netlists of the run named at the head of this datasheet
+(build/signoff/primitives/netlists). A drain's coupling to its own gate adds
+to the device's Cgd, and its coupling to the other gate neutralizes part
+of it, so the core block's capacitor must cancel the difference.
 
-==================  ===========  ===========  ===========  ===========  ============
-cell                dp-gp (fF)   dn-gn (fF)   dp-gn (fF)   dn-gp (fF)   d-tail (fF)
-==================  ===========  ===========  ===========  ===========  ============
-diffpair_w8_nf4     0.524        0.515        0.202        0.183        2.55
-diffpair_w60_nf24   2.834        2.838        0.984        0.988        15.48
-diffpair_w80_nf32   3.172        3.168        1.232        1.228        19.59
-==================  ===========  ===========  ===========  ===========  ============
+==================  ===========  ===========  ===========  ===========  ===========  ===========
+cell                dp-gp (fF)   dn-gn (fF)   dp-gn (fF)   dn-gp (fF)   dp-tail      dn-tail
+                                                                        (fF)         (fF)
+==================  ===========  ===========  ===========  ===========  ===========  ===========
+diffpair_w8_nf4     0.850        0.850        0.174        0.167        2.893        2.894
+diffpair_w16_nf8    1.091        1.088        0.391        0.388        5.127        5.127
+diffpair_w60_nf24   2.834        2.838        0.984        0.988        15.479       15.479
+diffpair_w80_nf32   3.172        3.168        1.232        1.228        19.585       19.585
+==================  ===========  ===========  ===========  ===========  ===========  ===========
 
-An earlier bus order (``tail``, ``dp``, ``dn``) gave 15.4 fF from ``dp`` to
-the tail and 9.0 fF from ``dn`` in the 60 um pair, and 7.3 fF between the
-drains, which unbalanced the two drain poles.
+The balance figures of these netlists are given below.
 
-3 Planted fault
-===============
+==================  ===============  ===============
+cell                own_pct (%)      cross_pct (%)
+==================  ===============  ===============
+diffpair_w8_nf4     0.046            4.18
+diffpair_w16_nf8    0.32             0.78
+diffpair_w60_nf24   0.16             0.41
+diffpair_w80_nf32   0.14             0.33
+==================  ===============  ===============
 
-tests/faults/guardring_open.patch cuts one 5 nm gap across each layer of
-the ring (Activ on the right side, pSD on the left side, Metal1 on the top
-side). It is listed as ``guardring_open`` under ``[[fault]]`` in
-signoff/primitives.toml, whose run applies it to a copy, rebuilds the test
-cells with ``make gds`` and runs ``make check-guardring``, which must print
-``guardring: FAIL``. In the signed-off run it failed all seven cells.
+The 8 um pair's gate straps now lie over tail strips (section 2.1), which
+took its own balance from 1.7 % to 0.05 % and its cross balance from 9.9 %
+to 4.2 %, at the cost of 0.33 fF more coupling from each drain to its own
+gate, because the gate straps now run beside the drain straps at 0.21 um.
+A trial layout with each drain strap over a strip of its own device,
+extracted with ``signoff extract``, gave 0.25 % and 0.96 %, but moved dp-tail to 2.23 fF against 2.90 fF for
+dn-tail, an imbalance of the two drain poles that the bus order of
+section 2.1 was chosen to avoid. That placement was not kept.
+
+The tail wiring of the 60 um pair was compared with a hand calculation
+from the typical sheet and cut resistances of the kit's Magic extraction
+rules (Metal1 0.110, Metal2 and Metal3 0.088 ohm per square, 17 ohm per
+contact, 9 ohm per via). Each source strip has 7 contacts and one Via1,
+which gives 9 + 17/7 + 0.14 = 11.6 ohm a strip. In each row the Metal2
+tail bus feeds its 7 source strips from one Via2 at the middle strip, with
+0.45 ohm of bus between tail strips, and a row comes to 10.9 ohm. The
+Metal3 strap feeds the four rows 3.73 um apart from the pin at its top.
+The resistance from the tail pin to all source terminals joined is
+4.04 ohm by hand and 3.99 ohm in the extracted netlist, solved as a
+resistor network by tests/test_diffpair_wiring.py. The single Via2 of each
+row carries most of it, and more Via2 cuts on the tail bus are the first
+lever if the source drop must fall.
+
+3 Planted faults
+================
+
+Each fault below is a patch under tests/faults/ that signoff's fault run
+applies to a copy of the project, listed under ``[[fault]]`` in
+signoff/primitives.toml. The copy's test cells are rebuilt with ``make
+gds``.
+
+==================  ===================================================  =========================================
+fault               patch                                                must fail
+==================  ===================================================  =========================================
+guardring_open      one 5 nm gap across each layer of the ring (Activ    ``make check-guardring``, which must print
+                    on the right side, pSD on the left side, Metal1 on   ``guardring: FAIL``
+                    the top side)
+pair_bus_order      the Metal2 buses back in the earlier order           ``spec:DP_BAL_OWN_W60``
+                    ``tail``, ``dp``, ``dn``
+==================  ===================================================  =========================================
+
+In the run named at the head of this datasheet, ``guardring_open`` failed
+all seven cells, and ``pair_bus_order`` gave an own balance of 9.40 %
+against 3 % on the 60 um pair. The same patch, applied to a copy of the
+same sources and extracted with ``signoff extract``, gave an own balance of
+5.9, 11.7, 9.4 and 9.8 % on the 8, 16, 60 and 80 um pairs, and 15.4 fF
+from ``dp`` to the tail against 9.0 fF from ``dn`` on the 60 um pair.

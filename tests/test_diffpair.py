@@ -104,3 +104,33 @@ def test_subcircuit_has_no_multiplier():
         assert " m=" not in netlist
         assert f".subckt {pair.name} dp dn gp gn tail vss" in netlist
         assert f"ng={pair.nf}" in netlist
+
+
+def strap_centres(cell):
+    layout = cell.layout()
+    return sorted(round(shape.dbox.center().x, 3)
+                  for shape in cell.shapes(geo.layer(layout, "Metal3.pin")).each())
+
+
+@pytest.mark.parametrize("pair", [p for p in diffpair.SIZES if p.rows == 1], ids=lambda p: p.name)
+def test_single_row_gate_straps_lie_over_tail_strips(pair):
+    layout = geo.new_layout()
+    cell = diffpair.draw(layout, pair)
+    mos = next(layout.cell(index) for index in cell.each_child_cell())
+    strips = [round(box.center().x, 3) for box in diffpair._sorted_boxes(mos, "Metal1")]
+    labels = {shape.text.string: round(shape.text.x * layout.dbu, 3)
+              for shape in cell.shapes(geo.layer(layout, "Metal3.text")).each()}
+    tails = strips[1::2]
+    middle = strips[2 * pair.units + 1]
+    assert labels["tail"] == pytest.approx(middle)
+    for net in ("gp", "gn"):
+        assert min(abs(labels[net] - x) for x in tails) < 1e-3, net
+    assert labels["gn"] - middle == pytest.approx(middle - labels["gp"])
+
+
+@pytest.mark.parametrize("pair", [p for p in diffpair.SIZES if p.rows > 1], ids=lambda p: p.name)
+def test_straps_of_several_rows_keep_their_pitch(pair):
+    layout = geo.new_layout()
+    centres = strap_centres(diffpair.draw(layout, pair))
+    gaps = {round(b - a, 3) for a, b in zip(centres, centres[1:])}
+    assert gaps == {round(diffpair.STRAP_WIDTH + diffpair.STRAP_SPACE, 3)}

@@ -69,4 +69,5 @@ def test_offset_has_its_size_and_sense(tmp_path, planted):
     figures = run(tmp_path, body)
     assert figures["vos8"] == pytest.approx(-planted, abs=0.05e-3)
     assert figures["avt_w8"] == pytest.approx(-planted * 1e3 * math.sqrt(8 * 0.13), rel=0.03)
+    assert figures["vos_w8"] == pytest.approx(abs(planted) * 1e3, rel=0.03)
     assert abs(figures["vos16"]) < 0.05e-3

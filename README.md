@@ -49,10 +49,11 @@ The repository is laid out as follows.
 | src/farpaircells/geometry.py | drawing helpers                              |
 | src/farpaircells/cells/    | one generator per primitive                    |
 | src/farpaircells/checks/   | the guard-ring check                           |
+| src/farpaircells/benches/  | the pair's coupling balance bench              |
 | cells/                     | subcircuits written by the generators          |
 | benches/                   | ngspice decks that signoff runs                |
 | signoff/                   | sign-off configurations, locked limits, pending |
-| tests/                     | pytest, own inputs in tests/cases/, planted faults in tests/faults/ |
+| tests/                     | pytest, own inputs and their builders in tests/cases/, planted faults in tests/faults/ |
 | doc/                       | primitives datasheet and the design review     |
 
 ## 4 Build times
