@@ -59,16 +59,17 @@ The repository is laid out as follows.
 ## 4 Build times
 
 The budget for `.ci/run` is 60 minutes on 2 cores, installs included. The
-times below were taken on 2026-12-22 from a clean clone with an empty HOME.
+times below were taken on 2026-12-22 from a clean clone of commit 842c530
+with an empty HOME.
 The 2-core column is `.ci/run` pinned to two cores of the development
 machine with `taskset -c 0,1`; the 8-core column is each step run alone on
 the whole machine.
 
 | step                                  | 2 cores | 8 cores |
 |---------------------------------------|---------|---------|
-| install and `make test`               | 10 s    | 10 s    |
-| `make gds`                            |         | 0.4 s   |
-| `signoff run signoff/primitives.toml` |         | 8.7 s   |
+| install and `make test`               | 18 s    | 16 s    |
+| `make gds`                            |         | 0.6 s   |
+| `signoff run signoff/primitives.toml` |         | 15 s    |
 | `signoff run signoff/lna.toml`        |         | 0.5 s   |
-| `make` (the three steps above)        | 26 s    |         |
-| whole `.ci/run`                       | 36 s    |         |
+| `make` (the three steps above)        | 52 s    |         |
+| whole `.ci/run`                       | 71 s    |         |
