@@ -127,8 +127,9 @@ strap that passes over a drain strip of one device in one row passes over
 the other device's strip in the next. A single row has no such partner, so
 there the straps lie one finger pitch (0.51 um) apart round the middle tail
 strip, which puts both gate straps over tail strips. The first layout of
-the 8 um pair had both gate straps over ``dp`` strips and gave 0.202 fF
-from ``dp`` to ``gn`` against 0.183 fF from ``dn`` to ``gp``. The guard ring
+the 8 um pair had both gate straps over ``dp`` strips, and the first "rc"
+run of 2026-12-22, on the sources of commit 9fc5761, gave 0.202 fF from
+``dp`` to ``gn`` against 0.183 fF from ``dn`` to ``gp``. The guard ring
 of section 1 surrounds the pair 0.6 um clear of its routing, and Metal1
 ties run from the dummy gates to the ring.
 
@@ -247,7 +248,8 @@ core block, which gave 15.3 dB of S21 at tt against the 14 dB of B2, a
 margin of 1.3 dB. At low frequency S21 goes with the product of the two
 stages' gm at fixed loads, and both stages run at nearly the same density,
 so each stage could lose at most 1 - 10^(-1.3/40) = 7.2 % of its tt gm.
-The bench gave 0.2035 mS/um at tt for the stage-1 size, so the floor is
+The bench gave 0.2035 mS/um at tt for the stage-1 size in the sign-off
+run that set the floor, with capacitance alone extracted, so the floor is
 0.928 x 0.2035 = 0.189 mS/um, rounded to 0.19 mS/um. The 15.3 dB figure
 was later traced to 200 ohm differential ports, and between the 100 ohm
 ports of the specification the same circuit gives 10.4 dB (architecture,
@@ -351,9 +353,10 @@ rows exchange the devices from row to row and stay under 0.025 mV.
 2.8 Extracted wiring
 --------------------
 
-The coupling capacitances below were read with the balance bench from the
-extracted netlists of the run named at the head of this datasheet
-(build/signoff/primitives/netlists). A drain's coupling to its own gate adds
+The coupling capacitances below were summed by the balance bench's reader
+(``couplings`` of farpaircells.benches.balance, which also gives the tail
+columns that the bench does not print) from the extracted netlists of the
+run named at the head of this datasheet (build/signoff/primitives/netlists). A drain's coupling to its own gate adds
 to the device's Cgd, and its coupling to the other gate neutralizes part
 of it, so the core block's capacitor must cancel the difference.
 
@@ -378,9 +381,9 @@ diffpair_w60_nf24   0.16             0.41
 diffpair_w80_nf32   0.14             0.33
 ==================  ===============  ===============
 
-The 8 um pair's gate straps now lie over tail strips (section 2.1), which
-took its own balance from 1.7 % to 0.05 % and its cross balance from 9.9 %
-to 4.2 %, at the cost of 0.33 fF more coupling from each drain to its own
+The 8 um pair's gate straps now lie over tail strips (section 2.1). Against
+the run on commit 9fc5761 named in that section, this took its own balance
+from 1.7 % to 0.05 % and its cross balance from 9.9 % to 4.2 %, at the cost of 0.33 fF more coupling from each drain to its own
 gate, because the gate straps now run beside the drain straps at 0.21 um.
 A trial layout with each drain strap over a strip of its own device,
 extracted with ``signoff extract``, gave 0.25 % and 0.96 %, but moved dp-tail to 2.23 fF against 2.90 fF for

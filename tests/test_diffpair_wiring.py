@@ -93,10 +93,8 @@ def extracted_tail_resistance(text, cell):
     """Tail pin to every source terminal of the active devices, all joined."""
     resistors, terminals = [], set()
     inside = False
-    for line in text.splitlines():
+    for _, line in balance.logical_lines(text):
         words = line.split()
-        if not words:
-            continue
         keyword = words[0].lower()
         if keyword == ".subckt":
             inside = words[1] == cell
@@ -104,7 +102,7 @@ def extracted_tail_resistance(text, cell):
             inside = False
         elif inside and keyword.startswith("r"):
             if balance.net(words[1]) == "tail" and balance.net(words[2]) == "tail":
-                resistors.append((words[1], words[2], float(words[3])))
+                resistors.append((words[1], words[2], balance.value(words[3])))
         elif inside and keyword.startswith("x") and words[5] == "sg13_lv_nmos":
             drain, gate, source = words[1:4]
             if balance.net(gate) in ("gp", "gn"):
