@@ -9,7 +9,7 @@ PYTHON  := $(VENV)/bin/python
 RUN     := PYTHONPATH=src $(PYTHON)
 SIGNOFF ?= signoff
 
-.PHONY: all gds signoff test check-guardring clean
+.PHONY: all gds benches signoff test check-guardring clean
 
 all: signoff
 
@@ -29,8 +29,12 @@ $(VENV)/installed: pyproject.toml
 gds: $(VENV)/installed
 	$(RUN) -m farpaircells.build --gds build/gds --spice cells
 
+benches: $(VENV)/installed
+	$(RUN) -m farpaircells.benches.neutcap_deck benches/neutcap.sp
+
 check-guardring: $(VENV)/installed
-	$(RUN) -m farpaircells.checks.guardring build/gds/diffpair_*.gds build/gds/guardring_*.gds
+	$(RUN) -m farpaircells.checks.guardring build/gds/diffpair_*.gds build/gds/neutcap_*.gds \
+	    build/gds/guardring_*.gds
 
 # ----------------------------------------------------------------------
 # Sign-off

@@ -5,12 +5,13 @@
 import argparse
 import sys
 
-from .cells import diffpair, guardring
+from .cells import diffpair, guardring, neutcap
 from .kit import KitError, RuleError
 
 GENERATORS = {
     "guardring": guardring,
     "diffpair": diffpair,
+    "neutcap": neutcap,
 }
 
 

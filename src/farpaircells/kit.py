@@ -60,8 +60,8 @@ LAYERS = {
     "TopMetal2.text": (134, 25),
 }
 
-METALS = ["Metal1", "Metal2", "Metal3"]
-VIAS = {"Metal1": "Via1", "Metal2": "Via2"}
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4"]
+VIAS = {"Metal1": "Via1", "Metal2": "Via2", "Metal3": "Via3"}
 
 
 # ----------------------------------------------------------------------
@@ -93,17 +93,22 @@ RULES = {
     "M1.c1":   0.05,    # Metal1 end enclosure of Cont
     "M1.d":    0.09,    # Metal1 area
     "M1.e":    0.22,    # Metal1 space, wide lines
+    "M1.e_w":  0.30,    # Metal1 width above which M1.e holds
     "Mn.a":    0.20,    # Metal2..5 width
     "Mn.b":    0.21,    # Metal2..5 space
+    "Mn.c":    0.005,   # Metal2..5 enclosure of the via below
     "Mn.d":    0.144,   # Metal2..5 area
     "Mn.e":    0.24,    # Metal2..5 space, wide lines
+    "Mn.e_w":  0.39,    # Metal2..5 width above which Mn.e holds
     "V1.a":    0.19,    # Via1 width, exact
     "V1.b":    0.22,    # Via1 space
     "V1.b1":   0.29,    # Via1 space, arrays over 3 x 3
+    "V1.c":    0.01,    # Metal1 enclosure of Via1
     "V1.c1":   0.05,    # Metal1 end enclosure of Via1
     "Vn.a":    0.19,    # Via2..4 width, exact
     "Vn.b":    0.22,    # Via2..4 space
     "Vn.b1":   0.29,    # Via2..4 space, arrays over 3 x 3
+    "Vn.c":    0.005,   # Metal enclosure of Via2..4
     "Vn.c1":   0.05,    # Metal end enclosure of Via2..4
 }
 
@@ -129,6 +134,15 @@ def metal_space(metal):
 
 def metal_area(metal):
     return RULES["M1.d"] if metal == "Metal1" else RULES["Mn.d"]
+
+
+def metal_rule(metal, letter):
+    """Rule name of one Metal1 or Metal2..5 rule, such as metal_rule("Metal3", "b")."""
+    return f"M1.{letter}" if metal == "Metal1" else f"Mn.{letter}"
+
+
+def via_rule(via, letter):
+    return f"V1.{letter}" if via == "Via1" else f"Vn.{letter}"
 
 
 # ----------------------------------------------------------------------

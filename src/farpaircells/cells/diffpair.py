@@ -273,18 +273,25 @@ def draw(layout, pair):
 # Netlist
 # ----------------------------------------------------------------------
 
-def subcircuit(pair):
+def devices(pair):
+    """The pair's three device lines, on the port names."""
     pair.check()
     w = geo.snap(pair.finger * pair.nf)
     dummies = 2 * pair.rows
     wd = geo.snap(pair.finger * dummies)
+    return [
+        f"XMP dp gp tail vss {pair.model} w={w:g}u l={pair.l:g}u ng={pair.nf}",
+        f"XMN dn gn tail vss {pair.model} w={w:g}u l={pair.l:g}u ng={pair.nf}",
+        f"XMD tail vss tail vss {pair.model} w={wd:g}u l={pair.l:g}u ng={dummies}",
+    ]
+
+
+def subcircuit(pair):
     lines = [
         f"* {pair.name}: written by farpaircells.cells.diffpair",
         f"* rows {' / '.join(pattern(pair))}, a dummy finger at each row end",
         f".subckt {pair.name} {' '.join(PORTS)}",
-        f"XMP dp gp tail vss {pair.model} w={w:g}u l={pair.l:g}u ng={pair.nf}",
-        f"XMN dn gn tail vss {pair.model} w={w:g}u l={pair.l:g}u ng={pair.nf}",
-        f"XMD tail vss tail vss {pair.model} w={wd:g}u l={pair.l:g}u ng={dummies}",
+        *devices(pair),
         f".ends {pair.name}",
     ]
     return "\n".join(lines) + "\n"
