@@ -8,7 +8,9 @@ carried in the plan. The second read the plan and the specification
 without simulation, and its cases C1 to C4 are entered here where they
 held for the plan. The third followed the guard ring and the pair, and its
 findings P1, P2 and R11 to R17 are in section 3. Section 4 holds what the
-repairs of the pair and the ring found on the built cells. Each row names
+repairs of the pair and the ring found on the built cells, and section 5
+what the capacitor's build found, with the first review's note on the
+capacitor screen. Each row names
 the test or run that covers it, or says that the part is not built yet.
 Every part that is not built yet has a row in signoff/pending.
 
@@ -307,3 +309,59 @@ datasheet.
        gate straps over tail strips.
      - ``test_single_row_gate_straps_lie_over_tail_strips`` in
        tests/test_diffpair.py, and rows DP_BAL_*_W8.
+
+5 Neutralization capacitor
+==========================
+
+The rows below came from building the capacitor and its bench, with the
+figures of the primitives datasheet, section 3. A1 is the first review's
+note on the capacitor screen.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 32 8 26 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - A1
+     - The screen scores the wanted coupling alone, while coupling from a
+       drain to its own gate undoes neutralization. Whether Magic extracts
+       lateral finger capacitance at all was open.
+     - medium
+     - The bench prints the unwanted coupling beside the wanted one for
+       every cell, and the screen reports both. The kit's Magic rules hold
+       sidewall coefficients for every metal.
+     - ``test_extracted_capacitance_against_the_hand_calculation`` in
+       tests/test_neutcap.py (21.43 fF extracted against 20.84 fF from
+       the sidewall terms), and the ``own`` figures of the bench. The
+       screen itself is not built yet (pending row
+       ``study:neutcap_screen``).
+   * - N1
+     - Vias in neighbouring fingers 0.22 um apart, legal in the kit's
+       deck, were joined into one cut by Magic's GDS reading, so LVS
+       found ``dp`` shorted to ``gn`` and ``dn`` to ``gp`` while KLayout's
+       own connectivity showed the nets apart.
+     - high
+     - No finger holds a via. The two layers of every finger meet through
+       the via rows of the spines.
+     - ``test_vias_lie_in_spines_and_terminals_only`` in
+       tests/test_neutcap.py, and the lvs of the four test cells in
+       ``signoff run signoff/primitives.toml``.
+   * - N2
+     - The extracted pair is written finger by finger with
+       ``pre_layout=0``, and its device Cgd differs from the schematic's:
+       28.58 fF against 24.46 fF for the 60 um device at tt. Subtracting
+       the schematic's Cgd would report 4 fF too much unwanted coupling,
+       and a Cn aimed at the schematic's Cgd would be 14 % short.
+     - high
+     - The bench subtracts the Cgd of one lone finger written as the
+       extraction writes it. The neutralization sweep must take Cgd in
+       the same form.
+     - ``test_known_capacitors_read_back`` in
+       tests/test_neutcap_bench.py (3.0 fF of own coupling read back),
+       and the netlist sums of the datasheet, section 3.7. The sweep is
+       not built yet (pending row ``study:neutralization``).
+

@@ -11,8 +11,8 @@ rows below on the extracted netlist at the eight corners of the
 specification. Every test cell is extracted with wire resistance as well
 as capacitance (``parasitics = "rc"``). Magic's resistance extraction
 fails on some cells with no MOS device, but every test cell here holds at
-least one nmos, and all seven were extracted with "rc" without a warning
-(the ring cells with 4 resistors each). Figures quoted here come from
+least one nmos, and all eleven were extracted with "rc" in the run of
+section 3.7 (the ring cells with 4 resistors each). Figures quoted here come from
 ``signoff run signoff/primitives.toml`` of 2026-12-22 on the layout
 sources of commit 331f862 (its report.json, spec/values.csv and extracted
 netlists under build/signoff/primitives), unless a section names another
@@ -404,7 +404,260 @@ resistor network by tests/test_diffpair_wiring.py. The single Via2 of each
 row carries most of it, and more Via2 cuts on the tail bus are the first
 lever if the source drop must fall.
 
-3 Planted faults
+3 Neutralization capacitor
+==========================
+
+3.1 Construction
+----------------
+
+``neutcap`` draws two interdigitated finger capacitors in one cell, one
+from ``dp`` to ``gn`` and one from ``dn`` to ``gp``, which cancel the Cgd
+of the pair's two halves for differential signals. The two combs are
+mirror images about the cell's axis, so they match by construction. Each
+finger and each spine is drawn on both metals of the chosen pair and the
+two layers of every spine are joined by a row of vias. The fingers carry
+no vias of their own, because Magic's GDS reading joins vias that lie
+0.22 um apart into one cut (a growth of 5 nm, then a closing of
+0.105 um), which joined neighbouring fingers of the two nets in the first
+layout and shorted ``dp`` to ``gn`` in LVS.
+
+The gate fingers rise from a spine along the bottom and the drain fingers
+hang from a spine along the top. Every finger tip faces the other spine at
+the finger spacing. The inner finger of each comb is a drain finger, which
+runs down past the end of the gate spine to the drain terminal on Metal2.
+The gate spine runs 0.4 um past the outer finger to the gate terminal on
+Metal3. The inner fingers of the two combs face each other across the axis,
+so drain faces drain, and nowhere does a drain finger face its own gate.
+
+The finger capacitance is no kit device, so the subcircuit holds no
+element for it, and the cell says so in one comment. It exists in the
+extracted netlist as coupling capacitance. Study decks model it with an
+explicit capacitor of the screened and extracted value.
+
+3.2 Ports
+---------
+
+The capacitor cell has the ports below, each labelled on its terminal.
+
+========  ======  ========================================================
+port      metal   connection
+========  ======  ========================================================
+``dp``    Metal2  inner drain finger of the right capacitor
+``dn``    Metal2  inner drain finger of the left capacitor
+``gp``    Metal3  gate spine of the left capacitor
+``gn``    Metal3  gate spine of the right capacitor
+========  ======  ========================================================
+
+3.3 Parameters
+--------------
+
+The generator takes the four factors of the geometry screen and the
+finger length. Each bad value raises ``RuleError`` naming the rule or the
+reason, and nothing is written. The width and spacing rules hold on both
+metals of the pair.
+
+==========  ==========================================  ===============================================
+parameter   meaning                                     refused when
+==========  ==========================================  ===============================================
+``w``       finger width, um                            under M1.a (0.16 um) or Mn.a (0.20 um)
+``s``       finger spacing and tip gap, um              under M1.b (0.18 um) or Mn.b (0.21 um), or under
+                                                        M1.e (0.22 um) or Mn.e (0.24 um) for fingers
+                                                        wider than 0.30 or 0.39 um
+``metals``  metal pair                                  not ``m1m2``, ``m2m3`` or ``m3m4``
+``n``       fingers of each capacitor                   not an integer of 2 or more
+``l``       run of two neighbouring fingers, um         under 1 um
+==========  ==========================================  ===============================================
+
+Every length must lie on the 5 nm grid. The generator states the
+capacitance of each capacitor from the typical sidewall coefficients of
+the kit's Magic extraction rules, C = k R / (s + offset) on each metal,
+where R is the facing run of the two combs at the spacing. R holds n - 1
+gaps of length l, n - 1 finger tips of width w, and the inner finger's run
+past the gate fingers' roots and the end of the gate spine (s + 0.30 um).
+The coefficients are listed below.
+
+========  ==============  ==============
+metal     k (aF/um)       offset (um)
+========  ==============  ==============
+Metal1    28.735          -0.057
+Metal2    40.981          -0.033
+Metal3    37.679          -0.045
+Metal4    49.526          0.004
+========  ==============  ==============
+
+The rules also hold a high and a low capacitance variant, with the
+Metal1 coefficient at 31.919 and 25.605 aF/um, which is +11 % and -11 %.
+The drawn area of one capacitor is its comb with both spines and the
+overhang, (n w + (n - 1) s + 0.4) by (l + 2 s + 0.6) um.
+
+3.4 Test cells
+--------------
+
+signoff's LVS refuses a schematic without a device, so each test cell
+holds its capacitor on the pair that it neutralizes, a ``diffpair`` in its
+guard ring, and its schematic holds the pair's devices alone. The pair's
+Metal3 straps rise over the ring. The gates turn outwards on Metal3 to the
+gate terminals. The two drains cross on Metal4 to the far capacitor and
+rise on Metal2, and ``dp`` crosses over the ``dn`` strap only, so the
+crossing couples drain to drain. Every test cell is drawn on Metal2 and
+Metal3 with 0.2 um fingers at 0.21 um, and sizes its capacitor at about
+0.7 of the extracted drain-to-own-gate capacitance of its pair. The table
+below gives the stated capacitance, the drawn area of one capacitor and
+the area of the whole test cell as signoff reports it.
+
+==================  =====================================  ===================  ==========  ==============  ============
+cell                capacitor                              pair                 stated      one capacitor   cell
+                                                                                (fF)        (um2)           (um2)
+==================  =====================================  ===================  ==========  ==============  ============
+neutcap_c11_w30     neutcap_m2m3_w0p2_s0p21_n6_l4p2        diffpair w30 nf12    10.352      13.83           174.2
+neutcap_c22_w60     neutcap_m2m3_w0p2_s0p21_n9_l5p4        diffpair w60 nf24    20.838      24.91           274.7
+neutcap_c30_w80     neutcap_m2m3_w0p2_s0p21_n10_l6p6       diffpair w80 nf32    28.380      32.69           325.3
+neutcap_c60_w160    neutcap_m2m3_w0p2_s0p21_n14_l9p4       diffpair w160 nf64   57.629      61.79           610.9
+==================  =====================================  ===================  ==========  ==============  ============
+
+The 60 um and 80 um pairs are the stage-1 and stage-2 sizes of the
+plan's first numbers, and the 30 um and 160 um pairs bound the widths that
+the sizing may choose. A trial configuration outside the sign-off, run on
+2026-12-22 on the generator of commit 560d848, also passed DRC and LVS for
+the 60 um cell drawn on ``m1m2`` and on ``m3m4``, each with 0.2 um fingers
+at 0.21 um and with 0.4 um fingers at 0.3 um, and for two fingers of 1 um
+on the single-row 8 um pair.
+
+3.5 Characterisation bench
+--------------------------
+
+benches/neutcap.sp is written by ``make benches`` (module
+farpaircells.benches.neutcap_deck) from the test cells, and
+tests/test_neutcap_bench.py checks that the committed deck is the
+generated one. It runs on the extracted netlists of all four cells at
+once, at 1 GHz and at every corner. Every port sits on a DC source, so
+every port is an AC ground, and one drain source carries 1 V of AC. The
+current into a gate source over j omega is then the transcapacitance from
+that drain to that gate, to which the pair's devices do not contribute
+across the halves. The pair carries 20 uA per um from a tail source that
+1 uF grounds at 1 GHz, with the drains 0.36 V under the supply and the
+gates at 0.7 V, as in the pair's bench.
+
+The extraction writes every finger of the pair as a device of its own with
+``pre_layout=0``, which drops the model's own allowance for the wiring.
+The bench therefore takes the device's own Cgd from one lone finger
+written the same way, at the same bias, times the finger count, and
+subtracts it from the drain-to-own-gate capacitance. At tt the 60 um
+device gives 28.58 fF in this form, against 24.46 fF for the
+schematic's single instance with ``ng=24`` (a run of the two devices side
+by side on 2026-12-22, made for this comparison only). The
+neutralization sweep must take Cgd in the extracted form.
+
+The bench prints the figures below for each cell, the suffix naming the
+cell (``c11``, ``c22``, ``c30``, ``c60``).
+
+==============  =====================================================  =======
+figure          definition                                             unit
+==============  =====================================================  =======
+``cw_p``        transcapacitance from ``dp`` to ``gn``                 fF
+``cw_n``        transcapacitance from ``dn`` to ``gp``                 fF
+``mm``          \|cw_p - cw_n\| over their mean                        %
+``err``         larger of \|cw_p\| and \|cw_n\| off the stated value,  %
+                relative to it
+``cgd``         the device's own Cgd, from one lone finger             fF
+``own_p``       ``dp`` to ``gp`` capacitance less ``cgd``              fF
+``own_n``       ``dn`` to ``gn`` capacitance less ``cgd``              fF
+``own``         the larger of ``own_p`` and ``own_n``                  fF
+``cpa``         mean of cw_p and cw_n over one capacitor's drawn area  fF/um2
+==============  =====================================================  =======
+
+tests/test_neutcap_bench.py runs the deck with ngspice on test cells of
+known capacitors (tests/cases/neutcap_caps.py), with the pair's fingers
+written as the extraction writes them. Unequal capacitors in both orders
+read back within 0.2 %, with the same mismatch, error and unwanted
+coupling, and cells just past 1 % of mismatch and 5 % of error read just
+over those limits. A deck with one cell missing makes ngspice exit with
+an error, which voids the run.
+
+3.6 Rows and their reasons
+--------------------------
+
+The capacitor's rows are listed below. They stand in
+signoff/primitives.toml and hold at every corner.
+
+================  ==============  ==========  ==========================================
+row               figure          limit       condition
+================  ==============  ==========  ==========================================
+NC_MM_*           ``nc.mm_*``     <= 1 %      extracted cell, 1 GHz, every corner
+NC_ERR_*          ``nc.err_*``    <= 5 %      extracted cell, 1 GHz, every corner
+================  ==============  ==========  ==========================================
+
+**Mismatch.** A difference between the two capacitors leaves one half of
+the stage under-neutralized against the other, and it adds to the
+imbalance of the pair's own wiring. That imbalance is held to 1 % of the
+device's Cgd in section 2.6. The capacitor is aimed a little under Cgd, so
+1 % of it is within 1 % of Cgd, and the limit is 1 %.
+
+**Stated value.** The sizing study holds B5 and B6 with Cn at +-20 %
+around the value that the generator states, and that tolerance is the
+process spread of the metal alone. An error of the statement itself moves
+every lot the same way, so it is allowed a quarter of the tolerance, 5 %.
+The transcapacitance includes the pair's own cross coupling (0.98 fF for
+the 60 um pair, section 2.8), which also neutralizes, so the row bounds
+the statement against what the block will see.
+
+The unwanted coupling ``own`` is printed beside the wanted one and binds
+no row. It adds to the Cgd that the capacitor must cancel, so it sets the
+neutralization ratio rather than a limit of the cell.
+
+3.7 Results
+-----------
+
+The figures below come from ``signoff run signoff/primitives.toml`` of
+2026-12-22 on the sources of commit 560d848 (build/signoff/primitives,
+spec/nc). The transcapacitance moves by under 0.1 % over the eight
+corners, since no corner moves the metal, and the table gives it at tt
+beside the worst mismatch and error over the corners (both at fs) and the
+range of the device's Cgd (least at ss_hot, greatest at ff_cold_rhigh).
+
+==================  ========  ========  ========  ========  ===============  ========  ===========
+cell                cw_p      cw_n      mm        err       cgd              own       cpa
+                    (fF)      (fF)      (%)       (%)       (fF)             (fF)      (fF/um2)
+==================  ========  ========  ========  ========  ===============  ========  ===========
+neutcap_c11_w30     10.711    10.672    0.37      3.48      14.01 to 14.60   1.64      0.773
+neutcap_c22_w60     21.489    21.448    0.19      3.14      28.03 to 29.19   3.10      0.862
+neutcap_c30_w80     29.128    29.075    0.19      2.65      37.37 to 38.92   3.48      0.890
+neutcap_c60_w160    58.893    58.784    0.19      2.23      74.73 to 77.85   5.01      0.952
+==================  ========  ========  ========  ========  ===============  ========  ===========
+
+The capacitances of the same run's extracted netlists, summed by net with
+the balance bench's reader, are listed below with the pair alone for the
+60 um cell. The bench's transcapacitance at tt lies within 0.6 % of the
+summed dp-gn and dn-gp. Its unwanted coupling lies 0.01 to 0.06 fF above
+the summed dp-gp and dn-gn for the three smaller cells, and 0.24 fF above
+for the 160 um cell, which is 0.3 % of that pair's Cgd.
+
+==================  ===========  ===========  ===========  ===========  ===========  ===========
+cell                dp-gn (fF)   dn-gp (fF)   dp-gp (fF)   dn-gn (fF)   dp-dn (fF)   gp-gn (fF)
+==================  ===========  ===========  ===========  ===========  ===========  ===========
+neutcap_c11_w30     10.687       10.653       1.625        1.616        0.973        1.265
+neutcap_c22_w60     21.426       21.392       3.064        3.053        1.502        3.353
+neutcap_c30_w80     29.047       28.998       3.412        3.386        1.761        4.493
+neutcap_c60_w160    58.576       58.508       4.749        4.704        2.732        8.982
+diffpair_w60_nf24   0.984        0.988        2.834        2.838        0.871        3.343
+==================  ===========  ===========  ===========  ===========  ===========  ===========
+
+Against the 60 um pair alone, the capacitor and its routes add 0.23 fF
+from each drain to its own gate and 20.44 fF across, which lies 1.9 %
+under the stated 20.84 fF. The larger ``dp`` figure of every cell comes
+from the routes: ``dp`` rises on Metal2 from the lower crossing level,
+0.9 um longer than ``dn``, beside the ``gn`` route.
+
+The stated value of the stage-1 capacitor is compared with a hand
+calculation in tests/test_neutcap.py. Eight gaps of 5.4 um, eight tips of
+0.2 um and the inner finger's 0.51 um give a run of 45.31 um, and
+40.981 / 0.177 + 37.679 / 0.165 = 459.9 aF/um on the two metals gives
+20.84 fF. The same case extracts the cell with ``signoff extract`` and
+requires the summed ``dp`` to ``gn`` capacitance within 10 % of it
+(21.43 fF in the run above), and the two capacitors within 1 % of each
+other.
+
+4 Planted faults
 ================
 
 Each fault below is a patch under tests/faults/ that signoff's fault run
@@ -420,6 +673,8 @@ guardring_open      one 5 nm gap across each layer of the ring (Activ    ``make 
                     the top side)
 pair_bus_order      the Metal2 buses back in the earlier order           ``spec:DP_BAL_OWN_W60``
                     ``tail``, ``dp``, ``dn``
+neutcap_mirror      the outer finger of the ``dp`` to ``gn`` capacitor   ``spec:NC_MM_C22``
+                    left out, in every test cell
 ==================  ===================================================  =========================================
 
 In the run named at the head of this datasheet, ``guardring_open`` failed
@@ -428,3 +683,7 @@ against 3 % on the 60 um pair. The same patch, applied to a copy of the
 same sources and extracted with ``signoff extract``, gave an own balance of
 5.9, 11.7, 9.4 and 9.8 % on the 8, 16, 60 and 80 um pairs, and 15.4 fF
 from ``dp`` to the tail against 9.0 fF from ``dn`` on the 60 um pair.
+
+In the run of section 3.7, ``make check-guardring`` also judged the four
+capacitor cells, and ``neutcap_mirror`` gave a mismatch of 12.20 to
+12.22 % against 1 % on the 60 um cell over the eight corners.

@@ -173,3 +173,19 @@ def test_extracted_capacitance_against_the_hand_calculation(extracted):
     other = balance.between(table, "dn", "gp") * 1e15
     assert wanted == pytest.approx(hand_stage1(), rel=0.10)
     assert other == pytest.approx(wanted, rel=0.01)
+
+
+@pytest.mark.parametrize("metals", ["m1m2", "m2m3", "m3m4"])
+def test_vias_lie_in_spines_and_terminals_only(metals):
+    """Magic reads vias 0.22 um apart as one cut, so no finger holds a via."""
+    cap = Neutcap(w=0.3, s=0.3, metals=metals, n=6, l=4.0)
+    layout = geo.new_layout()
+    cell, _ = neutcap.draw(layout, cap, 1.3)
+    top_low = neutcap.SPINE + 2 * cap.s + cap.l
+    spines = db.Region()
+    for y1, y2 in ((0.0, neutcap.SPINE), (top_low, top_low + neutcap.SPINE)):
+        spines.insert(db.Box(-10**7, geo.dbu(y1), 10**7, geo.dbu(y2)))
+    for name in ("Via1", "Via2", "Via3"):
+        vias = db.Region(cell.begin_shapes_rec(geo.layer(layout, name)))
+        assert (vias - spines).is_empty(), name
+    assert not db.Region(cell.begin_shapes_rec(geo.layer(layout, cap.layers[2]))).is_empty()

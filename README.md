@@ -7,10 +7,11 @@ same call. The core block is a two-stage inductorless differential
 common-source LNA at 1.2 V with cross-coupled Cgd neutralization, fed by a
 constant-gm bias reference.
 
-The guard ring and the common-centroid differential pair are built and
-signed off. The neutralization capacitor, the cascode mirror, the rppd
-array, the LNA and its bias reference are not built yet; signoff/pending
-lists every row, cell, fault, study and view that is still open.
+The guard ring, the common-centroid differential pair and the
+cross-coupled neutralization capacitor are built and signed off. The
+cascode mirror, the rppd array, the LNA and its bias reference are not
+built yet; signoff/pending lists every row, cell, fault, study and view
+that is still open.
 
 ## 1 Use
 
@@ -49,9 +50,9 @@ The repository is laid out as follows.
 | src/farpaircells/geometry.py | drawing helpers                              |
 | src/farpaircells/cells/    | one generator per primitive                    |
 | src/farpaircells/checks/   | the guard-ring check                           |
-| src/farpaircells/benches/  | the pair's coupling balance bench              |
+| src/farpaircells/benches/  | the pair's coupling balance bench, the capacitor deck's writer |
 | cells/                     | subcircuits written by the generators          |
-| benches/                   | ngspice decks that signoff runs                |
+| benches/                   | ngspice decks that signoff runs; neutcap.sp is written by `make benches` |
 | signoff/                   | sign-off configurations, locked limits, pending |
 | tests/                     | pytest, own inputs and their builders in tests/cases/, planted faults in tests/faults/ |
 | doc/                       | primitives datasheet and the design review     |
