@@ -2,19 +2,15 @@
 # test_diffpair_wiring.py   Extracted pair wiring against hand figures
 # ----------------------------------------------------------------------
 
-import shutil
-import subprocess
-from pathlib import Path
-
 import numpy
 import pytest
 
+from cases import extraction
 from farpaircells import kit
 from farpaircells.benches import balance
 from farpaircells.cells import diffpair
 from farpaircells.cells.diffpair import DiffPair
 
-ROOT = Path(__file__).resolve().parents[1]
 STAGE1 = DiffPair(w=60.0, nf=24, rows=4)
 
 # Typical variant of the kit's Magic extraction rules, ohm per square and per cut
@@ -24,15 +20,9 @@ VIA = 9.0
 
 
 @pytest.fixture(scope="module")
-def extracted(tmp_path_factory):
+def extracted():
     """The stage-1 pair as signoff extracts it, with wire resistance."""
-    if shutil.which("signoff") is None:
-        pytest.fail("signoff is not on the PATH")
-    diffpair.write(STAGE1, ROOT / "build" / "gds", tmp_path_factory.mktemp("cells"))
-    run = subprocess.run(["signoff", "extract", "signoff/primitives.toml", STAGE1.name],
-                         cwd=ROOT, capture_output=True, text=True, timeout=300)
-    assert run.returncode == 0, run.stdout[-2000:] + run.stderr[-2000:]
-    return (ROOT / "build" / "extracted" / f"{STAGE1.name}.spice").read_text()
+    return extraction.extract(diffpair, STAGE1)
 
 
 def test_kit_values():

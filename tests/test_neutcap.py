@@ -2,13 +2,10 @@
 # test_neutcap.py   Capacitor generator, parameters and hand calculation
 # ----------------------------------------------------------------------
 
-import shutil
-import subprocess
-from pathlib import Path
-
 import klayout.db as db
 import pytest
 
+from cases import extraction
 from farpaircells import geometry as geo
 from farpaircells import kit
 from farpaircells.benches import balance
@@ -17,7 +14,6 @@ from farpaircells.cells.diffpair import DiffPair
 from farpaircells.cells.neutcap import Neutcap, NeutcapCell
 from farpaircells.kit import RuleError
 
-ROOT = Path(__file__).resolve().parents[1]
 STAGE1 = neutcap.SIZES[1]
 
 
@@ -156,15 +152,9 @@ def test_stated_value_is_the_hand_calculation():
 
 
 @pytest.fixture(scope="module")
-def extracted(tmp_path_factory):
+def extracted():
     """The stage-1 capacitor cell as signoff extracts it, with wire resistance."""
-    if shutil.which("signoff") is None:
-        pytest.fail("signoff is not on the PATH")
-    neutcap.write(STAGE1, ROOT / "build" / "gds", tmp_path_factory.mktemp("cells"))
-    run = subprocess.run(["signoff", "extract", "signoff/primitives.toml", STAGE1.name],
-                         cwd=ROOT, capture_output=True, text=True, timeout=300)
-    assert run.returncode == 0, run.stdout[-2000:] + run.stderr[-2000:]
-    return (ROOT / "build" / "extracted" / f"{STAGE1.name}.spice").read_text()
+    return extraction.extract(neutcap, STAGE1)
 
 
 def test_extracted_capacitance_against_the_hand_calculation(extracted):
