@@ -57,8 +57,7 @@ class Neutcap:
                                 f"{kit.GRID} um grid")
         if self.l < LEAST_LENGTH - 1e-9:
             raise RuleError(f"neutcap: length {self.l} um is under {LEAST_LENGTH} um")
-        lower, upper, via = METAL_PAIRS[self.metals]
-        for metal in (lower, upper):
+        for metal in METAL_PAIRS[self.metals][:2]:
             width, space = kit.metal_rule(metal, "a"), kit.metal_rule(metal, "b")
             if self.w < RULES[width] - 1e-9:
                 raise RuleError(f"neutcap: width {self.w} um is under {width} "
@@ -120,14 +119,6 @@ class Neutcap:
 # Layout
 # ----------------------------------------------------------------------
 
-def _via_row(cell, via, x1, y1, x2, y2, space):
-    """Vias of one size in a box that already leaves the metal enclosure."""
-    size = RULES[kit.via_rule(via, "a")]
-    if x2 - x1 < size - 1e-9 or y2 - y1 < size - 1e-9:
-        return 0
-    return geo.cut_array(cell, via, x1, y1, x2, y2, size, space)
-
-
 def _comb(cell, cap, inner, sign, drain, gate):
     """One capacitor, its inner finger centred at x = sign * inner."""
     lower, upper, via = cap.layers
@@ -154,8 +145,8 @@ def _comb(cell, cap, inner, sign, drain, gate):
     size = RULES[kit.via_rule(via, "a")]
     for x1, x2, y1 in ((fingers[1], right + OVERHANG, 0.0), (0.0, right, top_low)):
         a, b = x(x1 + end), x(x2 - end)
-        _via_row(cell, via, min(a, b), y1 + (SPINE - size) / 2, max(a, b),
-                 y1 + (SPINE + size) / 2, space)
+        geo.cut_array(cell, via, min(a, b), y1 + (SPINE - size) / 2, max(a, b),
+                      y1 + (SPINE + size) / 2, size, space)
 
     # fingers; the inner drain finger runs down past the gate spine's end.
     # The fingers carry no vias of their own: Magic's GDS reading merges
@@ -260,7 +251,7 @@ def draw_test(layout, test):
     ring_top = top.dbbox().top
     half = ROUTE / 2
 
-    # route levels: gates, then dp, then dn crossing over nothing
+    # route levels above the ring: gates, dp, dn
     level_gate = ring_top + CLEAR
     level_dp = level_gate + LEVEL
     level_dn = level_dp + LEVEL
