@@ -60,7 +60,7 @@ The repository is laid out as follows.
 ## 4 Build times
 
 The budget for `.ci/run` is 60 minutes on 2 cores, installs included. The
-times below were taken on 2026-12-22 from a clean clone of commit 842c530
+times below were taken on 2026-12-22 from a clean clone of commit 7874430
 with an empty HOME.
 The 2-core column is `.ci/run` pinned to two cores of the development
 machine with `taskset -c 0,1`; the 8-core column is each step run alone on
@@ -68,9 +68,9 @@ the whole machine.
 
 | step                                  | 2 cores | 8 cores |
 |---------------------------------------|---------|---------|
-| install and `make test`               | 18 s    | 16 s    |
-| `make gds`                            |         | 0.6 s   |
-| `signoff run signoff/primitives.toml` |         | 15 s    |
-| `signoff run signoff/lna.toml`        |         | 0.5 s   |
-| `make` (the three steps above)        | 52 s    |         |
-| whole `.ci/run`                       | 71 s    |         |
+| install and `make test`               | 22 s    | 25 s    |
+| `make gds`                            |         | 0.9 s   |
+| `signoff run signoff/primitives.toml` |         | 45 s    |
+| `signoff run signoff/lna.toml`        |         | 0.8 s   |
+| `make` (the three steps above)        | 113 s   |         |
+| whole `.ci/run`                       | 135 s   |         |
