@@ -599,7 +599,12 @@ process spread of the metal alone. An error of the statement itself moves
 every lot the same way, so it is allowed a quarter of the tolerance, 5 %.
 The transcapacitance includes the pair's own cross coupling (0.98 fF for
 the 60 um pair, section 2.8), which also neutralizes, so the row bounds
-the statement against what the block will see.
+the statement against what the block will see. That share is fixed by the
+pair, so a small capacitor on a wide pair can spend the 5 % on it alone.
+The trial cell of section 3.4 with 0.4 um fingers at 0.3 um on Metal1 and
+Metal2 states 12.77 fF, and its extracted netlist sums 13.61 fF from
+``dp`` to ``gn``, 6.6 % over. Such a cell would fail the row, and none is
+among the test cells.
 
 The unwanted coupling ``own`` is printed beside the wanted one and binds
 no row. It adds to the Cgd that the capacitor must cancel, so it sets the
