@@ -32,11 +32,6 @@ VNC11GP nc11gp 0 {vcm}
 VNC11GN nc11gn 0 {vcm}
 INC11T nc11t 0 {2*idens*30}
 CNC11T nc11t 0 1u
-XRC11 rc11d rc11g rc11s 0 sg13_lv_nmos w=2.5u l=0.13u ng=1 pre_layout=0
-VRC11D rc11d 0 {vdd-vload} ac 1
-VRC11G rc11g 0 {vcm}
-IRC11S rc11s 0 {idens*2.5}
-CRC11S rc11s 0 1u
 
 * neutcap_c22_w60: neutcap_m2m3_w0p2_s0p21_n9_l5p4, 20.8376 fF stated, 24.9096 um2 each
 XPC22 pc22dp pc22dn pc22gp pc22gn pc22t 0 neutcap_c22_w60
@@ -53,11 +48,6 @@ VNC22GP nc22gp 0 {vcm}
 VNC22GN nc22gn 0 {vcm}
 INC22T nc22t 0 {2*idens*60}
 CNC22T nc22t 0 1u
-XRC22 rc22d rc22g rc22s 0 sg13_lv_nmos w=2.5u l=0.13u ng=1 pre_layout=0
-VRC22D rc22d 0 {vdd-vload} ac 1
-VRC22G rc22g 0 {vcm}
-IRC22S rc22s 0 {idens*2.5}
-CRC22S rc22s 0 1u
 
 * neutcap_c30_w80: neutcap_m2m3_w0p2_s0p21_n10_l6p6, 28.3797 fF stated, 32.6898 um2 each
 XPC30 pc30dp pc30dn pc30gp pc30gn pc30t 0 neutcap_c30_w80
@@ -74,11 +64,6 @@ VNC30GP nc30gp 0 {vcm}
 VNC30GN nc30gn 0 {vcm}
 INC30T nc30t 0 {2*idens*80}
 CNC30T nc30t 0 1u
-XRC30 rc30d rc30g rc30s 0 sg13_lv_nmos w=2.5u l=0.13u ng=1 pre_layout=0
-VRC30D rc30d 0 {vdd-vload} ac 1
-VRC30G rc30g 0 {vcm}
-IRC30S rc30s 0 {idens*2.5}
-CRC30S rc30s 0 1u
 
 * neutcap_c60_w160: neutcap_m2m3_w0p2_s0p21_n14_l9p4, 57.6286 fF stated, 61.7906 um2 each
 XPC60 pc60dp pc60dn pc60gp pc60gn pc60t 0 neutcap_c60_w160
@@ -95,11 +80,13 @@ VNC60GP nc60gp 0 {vcm}
 VNC60GN nc60gn 0 {vcm}
 INC60T nc60t 0 {2*idens*160}
 CNC60T nc60t 0 1u
-XRC60 rc60d rc60g rc60s 0 sg13_lv_nmos w=2.5u l=0.13u ng=1 pre_layout=0
-VRC60D rc60d 0 {vdd-vload} ac 1
-VRC60G rc60g 0 {vcm}
-IRC60S rc60s 0 {idens*2.5}
-CRC60S rc60s 0 1u
+
+* lone finger of sg13_lv_nmos, w=2.5u l=0.13u
+XREF1 ref1d ref1g ref1s 0 sg13_lv_nmos w=2.5u l=0.13u ng=1 pre_layout=0
+VREF1D ref1d 0 {vdd-vload} ac 1
+VREF1G ref1g 0 {vcm}
+IREF1S ref1s 0 {idens*2.5}
+CREF1S ref1s 0 1u
 
 .control
 set num_threads=1
@@ -107,7 +94,7 @@ ac lin 1 1e+09 1e+09
 let omega = 2 * pi * 1e+09
 let cw_p_c11 = imag(i(vpc11gn)) / omega * 1e15
 let cw_n_c11 = imag(i(vnc11gp)) / omega * 1e15
-let cgd_c11 = 12 * imag(i(vrc11g)) / omega * 1e15
+let cgd_c11 = 12 * imag(i(vref1g)) / omega * 1e15
 let own_p_c11 = imag(i(vpc11gp)) / omega * 1e15 - cgd_c11
 let own_n_c11 = imag(i(vnc11gn)) / omega * 1e15 - cgd_c11
 let own_c11 = (own_p_c11 + own_n_c11 + abs(own_p_c11 - own_n_c11)) / 2
@@ -120,7 +107,7 @@ print cw_p_c11 cw_n_c11 mm_c11 err_c11
 print cgd_c11 own_p_c11 own_n_c11 own_c11 cpa_c11
 let cw_p_c22 = imag(i(vpc22gn)) / omega * 1e15
 let cw_n_c22 = imag(i(vnc22gp)) / omega * 1e15
-let cgd_c22 = 24 * imag(i(vrc22g)) / omega * 1e15
+let cgd_c22 = 24 * imag(i(vref1g)) / omega * 1e15
 let own_p_c22 = imag(i(vpc22gp)) / omega * 1e15 - cgd_c22
 let own_n_c22 = imag(i(vnc22gn)) / omega * 1e15 - cgd_c22
 let own_c22 = (own_p_c22 + own_n_c22 + abs(own_p_c22 - own_n_c22)) / 2
@@ -133,7 +120,7 @@ print cw_p_c22 cw_n_c22 mm_c22 err_c22
 print cgd_c22 own_p_c22 own_n_c22 own_c22 cpa_c22
 let cw_p_c30 = imag(i(vpc30gn)) / omega * 1e15
 let cw_n_c30 = imag(i(vnc30gp)) / omega * 1e15
-let cgd_c30 = 32 * imag(i(vrc30g)) / omega * 1e15
+let cgd_c30 = 32 * imag(i(vref1g)) / omega * 1e15
 let own_p_c30 = imag(i(vpc30gp)) / omega * 1e15 - cgd_c30
 let own_n_c30 = imag(i(vnc30gn)) / omega * 1e15 - cgd_c30
 let own_c30 = (own_p_c30 + own_n_c30 + abs(own_p_c30 - own_n_c30)) / 2
@@ -146,7 +133,7 @@ print cw_p_c30 cw_n_c30 mm_c30 err_c30
 print cgd_c30 own_p_c30 own_n_c30 own_c30 cpa_c30
 let cw_p_c60 = imag(i(vpc60gn)) / omega * 1e15
 let cw_n_c60 = imag(i(vnc60gp)) / omega * 1e15
-let cgd_c60 = 64 * imag(i(vrc60g)) / omega * 1e15
+let cgd_c60 = 64 * imag(i(vref1g)) / omega * 1e15
 let own_p_c60 = imag(i(vpc60gp)) / omega * 1e15 - cgd_c60
 let own_n_c60 = imag(i(vnc60gn)) / omega * 1e15 - cgd_c60
 let own_c60 = (own_p_c60 + own_n_c60 + abs(own_p_c60 - own_n_c60)) / 2

@@ -3,49 +3,26 @@
 # ----------------------------------------------------------------------
 
 import math
-import os
-import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
 
-from farpaircells import kit
+from cases import ngspice
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "diffpair.sp"
-FIGURE = re.compile(r"^\s*([@\w.\[\]]+)\s*=\s*([-+0-9.eE]+)\s*$")
 
 
 def run(tmp_path, body):
     """Run the bench on the schematic netlists at tt with the kit's models."""
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on the PATH")
-    models = kit.pdk_root() / "libs.tech" / "ngspice"
-    shutil.copy(models / ".spiceinit", tmp_path / ".spiceinit")
     cells = "".join(path.read_text() for path in sorted((ROOT / "cells").glob("diffpair_*.spice")))
-    header = (f"* diffpair bench on schematic netlists\n"
-              f".lib {models / 'models' / 'cornerMOSlv.lib'} mos_tt\n"
-              f".temp 27\n.param vdd=1.2\n")
-    deck = tmp_path / "bench.sp"
-    deck.write_text(header + cells + body)
-    environment = dict(os.environ, PDK=kit.KIT)
-    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, env=environment,
-                            capture_output=True, text=True, timeout=120)
+    result, figures = ngspice.run(tmp_path, "diffpair bench on schematic netlists", cells, body)
     assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
-    figures = {}
-    for line in result.stdout.splitlines():
-        match = FIGURE.match(line)
-        if match:
-            figures[match.group(1).lower()] = float(match.group(2))
     return figures
 
 
 def bench_body():
-    lines = BENCH.read_text().splitlines(keepends=True)
-    assert lines[0].startswith("*"), "the bench must start with its title line"
-    return "".join(lines[1:])
+    return ngspice.body(BENCH)
 
 
 def test_gm_equals_the_device_gm(tmp_path):

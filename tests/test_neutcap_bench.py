@@ -2,47 +2,22 @@
 # test_neutcap_bench.py   Capacitor bench against known capacitors
 # ----------------------------------------------------------------------
 
-import os
-import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
 
-from farpaircells import kit
+from cases import ngspice, neutcap_caps
 from farpaircells.benches import neutcap_deck
 from farpaircells.cells import neutcap
-from cases import neutcap_caps
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "neutcap.sp"
-FIGURE = re.compile(r"^\s*([\w.]+)\s*=\s*([-+0-9.eE]+)\s*$")
 STATED = {test.label: test.cap.stated() for test in neutcap.SIZES}
 
 
 def run(tmp_path, cells):
     """Run the bench at tt on the given cells, with the kit's models."""
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on the PATH")
-    models = kit.pdk_root() / "libs.tech" / "ngspice"
-    shutil.copy(models / ".spiceinit", tmp_path / ".spiceinit")
-    lines = BENCH.read_text().splitlines(keepends=True)
-    assert lines[0].startswith("*"), "the bench must start with its title line"
-    header = (f"* neutcap bench on known capacitors\n"
-              f".lib {models / 'models' / 'cornerMOSlv.lib'} mos_tt\n"
-              f".temp 27\n.param vdd=1.2\n")
-    deck = tmp_path / "bench.sp"
-    deck.write_text(header + cells + "".join(lines[1:]))
-    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path,
-                            env=dict(os.environ, PDK=kit.KIT),
-                            capture_output=True, text=True, timeout=300)
-    figures = {}
-    for line in result.stdout.splitlines():
-        match = FIGURE.match(line)
-        if match:
-            figures[match.group(1).lower()] = float(match.group(2))
-    return result, figures
+    return ngspice.run(tmp_path, "neutcap bench on known capacitors", cells, ngspice.body(BENCH))
 
 
 def values(dp_gn, dn_gp, dp_gp, dn_gn):

@@ -122,10 +122,9 @@ def via_stack(cell, bottom, top, x1, y1, x2, y2):
         box(cell, metal, mx1, my1, mx2, my2)
         if index < high:
             via = kit.VIAS[metal]
-            space = RULES["V1.b"] if via == "Via1" else RULES["Vn.b"]
-            dense = RULES["V1.b1"] if via == "Via1" else RULES["Vn.b1"]
             cut_array(cell, via, x1 + enclosure, y1 + enclosure, x2 - enclosure,
-                      y2 - enclosure, size, space, dense_space=dense, dense_after=3)
+                      y2 - enclosure, size, RULES[kit.via_rule(via, "b")],
+                      dense_space=RULES[kit.via_rule(via, "b1")], dense_after=3)
     return x1, y1, x2, y2
 
 

@@ -124,18 +124,6 @@ def rule(name):
     return RULES[name]
 
 
-def metal_width(metal):
-    return RULES["M1.a"] if metal == "Metal1" else RULES["Mn.a"]
-
-
-def metal_space(metal):
-    return RULES["M1.b"] if metal == "Metal1" else RULES["Mn.b"]
-
-
-def metal_area(metal):
-    return RULES["M1.d"] if metal == "Metal1" else RULES["Mn.d"]
-
-
 def metal_rule(metal, letter):
     """Rule name of one Metal1 or Metal2..5 rule, such as metal_rule("Metal3", "b")."""
     return f"M1.{letter}" if metal == "Metal1" else f"Mn.{letter}"
@@ -143,6 +131,10 @@ def metal_rule(metal, letter):
 
 def via_rule(via, letter):
     return f"V1.{letter}" if via == "Via1" else f"Vn.{letter}"
+
+
+def metal_area(metal):
+    return RULES[metal_rule(metal, "d")]
 
 
 # ----------------------------------------------------------------------

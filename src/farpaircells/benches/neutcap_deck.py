@@ -47,9 +47,12 @@ def instance(prefix, test, driven):
     return lines
 
 
-def reference(prefix, test):
+def finger(pair):
+    return (pair.model, pair.finger, pair.l)
+
+
+def reference(prefix, pair):
     """One finger of the pair's device, written as the extraction writes it."""
-    pair = test.pair
     name = prefix.upper()
     return [
         f"X{name} {prefix}d {prefix}g {prefix}s 0 {pair.model} w={pair.finger:g}u l={pair.l:g}u ng=1 pre_layout=0",
@@ -60,7 +63,7 @@ def reference(prefix, test):
     ]
 
 
-def measures(test):
+def measures(test, reference_prefix):
     """Control lines that print the figures of one test cell."""
     tag = test.label
     stated = test.cap.stated()
@@ -72,7 +75,7 @@ def measures(test):
     return [
         f"let cw_p_{tag} = {c(f'vp{tag}gn')}",
         f"let cw_n_{tag} = {c(f'vn{tag}gp')}",
-        f"let cgd_{tag} = {test.pair.nf} * {c(f'vr{tag}g')}",
+        f"let cgd_{tag} = {test.pair.nf} * {c(f'v{reference_prefix}g')}",
         f"let own_p_{tag} = {c(f'vp{tag}gp')} - cgd_{tag}",
         f"let own_n_{tag} = {c(f'vn{tag}gn')} - cgd_{tag}",
         f"let own_{tag} = (own_p_{tag} + own_n_{tag} + abs(own_p_{tag} - own_n_{tag})) / 2",
@@ -95,12 +98,23 @@ def deck(tests=None):
                      f"{test.cap.area():.4f} um2 each")
         lines += instance(f"p{tag}", test, "dp")
         lines += instance(f"n{tag}", test, "dn")
-        lines += reference(f"r{tag}", test)
         lines.append("")
+
+    # one lone finger for each kind of finger among the pairs
+    references = {}
+    for test in tests:
+        if finger(test.pair) not in references:
+            prefix = f"ref{len(references) + 1}"
+            references[finger(test.pair)] = prefix
+            model, width, length = finger(test.pair)
+            lines.append(f"* lone finger of {model}, w={width:g}u l={length:g}u")
+            lines += reference(prefix, test.pair)
+            lines.append("")
+
     lines += [".control", "set num_threads=1", f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}",
               f"let omega = 2 * pi * {FREQUENCY:g}"]
     for test in tests:
-        lines += measures(test)
+        lines += measures(test, references[finger(test.pair)])
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 

@@ -1,0 +1,43 @@
+# ----------------------------------------------------------------------
+# ngspice.py   A bench deck run at tt on given cells
+# ----------------------------------------------------------------------
+
+import os
+import re
+import shutil
+import subprocess
+
+import pytest
+
+from farpaircells import kit
+
+FIGURE = re.compile(r"^\s*([@\w.\[\]]+)\s*=\s*([-+0-9.eE]+)\s*$")
+
+
+def body(path):
+    """A bench deck without its title line."""
+    lines = path.read_text().splitlines(keepends=True)
+    assert lines[0].startswith("*"), "the bench must start with its title line"
+    return "".join(lines[1:])
+
+
+def run(tmp_path, title, cells, deck_body):
+    """Run cells and deck_body at tt with the kit's models; the result and its figures."""
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on the PATH")
+    models = kit.pdk_root() / "libs.tech" / "ngspice"
+    shutil.copy(models / ".spiceinit", tmp_path / ".spiceinit")
+    header = (f"* {title}\n"
+              f".lib {models / 'models' / 'cornerMOSlv.lib'} mos_tt\n"
+              f".temp 27\n.param vdd=1.2\n")
+    deck = tmp_path / "bench.sp"
+    deck.write_text(header + cells + deck_body)
+    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path,
+                            env=dict(os.environ, PDK=kit.KIT),
+                            capture_output=True, text=True, timeout=300)
+    figures = {}
+    for line in result.stdout.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            figures[match.group(1).lower()] = float(match.group(2))
+    return result, figures
