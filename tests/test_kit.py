@@ -2,6 +2,10 @@
 # test_kit.py   Layout rules against the kit's deck settings
 # ----------------------------------------------------------------------
 
+import os
+import subprocess
+import sys
+
 import pytest
 
 from farpaircells import geometry as geo
@@ -19,6 +23,24 @@ def test_rules_equal_the_deck():
 def test_pcell_library_loads():
     library = kit.pcell_library()
     assert "nmos" in library.layout().pcell_names()
+
+
+LOAD = "from farpaircells import kit; kit.pcell_library(); print('loaded')"
+
+
+def test_pcell_library_keeps_out_of_the_shared_temp_folder(tmp_path):
+    # The kit's loader writes bondpad_code_pre.py into the temporary folder
+    # and deletes it; parallel builds deleted each other's copy. A folder of
+    # that name in the shared temporary folder blocks the name, so a load
+    # that still used it would crash here.
+    (tmp_path / "bondpad_code_pre.py").mkdir()
+    env = dict(os.environ, TMPDIR=str(tmp_path),
+               PYTHONPATH=os.pathsep.join(sys.path))
+    done = subprocess.run([sys.executable, "-c", LOAD], env=env,
+                          capture_output=True, text=True, timeout=120)
+    assert done.returncode == 0, done.stderr
+    assert done.stdout.strip().endswith("loaded")
+    assert sorted(p.name for p in tmp_path.iterdir()) == ["bondpad_code_pre.py"]
 
 
 def test_wrong_kit_root(monkeypatch, tmp_path):

@@ -4,6 +4,7 @@
 
 import os
 import sys
+import tempfile
 from pathlib import Path
 
 KIT = "ihp-sg13g2"
@@ -175,7 +176,17 @@ def pcell_library():
         if str(folder) not in sys.path:
             sys.path.insert(0, str(folder))
     import klayout.db as db
-    import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+    # The kit's loader writes each preprocessed PCell module to one fixed
+    # name in the temporary folder and deletes it again, so two builds
+    # loading it at once (the parallel fault runs) delete each other's file.
+    # The import gets a temporary folder of its own.
+    shared = tempfile.tempdir
+    with tempfile.TemporaryDirectory(prefix="farpaircells-pcells-") as own:
+        tempfile.tempdir = own
+        try:
+            import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+        finally:
+            tempfile.tempdir = shared
     library = db.Library.library_by_name("SG13_dev")
     if library is None:
         raise KitError("PCell library SG13_dev did not load")
