@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------
-# test_kit.py   Layout rules against the kit's deck settings
+# test_kit.py   Layout rules against the kit's deck, kit paths and PCell loading
 # ----------------------------------------------------------------------
 
 import os

@@ -306,13 +306,12 @@ def main(argv=None):
     except GuardRingInputError as error:
         print(f"guardring: FAIL input: {error}")
         return 2
-    grounds = options.ground.split(",")
 
     failed = 0
     first_error = None
     for path in options.files:
         try:
-            result = check(path, cell=options.cell, grounds=grounds, reach=options.reach)
+            result = check(path, cell=options.cell, grounds=options.ground, reach=options.reach)
         except GuardRingInputError as error:
             print(f"input: {error}")
             first_error = first_error or str(error)
