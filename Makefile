@@ -31,10 +31,12 @@ gds: $(VENV)/installed
 
 benches: $(VENV)/installed
 	$(RUN) -m farpaircells.benches.neutcap_deck benches/neutcap.sp
+	$(RUN) -m farpaircells.benches.cascmirror_deck benches/cascmirror.sp
+	$(RUN) -m farpaircells.benches.rppdarray_deck benches/rppdarray.sp
 
 check-guardring: $(VENV)/installed
 	$(RUN) -m farpaircells.checks.guardring build/gds/diffpair_*.gds build/gds/neutcap_*.gds \
-	    build/gds/guardring_*.gds
+	    build/gds/guardring_*.gds build/gds/cascmirror_n*.gds
 
 # ----------------------------------------------------------------------
 # Sign-off

@@ -5,13 +5,15 @@
 import argparse
 import sys
 
-from .cells import diffpair, guardring, neutcap
+from .cells import cascmirror, diffpair, guardring, neutcap, rppdarray
 from .kit import KitError, RuleError
 
 GENERATORS = {
     "guardring": guardring,
     "diffpair": diffpair,
     "neutcap": neutcap,
+    "cascmirror": cascmirror,
+    "rppdarray": rppdarray,
 }
 
 

@@ -21,15 +21,17 @@ def body(path):
     return "".join(lines[1:])
 
 
-def run(tmp_path, title, cells, deck_body):
-    """Run cells and deck_body at tt with the kit's models; the result and its figures."""
+def run(tmp_path, title, cells, deck_body, libraries=(("cornerMOSlv.lib", "mos_tt"),)):
+    """Run cells and deck_body at tt with the kit's models; the result and its figures.
+
+    libraries holds (file, section) pairs of the kit's model libraries.
+    """
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on the PATH")
     models = kit.pdk_root() / "libs.tech" / "ngspice"
     shutil.copy(models / ".spiceinit", tmp_path / ".spiceinit")
-    header = (f"* {title}\n"
-              f".lib {models / 'models' / 'cornerMOSlv.lib'} mos_tt\n"
-              f".temp 27\n.param vdd=1.2\n")
+    loads = "".join(f".lib {models / 'models' / name} {section}\n" for name, section in libraries)
+    header = f"* {title}\n{loads}.temp 27\n.param vdd=1.2\n"
     deck = tmp_path / "bench.sp"
     deck.write_text(header + cells + deck_body)
     result = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path,

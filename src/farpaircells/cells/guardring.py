@@ -16,8 +16,11 @@ class Ring:
     ring: float = 0.36      # Activ and Metal1 width of each side
     pitch: float = 0.50     # contact pitch along the ring
     net: str = "vss"
+    tap: str = "p"          # p: substrate tap; n: well tap, NWell over ring and hole
 
     def check(self):
+        if self.tap not in ("p", "n"):
+            raise RuleError(f"guardring: tap '{self.tap}' is neither p nor n")
         least_ring = RULES["Cnt.a"] + 2 * RULES["Cnt.c"]
         least_pitch = RULES["Cnt.a"] + RULES["Cnt.b"]
         if self.width <= 0 or self.height <= 0:
@@ -74,14 +77,21 @@ def draw(cell, ring, x0=0.0, y0=0.0, label=True):
         geo.box(cell, "Activ", x0 + bx1, y0 + by1, x0 + bx2, y0 + by2)
         geo.box(cell, "Metal1", x0 + bx1, y0 + by1, x0 + bx2, y0 + by2)
 
-    # pSD over the tap, open over the hole
-    enclosure = RULES["pSD.c1"]
-    geo.box(cell, "pSD", x0 + x1 - enclosure, y0 + y1 - enclosure,
-            x0 + x2 + enclosure, y0 + enclosure)
-    geo.box(cell, "pSD", x0 + x1 - enclosure, y0 + ring.height - enclosure,
-            x0 + x2 + enclosure, y0 + y2 + enclosure)
-    geo.box(cell, "pSD", x0 + x1 - enclosure, y0, x0 + enclosure, y0 + ring.height)
-    geo.box(cell, "pSD", x0 + ring.width - enclosure, y0, x0 + x2 + enclosure, y0 + ring.height)
+    if ring.tap == "n":
+        # one NWell over the n tap and all that it rings
+        enclosure = RULES["NW.e"]
+        geo.box(cell, "NWell", x0 + x1 - enclosure, y0 + y1 - enclosure,
+                x0 + x2 + enclosure, y0 + y2 + enclosure)
+    else:
+        # pSD over the tap, open over the hole
+        enclosure = RULES["pSD.c1"]
+        geo.box(cell, "pSD", x0 + x1 - enclosure, y0 + y1 - enclosure,
+                x0 + x2 + enclosure, y0 + enclosure)
+        geo.box(cell, "pSD", x0 + x1 - enclosure, y0 + ring.height - enclosure,
+                x0 + x2 + enclosure, y0 + y2 + enclosure)
+        geo.box(cell, "pSD", x0 + x1 - enclosure, y0, x0 + enclosure, y0 + ring.height)
+        geo.box(cell, "pSD", x0 + ring.width - enclosure, y0, x0 + x2 + enclosure,
+                y0 + ring.height)
 
     # contacts along the centre line of every side
     edge = inset - half
