@@ -8,9 +8,10 @@ carried in the plan. The second read the plan and the specification
 without simulation, and its cases C1 to C4 are entered here where they
 held for the plan. The third followed the guard ring and the pair, and its
 findings P1, P2 and R11 to R17 are in section 3. Section 4 holds what the
-repairs of the pair and the ring found on the built cells, and section 5
+repairs of the pair and the ring found on the built cells, section 5
 what the capacitor's build found, with the first review's note on the
-capacitor screen. Each row names
+capacitor screen, and section 6 what the mirror's and the resistor
+array's build found. Each row names
 the test or run that covers it, or says that the part is not built yet.
 Every part that is not built yet has a row in signoff/pending.
 
@@ -197,7 +198,11 @@ C1 to C4 of this review are the cases of section 2.
      - high
      - No mandatory tail, the low-voltage cascode where a tail is used,
        and the topology chosen by common-mode mu and headroom at ss_cold.
-     - Not built yet (pending rows ``review:common_mode`` and
+     - The low-voltage cascode is built as ``cascmirror``, and its rows
+       CM_VMIN_* in signoff/primitives.toml bound the least output
+       voltage within 1 % at every corner (0.28 to 0.40 V measured, see
+       M4 in section 6). The block's topology and its headroom report are
+       not built yet (pending rows ``review:common_mode`` and
        ``review:cold_slow_headroom``).
    * - R12
      - On the first numbers the -3 dB edge falls near 1.6 to 1.7 GHz and
@@ -365,3 +370,59 @@ note on the capacitor screen.
        and the netlist sums of the datasheet, section 3.7. The sweep is
        not built yet (pending row ``study:neutralization``).
 
+6 Cascode mirror and resistor array
+===================================
+
+The rows below came from building the mirror, the resistor array and
+their benches, with the figures of the primitives datasheet, sections 4
+and 5.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 32 8 26 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - M1
+     - The kit's pmos PCell draws some of its gate and Metal1 boxes twice,
+       so a generator that counts the PCell's boxes finds 19 gates and 21
+       strips for ``ng=18``.
+     - medium
+     - The mirror generator reads distinct boxes from the PCell.
+     - The three pmos test cells of ``cascmirror``, drawn, DRC-clean and
+       LVS-clean in ``signoff run signoff/primitives.toml``, and
+       ``test_gate_count_and_labels`` in tests/test_cascmirror.py.
+   * - M2
+     - The kit's rppd model card adds 0.006 um to the width a second time,
+       so the model gives 0.28 % less than the PCell's label at 2 um and
+       0.56 % less at 1 um, the value that the subcircuit states.
+     - low
+     - The stated value keeps the PCell's label. The bench measures each
+       array against the kit's own strings at the same corner, so the
+       offset does not enter its rows.
+     - ``test_schematic_against_the_hand_calculation`` in
+       tests/test_rppdarray_bench.py, within 0.5 % on 2 um units.
+   * - M3
+     - The kit's resistor mismatch library draws every deviation with a
+       mean of one sigma (``gauss(1, 1, 1)``), so mismatch samples read
+       0.27 to 0.44 % above the typical value on average.
+     - low
+     - The mismatch rows use the difference of two resistors, which the
+       common shift leaves alone, and the datasheet states the shift.
+     - The RP_MM_SIGMA_* rows of signoff/primitives.toml; the primitives
+       datasheet, section 5.7.
+   * - M4
+     - At its test bias the low-voltage cascode keeps 1 % of its current
+       down to 0.28 to 0.40 V from its rail, and a pair with its gates at
+       0.7 V has its sources only 0.01 to 0.12 V above ground, so the
+       mirror cannot serve as a tail there.
+     - medium
+     - The mirror feeds diodes at the pairs' Vgs (0.58 V or more at every
+       corner), and its rows bound the least output voltage at 0.45 V. A
+       tail stays out of the block unless the gate bias is raised.
+     - The CM_VMIN_* rows of signoff/primitives.toml, and the stand-in
+       curves of tests/test_cascmirror_bench.py. The block's topology is
+       not built yet (pending row ``review:cold_slow_headroom``).

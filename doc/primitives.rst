@@ -10,9 +10,9 @@ KLayout deck, an LVS match by Magic and netgen, and the characterisation
 rows below on the extracted netlist at the eight corners of the
 specification. Every test cell is extracted with wire resistance as well
 as capacitance (``parasitics = "rc"``). Magic's resistance extraction
-fails on some cells with no MOS device, but every test cell here holds at
-least one nmos, and all eleven were extracted with "rc" in the run of
-section 3.7 (the ring cells with 4 resistors each). Figures quoted here come from
+fails on some cells with no MOS device, but all twenty test cells were
+extracted with "rc" in the run of section 4.7, the resistor arrays and
+the ring cells among them. Figures quoted here come from
 ``signoff run signoff/primitives.toml`` of 2026-12-22 on the layout
 sources of commit 331f862 (its report.json, spec/values.csv and extracted
 netlists under build/signoff/primitives), unless a section names another
@@ -52,6 +52,10 @@ parameter      meaning                                  least value
 ``ring``       Activ and Metal1 width of each side      0.30 um (Cnt.a + 2 Cnt.c)
 ``pitch``      contact pitch along the ring             0.34 um (Cnt.a + Cnt.b)
 ``net``        label of the ring's net                  a supply name
+``tap``        ``p`` for a substrate tap under pSD, or  ``p`` or ``n``
+               ``n`` for a well tap with one NWell
+               0.24 um (NW.e) round the ring and its
+               hole, as round a pmos mirror
 =============  =======================================  ==============================
 
 1.3 Test cells
@@ -662,7 +666,413 @@ requires the summed ``dp`` to ``gn`` capacitance within 10 % of it
 (21.43 fF in the run above), and the two capacitors within 1 % of each
 other.
 
-4 Planted faults
+4 Cascode current mirror
+========================
+
+4.1 Construction
+----------------
+
+``cascmirror`` draws a low-voltage cascode current mirror with a ratio of
+1:N, as an nmos mirror on ``vss`` or a pmos mirror on ``vdd``. Each unit
+is four fingers in one diffusion of a kit PCell row, in the order rail,
+g, x, c, d, c, x, g, rail. The two outer fingers form the unit's mirror
+device and the two inner ones its cascode, round the unit's own drain.
+Every strip that two units share is on the rail, so reference and output
+units can stand side by side in any order. The reference takes u units
+and the output N u units, so the ratio is set by repeated units and never
+by a multiplier. Mirror and cascode devices share one width and length.
+
+Every row holds the same mirror-symmetric order of reference units (A)
+and output units (B), so the two devices share one centroid in x, and in
+y as well when there are several rows. One of the two counts in a row
+must be even for such an order to exist. A dummy finger closes each end
+of every row, with its gate and both diffusions on the rail. Mirror gates
+and dummies are contacted below the row and cascode gates above it, each
+on a Metal1 gate bus. Five Metal2 buses run along every row over the
+diffusion, from the bottom ``x1``, ``iref``, the rail, ``iout`` and
+``x2``, with a Via1 on every strip of their own net. Metal3 straps 0.7 um
+apart carry ``iref``, ``iout`` and ``vcas`` over the middle of the rows,
+and with two or more rows ``x1`` and ``x2`` as well. The ``iref`` strap
+drops a via stack onto the mirror gate bus, which makes the reference
+side a diode, and the ``vcas`` strap drops one onto the cascode gate bus.
+
+The rail has no strap. Metal1 plates join the end strips of each row to
+the guard ring, and the rail bus carries the sources to them. An nmos
+mirror sits in the p+ ring of section 1 on ``vss``. A pmos mirror sits in
+an n+ ring on ``vdd``, with one NWell over the ring and all it holds,
+0.24 um outside the ring (NW.e). The ring's ``tap`` parameter chooses
+between the two. The kit's pmos PCell draws some of its gate and Metal1
+boxes twice, so the generator reads distinct boxes from it.
+
+4.2 Ports
+---------
+
+The subcircuit has the ports below, in this order.
+
+================  ===========================================================
+port              function
+================  ===========================================================
+``iref``          reference input, drain of the reference cascode and gate
+                  of every mirror device (current into it for nmos, out of
+                  it for pmos)
+``iout``          output, drain of the output cascode
+``vcas``          gate of every cascode device, biased from outside
+``vss``/``vdd``   the rail: sources, bulk, dummies and guard ring
+================  ===========================================================
+
+The subcircuit writes the reference mirror device ``XM1`` (``x1``,
+``iref``, rail), its cascode ``XC1`` (``iref``, ``vcas``, ``x1``), the
+output pair ``XM2`` and ``XC2`` on ``x2``, and the dummies ``XD``, each
+as one instance with ``ng`` fingers.
+
+4.3 Parameters
+--------------
+
+The generator takes the parameters below. Each bad value raises
+``RuleError`` naming the rule or the reason, and nothing is written.
+
+============  ========================================  ==============================================
+parameter     meaning                                   refused when
+============  ========================================  ==============================================
+``finger``    finger width, um                          off the 10 nm grid, or under 2.04 um for the
+                                                        five Metal2 buses (Mn.a, Mn.b)
+``l``         channel length, um                        under Gat.a1 (0.13 um), off the 5 nm grid
+``ratio``     output units for each reference unit      not a positive integer
+``units``     reference units                           not a positive integer, or not shared equally
+                                                        by the rows
+``rows``      rows                                      not a positive integer
+``model``     ``sg13_lv_nmos`` or ``sg13_lv_pmos``      any other model
+row order     u / rows reference and N u / rows output  both counts odd (no common centroid)
+============  ========================================  ==============================================
+
+4.4 Test cells
+--------------
+
+The test cells below were signed off, three of each flavour. All have
+2.5 um fingers, so one unit is 5 um wide. The areas are signoff's.
+
+============================  ======  =====  =====  ========  ==============  ===========
+cell                          model   1:N    rows   l (um)    row order       area (um2)
+============================  ======  =====  =====  ========  ==============  ===========
+cascmirror_n2to2_w2p5_l1      nmos    1:1    1      1.0       BAAB            150.3
+cascmirror_n1to4_w2p5_l0p5    nmos    1:4    1      0.5       BBABB           120.0
+cascmirror_n2to16_w2p5_l0p5   nmos    1:8    2      0.5       BBBBABBBB       331.3
+cascmirror_p2to2_w2p5_l1      pmos    1:1    1      1.0       BAAB            167.6
+cascmirror_p1to4_w2p5_l0p5    pmos    1:4    1      0.5       BBABB           135.0
+cascmirror_p2to8_w2p5_l0p5    pmos    1:4    2      0.5       BBABB           219.5
+============================  ======  =====  =====  ========  ==============  ===========
+
+The nmos cells are also judged by ``make check-guardring``. The pmos
+cells have an n+ ring, which that check of p+ rings does not judge, and
+they are left out of it.
+
+4.5 Characterisation bench
+--------------------------
+
+benches/cascmirror.sp is written by ``make benches`` (module
+farpaircells.benches.cascmirror_deck) from the test cells, and
+tests/test_cascmirror_bench.py checks that the committed deck is the
+generated one. It runs on the extracted netlists of all six cells at once,
+at every corner. Each nmos unit takes 25 uA (5 uA/um) and each pmos unit
+10 uA (2 uA/um) from an ideal source at ``iref``. The cascode gate sits
+on a diode of the same model and length with 1/6 of the reference width,
+fed with the reference current, as the bias reference will drive it. Each
+output hangs on one source for its flavour through a zero-volt ammeter,
+and the output voltage is counted from the mirror's own rail.
+
+The nominal output voltage is 0.6 V from the rail. The mirrors of the
+block feed diodes at the pairs' density, the gate-bias replicas and the
+reference's own devices, and a ``sg13_lv_nmos`` diode at 20 uA/um and
+0.13 um sits at 0.58 to 0.69 V over the eight corners (0.61 V at tt, in a
+run of one diode at each corner on 2026-12-22 made for this choice). The
+bench prints the figures below for each cell, the suffix naming the cell
+(``n2to2``, ``n1to4``, ``n2to16``, ``p2to2``, ``p1to4``, ``p2to8``).
+
+==========  ==============================================================  ======
+figure      definition                                                      unit
+==========  ==============================================================  ======
+``ratio``   output current over N times the reference current, at 0.6 V     1
+``err``     \|ratio - 1\|                                                   %
+``rout``    output resistance at 0.6 V, from an AC run at 1 kHz             kohm
+``vmin``    least output voltage from which up to 0.6 V the output          V
+            current stays within 1 % of its value at 0.6 V
+==========  ==============================================================  ======
+
+``vmin`` comes from a DC sweep of the output from 0 to 0.6 V in 5 mV
+steps, scanned down from 0.6 V to the first point outside the window and
+interpolated linearly between that point and the one above it. A curve
+that never leaves the window prints 0 V.
+
+tests/test_cascmirror_bench.py runs the deck with ngspice on stand-in
+cells with known output curves (tests/cases/mirror_fakes.py), for each
+flavour and with the high and the low ratio in both orders. A knee at
+0.455 V reads as 0.45045 V, just past the limit of 0.45 V, a slope of
+2 % per volt reads as 0.1 V with its known output resistance, a dip out
+of the window between 0.225 and 0.275 V reads as 0.275 V, the upper exit,
+and ratios of 1.0201 and 0.97 read back within 1e-5. A deck with one cell
+missing makes ngspice exit with an error. Two cases compare the bench
+with hand values on the schematic netlists at tt. One more finger on the
+1:4 cell's output devices scales its ratio by 9/8, and one more on its
+reference devices by 2/3, both within 0.5 % as the square law gives for
+equal drain voltages. The output resistance of the same cell lies within
+5 % of r_oc + r_om + (g_mc + g_mbc) r_oc r_om from its devices' own
+operating point (269.8 kohm by both in the run of the test).
+
+4.6 Rows and their reasons
+--------------------------
+
+The mirror's rows are listed below. They stand in signoff/primitives.toml
+and hold at every corner.
+
+================  ================  ==========  ==========================================
+row               figure            limit       condition
+================  ================  ==========  ==========================================
+CM_ERR_*          ``cm.err_*``      <= 2 %      extracted cell, 0.6 V from the rail
+CM_VMIN_*         ``cm.vmin_*``     <= 0.45 V   extracted cell, 1 % window at 0.6 V
+================  ================  ==========  ==========================================
+
+**Copy error.** Every stage current of the block and the reference's own
+current pass through these mirrors. An error of 2 % is 0.16 mA of the
+8 mA of B1 if every current of the block carried it, and it moves the gm
+of a stage by 2 % at most, which is 0.17 dB of S21. Both are small beside
+the reference current's own spread over the corners, 0.7 to 1.4 times its
+tt value (plan, section 3), which the sizing must absorb anyway.
+
+**Headroom.** The output of each mirror drives a diode at the pairs'
+density, which sits 0.58 V or more from the rail at every corner (section
+4.5). A window edge at 0.45 V lies 0.13 V under that, more than the
+50 mV over the saturation voltage that the plan asks every device to
+keep. The same figure shows that the cell is no tail for a pair whose
+gates sit at 0.7 V, since the pair's sources then lie 0.01 to 0.12 V from
+ground. This agrees with the plan's choice of grounded sources or an rppd
+tail (design review R11).
+
+The output resistance binds no row. Each output drives a diode at a fixed
+voltage, so the resistance only turns the diode's spread over the corners
+into current, 0.1 V into 0.4 % for the lowest figure here.
+
+4.7 Results
+-----------
+
+The figures below come from ``signoff run signoff/primitives.toml`` of
+2026-12-22 on the sources of commit 40cb104 (build/signoff/primitives,
+spec/cm). They give the value at tt and the worst over the eight corners,
+with the corner named.
+
+============================  ==========================  ==========================  ====================
+cell                          err (%), tt / worst         vmin (V), tt / worst        rout (kohm)
+============================  ==========================  ==========================  ====================
+cascmirror_n2to2_w2p5_l1      0.66 / 0.77 ff_cold         0.345 / 0.399 ss_hot        1012 to 1036
+cascmirror_n1to4_w2p5_l0p5    1.02 / 1.15 fs              0.373 / 0.388 ss_hot        264 to 292
+cascmirror_n2to16_w2p5_l0p5   1.14 / 1.28 fs              0.382 / 0.394 ss_hot        62.7 to 67.7
+cascmirror_p2to2_w2p5_l1      0.11 / 0.14 ff_cold         0.362 / 0.396 ss_hot        7285 to 10434
+cascmirror_p1to4_w2p5_l0p5    0.17 / 0.24 ff_cold         0.305 / 0.330 ss_hot        2137 to 2672
+cascmirror_p2to8_w2p5_l0p5    0.16 / 0.22 ff_cold         0.305 / 0.331 ss_hot        1183 to 1442
+============================  ==========================  ==========================  ====================
+
+Every ratio lies above 1. Most of the nmos error is the cascodes' own:
+at 0.6 V the output cascode has about 0.2 V more across it than the
+reference cascode, whose drain sits at the diode voltage. The same deck
+on the schematic netlists at tt gives 0.41, 0.82 and 0.85 % for the three
+nmos cells, so the extracted wiring adds 0.25 to 0.29 %. The pmos cells
+give 0.02, 0.10 and 0.09 % on the schematic, and the wiring adds 0.07 to
+0.09 %. This run does not split the wiring's share among the rail, the
+buses and the straps.
+
+5 Resistor array
+================
+
+5.1 Construction
+----------------
+
+``rppdarray`` draws one or two matched resistors (``a`` and ``b``) from
+unit resistors of the kit's ``rppd`` PCell, all of one width and length,
+standing side by side in one row. The pitch is the unit width plus
+0.82 um (Sal.b plus twice Sal.c), so the salicide blocks of neighbouring
+units keep their space. Two resistors alternate as ABBA ABBA, a
+palindrome, so both have their centroid in the middle of the row, and
+each therefore needs an even unit count. A dummy unit stands at each end,
+and both of its heads are strapped on Metal1 to the guard ring.
+
+Each resistor is ``parallel`` strings of ``series`` units, taken in row
+order. A string runs up one unit and down the next. Two neighbouring
+heads of one link are bridged on Metal1. Every other head rises on
+Metal1 to a 1 um Metal2 track, which joins the heads of one link or of
+one port, and the port pins lie on these tracks. The top side takes its
+track rows in the reverse order of the bottom side, so that ``a`` and
+``b`` get the same riser length. The array sits in the p+ ring of
+section 1, which is ``vss`` and the bulk (``bn``) of every unit.
+
+5.2 Ports
+---------
+
+The subcircuit has the ports below, in this order.
+
+==========  =====================================================
+port        function
+==========  =====================================================
+``a1``      first end of resistor ``a``
+``a2``      second end of resistor ``a``
+``b1``      first end of resistor ``b``, with two resistors
+``b2``      second end of resistor ``b``, with two resistors
+``vss``     guard ring, substrate, bulk of every unit, dummies
+==========  =====================================================
+
+Every unit is its own ``rppd`` instance, never a multiplier.
+
+5.3 Parameters
+--------------
+
+The generator takes the parameters below. Each bad value raises
+``RuleError`` naming the rule or the reason, and nothing is written. The
+resistor layers' rules are read from the kit's KLayout deck, and a deck
+without them stops the generator with ``KitError``.
+
+===============  ===================================  ========================================
+parameter        meaning                              refused when
+===============  ===================================  ========================================
+``w``            unit width, um                       under Rppd.a (0.5 um), off the 5 nm grid
+``l``            unit length, um                      under Rppd.e (0.5 um), off the 5 nm grid
+``series``       units in series in each string       not a positive integer
+``parallel``     strings in parallel                  not a positive integer
+``resistors``    matched resistors, 1 or 2            anything else
+units            ``series`` x ``parallel``            odd with two resistors
+===============  ===================================  ========================================
+
+The generator states each resistor's value at the typical sheet
+resistance from the kit's model, R = series / parallel x (rsh l / (w +
+0.006 um) + 2 x 35 ohm um / w) with rsh = 260 ohm/sq, which is also the
+PCell's label (1362.25 ohm for 1 um by 5 um). The kit's model card adds
+its own 0.006 um to the width a second time, so ngspice gives rsh l /
+(w + 0.012 um), 0.28 % under the stated body at 2 um and 0.56 % under at
+1 um. tests/test_rppdarray_bench.py holds the schematic of every test
+cell within 0.5 % of the stated value, which is one reason why every test
+cell uses 2 um units.
+
+5.4 Test cells
+--------------
+
+The test cells below were signed off, each with two resistors. The loads
+are sized for the stage currents of the plan's first numbers, 1.2 mA and
+1.8 mA a side, at 0.30 and 0.23 mA per um of unit width. The areas are
+signoff's.
+
+================  ===========  ==========  ==========  ============  ============  ===========
+cell              unit         series x    row         stated        use           area (um2)
+                  (um)         parallel                (ohm)
+================  ===========  ==========  ==========  ============  ============  ===========
+rppdarray_r300    2 x 4.36     1 x 2       DABBAD      300.05        stage-1 load  223.2
+rppdarray_r150    2 x 4.36     1 x 4       DABBAABBAD  150.03        stage-2 load  359.5
+rppdarray_r5k     2 x 9.375    4 x 1       DABBAABBAD  5000.42       input bias    434.9
+================  ===========  ==========  ==========  ============  ============  ===========
+
+5.5 Characterisation bench
+--------------------------
+
+benches/rppdarray.sp is written by ``make benches`` (module
+farpaircells.benches.rppdarray_deck) from the test cells, and
+tests/test_rppdarray_bench.py checks that the committed deck is the
+generated one. Each resistor of a test cell has 0.1 V across it, and a
+0 V source at its second end reads the current. Beside each cell the same
+strings of the kit's ``rppd`` are written as plain instances, which
+signoff leaves alone, so they give the value that the cell's subcircuit
+states at the corner being run. The deck uses no supply. The bench prints
+the figures below for each cell, the suffix naming the cell (``r300``,
+``r150``, ``r5k``).
+
+==========  ==============================================================  ======
+figure      definition                                                      unit
+==========  ==============================================================  ======
+``r_a``     resistance of ``a``                                             ohm
+``r_b``     resistance of ``b``                                             ohm
+``r_ref``   the subcircuit's strings at the same corner                     ohm
+``err``     larger of \|r_a / r_ref - 1\| and \|r_b / r_ref - 1\|           %
+``mm``      (r_a - r_b) over their mean, signed                             %
+``dev``     mean of r_a and r_b over the typical stated value, less 1       %
+==========  ==============================================================  ======
+
+tests/test_rppdarray_bench.py runs the deck at tt on the committed
+subcircuits and holds every resistance within 0.5 % of the hand value of
+section 5.3, which checks the sheet and head resistance that the deck
+reads. Known resistors with ``a`` larger and with ``b`` larger read back
+with the right sign of ``mm`` and the right worst ``err``, cells just
+past 1.5 % and 2 % of error and 0.3 % of mismatch read just over those
+limits, and a missing or a garbled cell makes the run fail. The sigma of
+the mismatch rows is signoff's own statistic over the samples.
+
+5.6 Rows and their reasons
+--------------------------
+
+The array's rows are listed below. They stand in signoff/primitives.toml.
+The corner rows say in their reason that the deck has no supply.
+
+==================  ==============  ================  ==========================================
+row                 figure          limit             condition
+==================  ==============  ================  ==========================================
+RP_ERR_R300/R150    ``rp.err_*``    <= 1.5 %          extracted cell, every corner
+RP_MM_R300/R150     ``rp.mm_*``     -0.3 to 0.3 %     extracted cell, no mismatch, every corner
+RP_MM_SIGMA_*       ``rp.mm_*``     <= 0.8 %          sigma of 40 mismatch samples, tt
+RP_ERR_R5K          ``rp.err_r5k``  <= 2 %            extracted cell, every corner
+==================  ==============  ================  ==========================================
+
+**Stated value of the loads.** Stage gain goes with gm RL, so an error of
+the load is the same share of the stage's gain. 1.5 % is 0.13 dB for each
+stage. The pair's gm floor of section 2.6 was set so that each stage may
+lose 7.2 % of gain to the process, and the layout's own load error is
+held to about a fifth of that.
+
+**Random mismatch of the loads.** A load mismatch moves the stage-1
+drains apart by 0.36 V times the mismatch. The pair's offset limit of
+8 mV um gives 2.9 mV of sigma at 60 um, and gm RL of 1.85, the factor of
+section 2.6, turns it into 15.9 mV at 3 sigma. A load sigma of 0.8 % adds
+8.6 mV at 3 sigma, and the two add to 18.1 mV in root sum square, under
+the 20 mV of section 2.6. As a gain imbalance, 0.8 % is 2.4 % at 3 sigma,
+and with the pair's 8.8 % it gives 9.1 %, under the 10 % that the
+neutralization allows.
+
+**Systematic mismatch of the loads.** The layout's own mismatch is held
+to 0.3 %, under a third of the 1 % of gm imbalance that the pair's
+systematic offset may cause (section 2.6).
+
+**Bias resistors.** A 5 kohm resistor on a 50 ohm half-port costs about
+0.04 dB of noise figure, so its exact value matters little. The row keeps
+the wiring right, since one unit left out or shorted moves the string by
+25 to 33 %. The resistor carries no DC current, and it has no mismatch
+row.
+
+5.7 Results
+-----------
+
+The figures below come from the run of section 4.7 (build/signoff/
+primitives, spec/rp).
+
+================  =====================  ========================  =================  ==================
+cell              err (%), tt / worst    mm (%), tt / largest      mm sigma (%),      dev (%) over
+                                                                   40 samples         the corners
+================  =====================  ========================  =================  ==================
+rppdarray_r300    0.54 / 0.63            +0.083 / +0.092 ff_cold   0.568              -9.7 to +10.5
+rppdarray_r150    0.70 / 0.82            -0.083 / -0.092 ff_cold   0.421              -9.5 to +10.6
+rppdarray_r5k     0.20 / 0.25            +0.032 / +0.036           not run            -10.5 to +10.6
+================  =====================  ========================  =================  ==================
+
+The worst error is at ss_hot_rlow for every cell. The extracted arrays
+read above their subcircuits: at tt the 300 ohm cell's ``a`` is 1.61 ohm
+over its strings, so each head gains about 3.9 ohm of contact, via and
+track against the 2.25 ohm (4.5 ohm um / w) that ``postsim=1`` takes off
+each head of the extracted units. The ports of ``a`` and ``b`` sit on
+Metal2 tracks of different length, and the systematic mismatch changes
+sign between the 300 and the 150 ohm cell. The 40
+samples imply a mismatch of about 0.58 % for one 2 by 4.36 um unit and
+0.39 % for one 2 by 9.375 um unit, both about 1.7 % um when scaled by the
+square root of the area. The kit's mismatch library draws each deviation
+with a mean of one sigma rather than zero (``gauss(1, 1, 1)`` in
+resistors_mod_mismatch.lib), and the mean of ``dev`` over the 40 samples
+lies 0.27 to 0.44 % above its value at tt. The shift is common to ``a``
+and ``b`` and leaves ``mm`` alone. The current in the Metal2 tracks (up
+to 0.9 mA in each direction from the pin of the 150 ohm cell) is not
+checked against the metal's current limit.
+
+6 Planted faults
 ================
 
 Each fault below is a patch under tests/faults/ that signoff's fault run

@@ -76,7 +76,7 @@ def test_known_resistors_read_back(tmp_path, schematic, order):
     values = {
         "r300": pair("r300", 1.02, 0.99),
         "r150": pair("r150", 1.0151, 1.0),
-        "r5k": pair("r5k", 1.00505, 0.99495),
+        "r5k": pair("r5k", 1.0201, 1.017),
     }
     result, figures = run(tmp_path, known(values))
     assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
@@ -90,10 +90,12 @@ def test_known_resistors_read_back(tmp_path, schematic, order):
     stated = TESTS["r300"].stated()
     assert figures["dev_r300"] == pytest.approx(100 * ((a + b) / 2 / stated - 1), abs=1e-3)
 
-    # just past an err limit of 1.5 % and a mismatch limit of 1 %
+    # just past the load error limit of 1.5 %, the bias resistor's error
+    # limit of 2 % and the systematic mismatch limit of 0.3 %
     assert 1.5 < figures["err_r150"] < 1.52
     assert sign * figures["mm_r150"] > 1.4
-    assert 1.0 < sign * figures["mm_r5k"] < 1.02
+    assert 2.0 < figures["err_r5k"] < 2.02
+    assert 0.3 < sign * figures["mm_r5k"] < 0.31
 
 
 def test_missing_cell_fails(tmp_path):

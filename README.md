@@ -7,11 +7,12 @@ same call. The core block is a two-stage inductorless differential
 common-source LNA at 1.2 V with cross-coupled Cgd neutralization, fed by a
 constant-gm bias reference.
 
-The guard ring, the common-centroid differential pair and the
-cross-coupled neutralization capacitor are built and signed off. The
-cascode mirror, the rppd array, the LNA and its bias reference are not
-built yet; signoff/pending lists every row, cell, fault, study and view
-that is still open.
+The five primitives are built and signed off: the guard ring, the
+common-centroid differential pair, the cross-coupled neutralization
+capacitor, the low-voltage cascode mirror (nmos and pmos) and the rppd
+resistor array. The LNA and its bias reference are not built yet;
+signoff/pending lists every row, cell, fault, study and view that is
+still open.
 
 ## 1 Use
 
@@ -50,9 +51,9 @@ The repository is laid out as follows.
 | src/farpaircells/geometry.py | drawing helpers                              |
 | src/farpaircells/cells/    | one generator per primitive                    |
 | src/farpaircells/checks/   | the guard-ring check                           |
-| src/farpaircells/benches/  | the pair's coupling balance bench, the capacitor deck's writer |
+| src/farpaircells/benches/  | the pair's coupling balance bench, the writers of the capacitor, mirror and resistor decks |
 | cells/                     | subcircuits written by the generators          |
-| benches/                   | ngspice decks that signoff runs; neutcap.sp is written by `make benches` |
+| benches/                   | ngspice decks that signoff runs; neutcap.sp, cascmirror.sp and rppdarray.sp are written by `make benches` |
 | signoff/                   | sign-off configurations, locked limits, pending |
 | tests/                     | pytest, own inputs and their builders in tests/cases/, planted faults in tests/faults/ |
 | doc/                       | primitives datasheet and the design review     |
