@@ -6,7 +6,7 @@ import klayout.db as db
 import pytest
 
 from farpaircells import geometry as geo
-from farpaircells.cells import diffpair
+from farpaircells.cells import diffpair, fingers
 from farpaircells.cells.diffpair import DiffPair
 from farpaircells.kit import RuleError
 
@@ -117,7 +117,7 @@ def test_single_row_gate_straps_lie_over_tail_strips(pair):
     layout = geo.new_layout()
     cell = diffpair.draw(layout, pair)
     mos = next(layout.cell(index) for index in cell.each_child_cell())
-    strips = [round(box.center().x, 3) for box in diffpair._sorted_boxes(mos, "Metal1")]
+    strips = [round(box.center().x, 3) for box in fingers.pcell_boxes(mos, "Metal1")]
     labels = {shape.text.string: round(shape.text.x * layout.dbu, 3)
               for shape in cell.shapes(geo.layer(layout, "Metal3.text")).each()}
     tails = strips[1::2]

@@ -9,12 +9,12 @@ import klayout.db as db
 from .. import geometry as geo
 from .. import kit
 from ..kit import RULES, RuleError
-from . import guardring
-from .diffpair import CONT_OFFSET, GATE_BUS, GATE_PAD, POLY_PAD, RING_CLEARANCE
+from . import fingers, guardring
+from .diffpair import RING_CLEARANCE
+from .fingers import BUS_WIDTH, GATE_BUS
 
 # Metal2 buses over each row, bottom to top; "rail" is vss or vdd
 BUSES = ["x1", "iref", "rail", "iout", "x2"]
-BUS_WIDTH = 0.20
 BUS_MARGIN = 0.10                   # outer bus to the Activ edge
 STRAP_WIDTH = 0.30                  # Metal3 straps over the rows
 STRAP_SPACE = 0.40
@@ -169,33 +169,18 @@ def _pcell(layout, mirror, gates):
     })
 
 
-def _sorted_boxes(cell, name):
-    """Distinct boxes left to right; the pmos PCell draws some of its boxes twice."""
-    index = geo.layer(cell.layout(), name)
-    boxes = {(box.left, box.bottom, box.right, box.top): box
-             for box in (shape.dbox for shape in cell.shapes(index).each())}
-    return sorted(boxes.values(), key=lambda b: b.left)
-
-
 def draw(layout, mirror):
     mirror.check()
     top = layout.create_cell(mirror.name)
     row = pattern(mirror)
     gates = 4 * len(row) + 2
     mos = _pcell(layout, mirror, gates)
-    poly = _sorted_boxes(mos, "GatPoly")
-    strips = _sorted_boxes(mos, "Metal1")
-    if len(poly) != gates or len(strips) != gates + 1:
-        raise kit.KitError(f"{MODELS[mirror.model][0]} PCell drew {len(poly)} gates and "
-                           f"{len(strips)} strips for ng={gates}")
+    poly, strips = fingers.row_boxes(mos, gates)
     finger = mirror.finger
     row_pitch = geo.snap(finger + 2 * GATE_BUS[1] + RULES["Gat.b"] + 0.10)
 
     # buses inside each row, centred
-    span = len(BUSES) * BUS_WIDTH + (len(BUSES) - 1) * RULES["Mn.b"]
-    first = geo.snap((finger - span) / 2)
-    bus_y = {net: geo.snap(first + k * (BUS_WIDTH + RULES["Mn.b"]))
-             for k, net in enumerate(BUSES)}
+    bus_y = fingers.bus_rows(BUSES, finger)
 
     # strap positions along x, centred on the row
     nets = straps(mirror)
@@ -204,53 +189,26 @@ def draw(layout, mirror):
     start = geo.snap(middle - (len(nets) - 1) * pitch / 2 - STRAP_WIDTH / 2)
     strap_x = {net: geo.snap(start + k * pitch) for k, net in enumerate(nets)}
 
-    half_pad = (RULES["Cnt.a"] + 2 * RULES["Cnt.d"]) / 2
-    half_cont = RULES["Cnt.a"] / 2
     for r in range(mirror.rows):
         y0 = r * row_pitch
         top.insert(db.DCellInstArray(mos.cell_index(), db.DTrans(0, y0)))
 
         # gate contacts: mirror gates and dummies below the row, cascodes above
         for index, gate in enumerate(poly):
-            centre = (gate.left + gate.right) / 2
-            if gate_net(index, gates) == "vcas":
-                py1, py2 = y0 + finger + POLY_PAD[0], y0 + finger + POLY_PAD[1]
-                geo.box(top, "GatPoly", gate.left, y0 + finger, gate.right, py2)
-                cy = y0 + finger + CONT_OFFSET + half_cont
-            else:
-                py1, py2 = y0 - POLY_PAD[1], y0 - POLY_PAD[0]
-                geo.box(top, "GatPoly", gate.left, py1, gate.right, y0)
-                cy = y0 - CONT_OFFSET - half_cont
-            geo.box(top, "GatPoly", centre - half_pad, py1, centre + half_pad, py2)
-            geo.contact(top, centre, cy)
+            fingers.gate_contact(top, gate, y0, finger, gate_net(index, gates) == "vcas")
             if index in (0, gates - 1):
-                geo.box(top, "Metal1", centre - GATE_PAD, y0 - GATE_BUS[1], centre + GATE_PAD,
-                        y0 - GATE_BUS[0])
-
-        # gate buses
-        bus_lo = (poly[1].left + poly[1].right) / 2 - GATE_PAD
-        bus_hi = (poly[-2].left + poly[-2].right) / 2 + GATE_PAD
-        geo.box(top, "Metal1", bus_lo, y0 - GATE_BUS[1], bus_hi, y0 - GATE_BUS[0])
-        geo.box(top, "Metal1", bus_lo, y0 + finger + GATE_BUS[0], bus_hi,
-                y0 + finger + GATE_BUS[1])
+                fingers.dummy_pad(top, gate, y0)
+        fingers.gate_buses(top, poly, y0, finger)
 
         # source, middle and drain buses
-        for net, y in bus_y.items():
-            geo.box(top, "Metal2", strips[0].left - 0.10, y0 + y, strips[-1].right + 0.10,
-                    y0 + y + BUS_WIDTH)
+        fingers.buses(top, strips, y0, bus_y)
         for index, strip in enumerate(strips):
-            net = strip_net(row, index, len(strips))
-            centre = (strip.left + strip.right) / 2
-            y = y0 + bus_y[net]
-            geo.box(top, "Metal1", centre - 0.105, y - 0.045, centre + 0.105, y + BUS_WIDTH + 0.045)
-            geo.box(top, "Via1", centre - 0.095, y + 0.005, centre + 0.095, y + 0.195)
+            fingers.strip_via(top, strip, y0 + bus_y[strip_net(row, index, len(strips))])
 
         # straps down to the buses
         for net in nets:
             if net in bus_y:
-                x = strap_x[net]
-                y = y0 + bus_y[net]
-                geo.box(top, "Via2", x + 0.055, y + 0.005, x + 0.245, y + 0.195)
+                fingers.strap_via(top, strap_x[net], y0 + bus_y[net])
         for net, y1, y2 in (("iref", y0 - GATE_BUS[1], y0 - GATE_BUS[0]),
                             ("vcas", y0 + finger + GATE_BUS[0], y0 + finger + GATE_BUS[1])):
             x = strap_x[net] + STRAP_WIDTH / 2
@@ -276,10 +234,7 @@ def draw(layout, mirror):
     left, right = x0 - ring.ring / 2, x0 + ring.width + ring.ring / 2
     for r in range(mirror.rows):
         y = r * row_pitch
-        geo.box(top, "Metal1", left, y - GATE_BUS[1], (poly[0].left + poly[0].right) / 2,
-                y - GATE_BUS[0])
-        geo.box(top, "Metal1", (poly[-1].left + poly[-1].right) / 2, y - GATE_BUS[1], right,
-                y - GATE_BUS[0])
+        fingers.dummy_ties(top, poly, y, left, right)
         geo.box(top, "Metal1", left, y + RAIL_INSET, strips[0].right, y + finger - RAIL_INSET)
         geo.box(top, "Metal1", strips[-1].left, y + RAIL_INSET, right, y + finger - RAIL_INSET)
     return top

@@ -9,19 +9,14 @@ import klayout.db as db
 from .. import geometry as geo
 from .. import kit
 from ..kit import RULES, RuleError
-from . import guardring
+from . import fingers, guardring
+from .fingers import BUS_WIDTH, GATE_BUS, GATE_PAD
 
 PORTS = ["dp", "dn", "gp", "gn", "tail", "vss"]
 
-# Poly contact row, measured outward from the Activ edge
-CONT_OFFSET = 0.25
-GATE_BUS = (0.185, 0.475)           # Metal1 gate bus, inner and outer edge
-POLY_PAD = (0.18, 0.48)
-BUS_WIDTH = 0.20                    # Metal2 source and drain buses
 STRAP_WIDTH = 0.30                  # Metal3 straps between rows
 STRAP_SPACE = 0.40
 RING_CLEARANCE = 0.60               # routed pair to the ring's inner edge
-GATE_PAD = 0.13                     # Metal1 half width over a poly contact
 VIA_PAD = 0.29                      # half width of a gate bus via landing
 
 
@@ -148,29 +143,17 @@ def _pcell(layout, pair, gates):
     })
 
 
-def _sorted_boxes(cell, name):
-    index = geo.layer(cell.layout(), name)
-    return sorted((shape.dbox for shape in cell.shapes(index).each()), key=lambda b: b.left)
-
-
 def draw(layout, pair):
     pair.check()
     top = layout.create_cell(pair.name)
     gates = 4 * pair.units + 2
     mos = _pcell(layout, pair, gates)
-    poly = _sorted_boxes(mos, "GatPoly")
-    strips = _sorted_boxes(mos, "Metal1")
-    if len(poly) != gates or len(strips) != gates + 1:
-        raise kit.KitError(f"nmos PCell drew {len(poly)} gates and {len(strips)} strips "
-                           f"for ng={gates}")
+    poly, strips = fingers.row_boxes(mos, gates)
     finger = pair.finger
     row_pitch = geo.snap(finger + 2 * GATE_BUS[1] + RULES["Gat.b"] + 0.10)
 
     # buses inside each row, centred
-    span = 3 * BUS_WIDTH + 2 * RULES["Mn.b"]
-    first = geo.snap((finger - span) / 2)
-    bus_y = {net: geo.snap(first + k * (BUS_WIDTH + RULES["Mn.b"]))
-             for k, net in enumerate(["dn", "tail", "dp"])}
+    bus_y = fingers.bus_rows(["dn", "tail", "dp"], finger)
 
     # strap positions along x
     # A single row has no second row with the devices exchanged, so a gate
@@ -183,58 +166,32 @@ def draw(layout, pair):
     start = geo.snap(middle - 2 * pitch - STRAP_WIDTH / 2)
     strap_x = {net: geo.snap(start + k * pitch) for k, net in enumerate(nets)}
 
-    half_pad = (RULES["Cnt.a"] + 2 * RULES["Cnt.d"]) / 2
-    half_cont = RULES["Cnt.a"] / 2
     for r in range(pair.rows):
         y0 = r * row_pitch
         top.insert(db.DCellInstArray(mos.cell_index(), db.DTrans(0, y0)))
 
         # gate contacts: p below the row, n above, dummies below
         for index, gate in enumerate(poly):
-            centre = (gate.left + gate.right) / 2
             if index in (0, gates - 1):
-                side = "below"
+                fingers.gate_contact(top, gate, y0, finger, above=False)
+                fingers.dummy_pad(top, gate, y0)
             else:
-                side = "below" if device(pair, r, (index - 1) // 2) == "p" else "above"
-            if side == "below":
-                py1, py2 = y0 - POLY_PAD[1], y0 - POLY_PAD[0]
-                geo.box(top, "GatPoly", gate.left, py1, gate.right, y0)
-                cy = y0 - CONT_OFFSET - half_cont
-            else:
-                py1, py2 = y0 + finger + POLY_PAD[0], y0 + finger + POLY_PAD[1]
-                geo.box(top, "GatPoly", gate.left, y0 + finger, gate.right, py2)
-                cy = y0 + finger + CONT_OFFSET + half_cont
-            geo.box(top, "GatPoly", centre - half_pad, py1, centre + half_pad, py2)
-            geo.contact(top, centre, cy)
-            if index in (0, gates - 1):
-                geo.box(top, "Metal1", centre - GATE_PAD, y0 - GATE_BUS[1], centre + GATE_PAD,
-                        y0 - GATE_BUS[0])
-
-        # gate buses
-        bus_lo = (poly[1].left + poly[1].right) / 2 - GATE_PAD
-        bus_hi = (poly[-2].left + poly[-2].right) / 2 + GATE_PAD
-        geo.box(top, "Metal1", bus_lo, y0 - GATE_BUS[1], bus_hi, y0 - GATE_BUS[0])
-        geo.box(top, "Metal1", bus_lo, y0 + finger + GATE_BUS[0], bus_hi, y0 + finger + GATE_BUS[1])
+                above = device(pair, r, (index - 1) // 2) == "n"
+                fingers.gate_contact(top, gate, y0, finger, above)
+        fingers.gate_buses(top, poly, y0, finger)
 
         # source and drain buses
-        for net, y in bus_y.items():
-            geo.box(top, "Metal2", strips[0].left - 0.10, y0 + y, strips[-1].right + 0.10,
-                    y0 + y + BUS_WIDTH)
+        fingers.buses(top, strips, y0, bus_y)
         for index, strip in enumerate(strips):
             if index % 2 or index in (0, gates):
                 net = "tail"
             else:
                 net = "dp" if device(pair, r, index // 2 - 1) == "p" else "dn"
-            centre = (strip.left + strip.right) / 2
-            y = y0 + bus_y[net]
-            geo.box(top, "Metal1", centre - 0.105, y - 0.045, centre + 0.105, y + BUS_WIDTH + 0.045)
-            geo.box(top, "Via1", centre - 0.095, y + 0.005, centre + 0.095, y + 0.195)
+            fingers.strip_via(top, strip, y0 + bus_y[net])
 
         # straps down to the buses
         for net in ("tail", "dp", "dn"):
-            x = strap_x[net]
-            y = y0 + bus_y[net]
-            geo.box(top, "Via2", x + 0.055, y + 0.005, x + 0.245, y + 0.195)
+            fingers.strap_via(top, strap_x[net], y0 + bus_y[net])
         # The narrow landing of a single row is made tall enough for M1.d
         # here, because the stack would grow it towards the strip ends.
         pad = gate_via_pad(pair)
@@ -261,11 +218,8 @@ def draw(layout, pair):
     y0 = geo.snap(content.bottom - margin)
     guardring.draw(top, ring, x0, y0)
     for r in range(pair.rows):
-        y = r * row_pitch
-        geo.box(top, "Metal1", x0 - ring.ring / 2, y - GATE_BUS[1],
-                (poly[0].left + poly[0].right) / 2, y - GATE_BUS[0])
-        geo.box(top, "Metal1", (poly[-1].left + poly[-1].right) / 2, y - GATE_BUS[1],
-                x0 + ring.width + ring.ring / 2, y - GATE_BUS[0])
+        fingers.dummy_ties(top, poly, r * row_pitch, x0 - ring.ring / 2,
+                           x0 + ring.width + ring.ring / 2)
     return top
 
 
