@@ -88,59 +88,68 @@ print ratio_p2to8 err_p2to8
 
 * output resistance at the nominal output, kohm
 ac lin 1 1k 1k
-let rout_n2to2 = 1 / real(i(vmn2to2)) / 1e3
+let rout_n2to2 = 1 / (abs(real(i(vmn2to2))) + 1e-15) / 1e3
 print rout_n2to2
-let rout_n1to4 = 1 / real(i(vmn1to4)) / 1e3
+let rout_n1to4 = 1 / (abs(real(i(vmn1to4))) + 1e-15) / 1e3
 print rout_n1to4
-let rout_n2to16 = 1 / real(i(vmn2to16)) / 1e3
+let rout_n2to16 = 1 / (abs(real(i(vmn2to16))) + 1e-15) / 1e3
 print rout_n2to16
-let rout_p2to2 = 1 / real(i(vmp2to2)) / 1e3
+let rout_p2to2 = 1 / (abs(real(i(vmp2to2))) + 1e-15) / 1e3
 print rout_p2to2
-let rout_p1to4 = 1 / real(i(vmp1to4)) / 1e3
+let rout_p1to4 = 1 / (abs(real(i(vmp1to4))) + 1e-15) / 1e3
 print rout_p1to4
-let rout_p2to8 = 1 / real(i(vmp2to8)) / 1e3
+let rout_p2to8 = 1 / (abs(real(i(vmp2to8))) + 1e-15) / 1e3
 print rout_p2to8
 
 * least output voltage inside the window, nmos
 dc VOUTN 0 0.6 0.005
 let v = v(outn)
 let k = length(v) - 1
-let e = abs(i(vmn2to2) / i(vmn2to2)[k] - 1) * 100
-while k > 0
-  if e[k - 1] > 1
-    break
+let e = abs(i(vmn2to2) / (i(vmn2to2)[k] + 1e-15) - 1) * 100
+let vmin_n2to2 = v[k]
+if e[k] <= 1
+  while k > 0
+    if e[k - 1] > 1
+      break
+    end
+    let k = k - 1
   end
-  let k = k - 1
-end
-let vmin_n2to2 = v[0]
-if k > 0
-  let vmin_n2to2 = v[k - 1] + (e[k - 1] - 1) / (e[k - 1] - e[k]) * (v[k] - v[k - 1])
+  let vmin_n2to2 = v[0]
+  if k > 0
+    let vmin_n2to2 = v[k - 1] + (e[k - 1] - 1) / (e[k - 1] - e[k]) * (v[k] - v[k - 1])
+  end
 end
 print vmin_n2to2
 let k = length(v) - 1
-let e = abs(i(vmn1to4) / i(vmn1to4)[k] - 1) * 100
-while k > 0
-  if e[k - 1] > 1
-    break
+let e = abs(i(vmn1to4) / (i(vmn1to4)[k] + 1e-15) - 1) * 100
+let vmin_n1to4 = v[k]
+if e[k] <= 1
+  while k > 0
+    if e[k - 1] > 1
+      break
+    end
+    let k = k - 1
   end
-  let k = k - 1
-end
-let vmin_n1to4 = v[0]
-if k > 0
-  let vmin_n1to4 = v[k - 1] + (e[k - 1] - 1) / (e[k - 1] - e[k]) * (v[k] - v[k - 1])
+  let vmin_n1to4 = v[0]
+  if k > 0
+    let vmin_n1to4 = v[k - 1] + (e[k - 1] - 1) / (e[k - 1] - e[k]) * (v[k] - v[k - 1])
+  end
 end
 print vmin_n1to4
 let k = length(v) - 1
-let e = abs(i(vmn2to16) / i(vmn2to16)[k] - 1) * 100
-while k > 0
-  if e[k - 1] > 1
-    break
+let e = abs(i(vmn2to16) / (i(vmn2to16)[k] + 1e-15) - 1) * 100
+let vmin_n2to16 = v[k]
+if e[k] <= 1
+  while k > 0
+    if e[k - 1] > 1
+      break
+    end
+    let k = k - 1
   end
-  let k = k - 1
-end
-let vmin_n2to16 = v[0]
-if k > 0
-  let vmin_n2to16 = v[k - 1] + (e[k - 1] - 1) / (e[k - 1] - e[k]) * (v[k] - v[k - 1])
+  let vmin_n2to16 = v[0]
+  if k > 0
+    let vmin_n2to16 = v[k - 1] + (e[k - 1] - 1) / (e[k - 1] - e[k]) * (v[k] - v[k - 1])
+  end
 end
 print vmin_n2to16
 
@@ -148,42 +157,51 @@ print vmin_n2to16
 dc VOUTP 0 0.6 0.005
 let v = v(vdd) - v(outp)
 let k = length(v) - 1
-let e = abs(i(vmp2to2) / i(vmp2to2)[k] - 1) * 100
-while k > 0
-  if e[k - 1] > 1
-    break
+let e = abs(i(vmp2to2) / (i(vmp2to2)[k] + 1e-15) - 1) * 100
+let vmin_p2to2 = v[k]
+if e[k] <= 1
+  while k > 0
+    if e[k - 1] > 1
+      break
+    end
+    let k = k - 1
   end
-  let k = k - 1
-end
-let vmin_p2to2 = v[0]
-if k > 0
-  let vmin_p2to2 = v[k - 1] + (e[k - 1] - 1) / (e[k - 1] - e[k]) * (v[k] - v[k - 1])
+  let vmin_p2to2 = v[0]
+  if k > 0
+    let vmin_p2to2 = v[k - 1] + (e[k - 1] - 1) / (e[k - 1] - e[k]) * (v[k] - v[k - 1])
+  end
 end
 print vmin_p2to2
 let k = length(v) - 1
-let e = abs(i(vmp1to4) / i(vmp1to4)[k] - 1) * 100
-while k > 0
-  if e[k - 1] > 1
-    break
+let e = abs(i(vmp1to4) / (i(vmp1to4)[k] + 1e-15) - 1) * 100
+let vmin_p1to4 = v[k]
+if e[k] <= 1
+  while k > 0
+    if e[k - 1] > 1
+      break
+    end
+    let k = k - 1
   end
-  let k = k - 1
-end
-let vmin_p1to4 = v[0]
-if k > 0
-  let vmin_p1to4 = v[k - 1] + (e[k - 1] - 1) / (e[k - 1] - e[k]) * (v[k] - v[k - 1])
+  let vmin_p1to4 = v[0]
+  if k > 0
+    let vmin_p1to4 = v[k - 1] + (e[k - 1] - 1) / (e[k - 1] - e[k]) * (v[k] - v[k - 1])
+  end
 end
 print vmin_p1to4
 let k = length(v) - 1
-let e = abs(i(vmp2to8) / i(vmp2to8)[k] - 1) * 100
-while k > 0
-  if e[k - 1] > 1
-    break
+let e = abs(i(vmp2to8) / (i(vmp2to8)[k] + 1e-15) - 1) * 100
+let vmin_p2to8 = v[k]
+if e[k] <= 1
+  while k > 0
+    if e[k - 1] > 1
+      break
+    end
+    let k = k - 1
   end
-  let k = k - 1
-end
-let vmin_p2to8 = v[0]
-if k > 0
-  let vmin_p2to8 = v[k - 1] + (e[k - 1] - 1) / (e[k - 1] - e[k]) * (v[k] - v[k - 1])
+  let vmin_p2to8 = v[0]
+  if k > 0
+    let vmin_p2to8 = v[k - 1] + (e[k - 1] - 1) / (e[k - 1] - e[k]) * (v[k] - v[k - 1])
+  end
 end
 print vmin_p2to8
 .endc

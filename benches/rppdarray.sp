@@ -53,9 +53,9 @@ VR5KREF2 r5k_ref2 0 0
 .control
 set num_threads=1
 op
-let r_a_r300 = 0.1 / i(vr300a2)
-let r_b_r300 = 0.1 / i(vr300b2)
-let r_ref_r300 = 0.1 / i(vr300ref2)
+let r_a_r300 = 0.1 / (abs(i(vr300a2)) + 1e-15)
+let r_b_r300 = 0.1 / (abs(i(vr300b2)) + 1e-15)
+let r_ref_r300 = 0.1 / (abs(i(vr300ref2)) + 1e-15)
 let e_a_r300 = abs(r_a_r300 / r_ref_r300 - 1)
 let e_b_r300 = abs(r_b_r300 / r_ref_r300 - 1)
 let err_r300 = 50 * (e_a_r300 + e_b_r300 + abs(e_a_r300 - e_b_r300))
@@ -63,9 +63,9 @@ let mm_r300 = 200 * (r_a_r300 - r_b_r300) / (r_a_r300 + r_b_r300)
 let dev_r300 = 100 * ((r_a_r300 + r_b_r300) / 2 / 300.0523 - 1)
 print r_a_r300 r_b_r300 r_ref_r300
 print err_r300 mm_r300 dev_r300
-let r_a_r150 = 0.1 / i(vr150a2)
-let r_b_r150 = 0.1 / i(vr150b2)
-let r_ref_r150 = 0.1 / i(vr150ref2)
+let r_a_r150 = 0.1 / (abs(i(vr150a2)) + 1e-15)
+let r_b_r150 = 0.1 / (abs(i(vr150b2)) + 1e-15)
+let r_ref_r150 = 0.1 / (abs(i(vr150ref2)) + 1e-15)
 let e_a_r150 = abs(r_a_r150 / r_ref_r150 - 1)
 let e_b_r150 = abs(r_b_r150 / r_ref_r150 - 1)
 let err_r150 = 50 * (e_a_r150 + e_b_r150 + abs(e_a_r150 - e_b_r150))
@@ -73,9 +73,9 @@ let mm_r150 = 200 * (r_a_r150 - r_b_r150) / (r_a_r150 + r_b_r150)
 let dev_r150 = 100 * ((r_a_r150 + r_b_r150) / 2 / 150.0262 - 1)
 print r_a_r150 r_b_r150 r_ref_r150
 print err_r150 mm_r150 dev_r150
-let r_a_r5k = 0.1 / i(vr5ka2)
-let r_b_r5k = 0.1 / i(vr5kb2)
-let r_ref_r5k = 0.1 / i(vr5kref2)
+let r_a_r5k = 0.1 / (abs(i(vr5ka2)) + 1e-15)
+let r_b_r5k = 0.1 / (abs(i(vr5kb2)) + 1e-15)
+let r_ref_r5k = 0.1 / (abs(i(vr5kref2)) + 1e-15)
 let e_a_r5k = abs(r_a_r5k / r_ref_r5k - 1)
 let e_b_r5k = abs(r_b_r5k / r_ref_r5k - 1)
 let err_r5k = 50 * (e_a_r5k + e_b_r5k + abs(e_a_r5k - e_b_r5k))

@@ -94,6 +94,19 @@ def test_a_curve_that_never_leaves_the_window(tmp_path):
         assert figures[f"vmin_{tag}"] == pytest.approx(0.0, abs=1e-9)
 
 
+def test_a_dead_output_prints_failing_figures(tmp_path):
+    """A mirror with no output current is a design fault, not broken input."""
+    currents = {tag: slope(1.0, tag, 0.01) for tag in MIRRORS}
+    currents.update({"n1to4": "0", "p2to2": "0"})
+    result, figures = run(tmp_path, mirror_fakes.netlist(currents))
+    assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
+    for tag in ("n1to4", "p2to2"):
+        assert figures[f"err_{tag}"] == pytest.approx(100.0)
+        assert figures[f"vmin_{tag}"] == pytest.approx(cascmirror_deck.VNOM)
+        assert figures[f"rout_{tag}"] > 1e9
+    assert figures["vmin_n2to2"] == pytest.approx(0.0, abs=1e-9)
+
+
 def test_missing_cell_fails(tmp_path):
     currents = {tag: slope(1.0, tag, 0.01) for tag in MIRRORS}
     result, figures = run(tmp_path, mirror_fakes.netlist(currents, leave_out=("p2to8",)))

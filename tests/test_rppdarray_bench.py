@@ -98,6 +98,20 @@ def test_known_resistors_read_back(tmp_path, schematic, order):
     assert 0.3 < sign * figures["mm_r5k"] < 0.31
 
 
+def test_an_open_resistor_prints_a_failing_error(tmp_path):
+    """An open string is a design fault, not broken input, so the run goes on."""
+    values = {label: (100.0, 100.0) for label in TESTS}
+    head = ".subckt rppdarray_r150 a1 a2 b1 b2 vss\nRA a1 "
+    cells = known(values).replace(head + "a2", head + "x")
+    assert head + "x" in cells
+    result, figures = run(tmp_path, cells)
+    assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
+    assert figures["r_a_r150"] > 1e12
+    assert figures["err_r150"] > 1e9
+    assert figures["mm_r150"] == pytest.approx(200.0, rel=1e-6)
+    assert "err_r5k" in figures
+
+
 def test_missing_cell_fails(tmp_path):
     values = {label: (100.0, 100.0) for label in TESTS}
     result, figures = run(tmp_path, known(values, leave_out=("r5k",)))

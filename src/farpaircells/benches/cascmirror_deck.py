@@ -13,6 +13,7 @@ IUNIT = {"n": 25e-6, "p": 10e-6}   # reference current of one unit, A
 BIAS_SHARE = 6          # reference width over the cascode bias diode's width
 WINDOW = 1.0            # ratio window of the headroom figure, %
 STEP = 0.005            # headroom sweep step, V
+DEAD = 1e-15            # A or S added where a dead output would divide by zero
 
 HEAD = f"""\
 * cascmirror characterisation: ratio, output resistance and headroom
@@ -81,21 +82,25 @@ def headroom(mirror):
     """Control lines that find the least output voltage inside the window.
 
     The sweep ends at the nominal voltage, so its last point is the
-    reference and the scan runs down from there.
+    reference and the scan runs down from there. A dead output has no
+    reference current and prints the nominal voltage, which fails.
     """
     t = tag(mirror)
     return [
         "let k = length(v) - 1",
-        f"let e = abs(i(vm{t}) / i(vm{t})[k] - 1) * 100",
-        "while k > 0",
-        f"  if e[k - 1] > {WINDOW:g}",
-        "    break",
+        f"let e = abs(i(vm{t}) / (i(vm{t})[k] + {DEAD:g}) - 1) * 100",
+        f"let vmin_{t} = v[k]",
+        f"if e[k] <= {WINDOW:g}",
+        "  while k > 0",
+        f"    if e[k - 1] > {WINDOW:g}",
+        "      break",
+        "    end",
+        "    let k = k - 1",
         "  end",
-        "  let k = k - 1",
-        "end",
-        f"let vmin_{t} = v[0]",
-        "if k > 0",
-        f"  let vmin_{t} = v[k - 1] + (e[k - 1] - {WINDOW:g}) / (e[k - 1] - e[k]) * (v[k] - v[k - 1])",
+        f"  let vmin_{t} = v[0]",
+        "  if k > 0",
+        f"    let vmin_{t} = v[k - 1] + (e[k - 1] - {WINDOW:g}) / (e[k - 1] - e[k]) * (v[k] - v[k - 1])",
+        "  end",
         "end",
         f"print vmin_{t}",
     ]
@@ -118,7 +123,7 @@ def deck(mirrors=None):
               "ac lin 1 1k 1k"]
     for mirror in mirrors:
         t = tag(mirror)
-        lines += [f"let rout_{t} = 1 / real(i(vm{t})) / 1e3", f"print rout_{t}"]
+        lines += [f"let rout_{t} = 1 / (abs(real(i(vm{t}))) + {DEAD:g}) / 1e3", f"print rout_{t}"]
 
     for kind, source, voltage in (("n", "VOUTN", "v(outn)"), ("p", "VOUTP", "v(vdd) - v(outp)")):
         group = [mirror for mirror in mirrors if flavour(mirror) == kind]

@@ -9,6 +9,7 @@ from pathlib import Path
 from ..cells import rppdarray
 
 DRIVE = 0.1                 # V across each resistor
+OPEN = 1e-15                # A added to every read current
 
 HEAD = f"""\
 * rppdarray characterisation: DC resistance of each matched resistor
@@ -61,10 +62,12 @@ def measures(test):
     """Control lines that print the figures of one test cell."""
     tag = test.label
     stated = test.stated()
+    # An open string carries no current. OPEN keeps its division finite,
+    # so it prints a failing resistance instead of voiding the run.
     return [
-        f"let r_a_{tag} = {DRIVE:g} / i(v{tag}a2)",
-        f"let r_b_{tag} = {DRIVE:g} / i(v{tag}b2)",
-        f"let r_ref_{tag} = {DRIVE:g} / i(v{tag}ref2)",
+        f"let r_a_{tag} = {DRIVE:g} / (abs(i(v{tag}a2)) + {OPEN:g})",
+        f"let r_b_{tag} = {DRIVE:g} / (abs(i(v{tag}b2)) + {OPEN:g})",
+        f"let r_ref_{tag} = {DRIVE:g} / (abs(i(v{tag}ref2)) + {OPEN:g})",
         f"let e_a_{tag} = abs(r_a_{tag} / r_ref_{tag} - 1)",
         f"let e_b_{tag} = abs(r_b_{tag} / r_ref_{tag} - 1)",
         f"let err_{tag} = 50 * (e_a_{tag} + e_b_{tag} + abs(e_a_{tag} - e_b_{tag}))",

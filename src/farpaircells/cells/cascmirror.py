@@ -104,8 +104,8 @@ def least_finger():
 def straps(mirror):
     """Metal3 straps in order along x; the x straps join the rows."""
     if mirror.rows == 1:
-        return ["iref", "iout", "vcas"]
-    return ["iref", "x1", "x2", "iout", "vcas"]
+        return ["iref", "rail", "iout", "vcas"]
+    return ["iref", "x1", "rail", "x2", "iout", "vcas"]
 
 
 def pattern(mirror):
@@ -237,6 +237,14 @@ def draw(layout, mirror):
         fingers.dummy_ties(top, poly, y, left, right)
         geo.box(top, "Metal1", left, y + RAIL_INSET, strips[0].right, y + finger - RAIL_INSET)
         geo.box(top, "Metal1", strips[-1].left, y + RAIL_INSET, right, y + finger - RAIL_INSET)
+
+    # The rail strap runs on to both long sides of the ring, so the middle
+    # of the row, where the reference units stand, has a short path to it.
+    x = strap_x["rail"]
+    low, high = y0 - ring.ring, y0 + ring.height + ring.ring
+    geo.box(top, "Metal3", x, low, x + STRAP_WIDTH, high)
+    geo.via_stack(top, "Metal1", "Metal3", x, low, x + STRAP_WIDTH, y0)
+    geo.via_stack(top, "Metal1", "Metal3", x, y0 + ring.height, x + STRAP_WIDTH, high)
     return top
 
 
