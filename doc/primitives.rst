@@ -691,13 +691,17 @@ and dummies are contacted below the row and cascode gates above it, each
 on a Metal1 gate bus. Five Metal2 buses run along every row over the
 diffusion, from the bottom ``x1``, ``iref``, the rail, ``iout`` and
 ``x2``, with a Via1 on every strip of their own net. Metal3 straps 0.7 um
-apart carry ``iref``, ``iout`` and ``vcas`` over the middle of the rows,
-and with two or more rows ``x1`` and ``x2`` as well. The ``iref`` strap
-drops a via stack onto the mirror gate bus, which makes the reference
-side a diode, and the ``vcas`` strap drops one onto the cascode gate bus.
+apart carry ``iref``, the rail, ``iout`` and ``vcas`` over the middle of
+the rows, and with two or more rows ``x1`` and ``x2`` as well. The
+``iref`` strap drops a via stack onto the mirror gate bus, which makes the
+reference side a diode, and the ``vcas`` strap drops one onto the cascode
+gate bus.
 
-The rail has no strap. Metal1 plates join the end strips of each row to
-the guard ring, and the rail bus carries the sources to them. An nmos
+Metal1 plates join the end strips of each row to the guard ring, and the
+rail strap runs on over both long sides of the ring with a via stack onto
+each. The common-centroid order puts the reference units in the middle
+of the row, where the rail bus is furthest from the plates, and the strap
+gives them a short path to the ring as well (section 4.7). An nmos
 mirror sits in the p+ ring of section 1 on ``vss``. A pmos mirror sits in
 an n+ ring on ``vdd``, with one NWell over the ring and all it holds,
 0.24 um outside the ring (NW.e). The ring's ``tap`` parameter chooses
@@ -754,9 +758,9 @@ The test cells below were signed off, three of each flavour. All have
 ============================  ======  =====  =====  ========  ==============  ===========
 cell                          model   1:N    rows   l (um)    row order       area (um2)
 ============================  ======  =====  =====  ========  ==============  ===========
-cascmirror_n2to2_w2p5_l1      nmos    1:1    1      1.0       BAAB            150.3
-cascmirror_n1to4_w2p5_l0p5    nmos    1:4    1      0.5       BBABB           120.0
-cascmirror_n2to16_w2p5_l0p5   nmos    1:8    2      0.5       BBBBABBBB       331.3
+cascmirror_n2to2_w2p5_l1      nmos    1:1    1      1.0       BAAB            152.2
+cascmirror_n1to4_w2p5_l0p5    nmos    1:4    1      0.5       BBABB           121.5
+cascmirror_n2to16_w2p5_l0p5   nmos    1:8    2      0.5       BBBBABBBB       333.8
 cascmirror_p2to2_w2p5_l1      pmos    1:1    1      1.0       BAAB            167.6
 cascmirror_p1to4_w2p5_l0p5    pmos    1:4    1      0.5       BBABB           135.0
 cascmirror_p2to8_w2p5_l0p5    pmos    1:4    2      0.5       BBABB           219.5
@@ -801,7 +805,9 @@ figure      definition                                                      unit
 ``vmin`` comes from a DC sweep of the output from 0 to 0.6 V in 5 mV
 steps, scanned down from 0.6 V to the first point outside the window and
 interpolated linearly between that point and the one above it. A curve
-that never leaves the window prints 0 V.
+that never leaves the window prints 0 V. A dead output is a design fault
+and not broken input, so it prints failing figures (an error of 100 %
+and the nominal voltage as ``vmin``) instead of voiding the run.
 
 tests/test_cascmirror_bench.py runs the deck with ngspice on stand-in
 cells with known output curves (tests/cases/mirror_fakes.py), for each
@@ -809,8 +815,9 @@ flavour and with the high and the low ratio in both orders. A knee at
 0.455 V reads as 0.45045 V, just past the limit of 0.45 V, a slope of
 2 % per volt reads as 0.1 V with its known output resistance, a dip out
 of the window between 0.225 and 0.275 V reads as 0.275 V, the upper exit,
-and ratios of 1.0201 and 0.97 read back within 1e-5. A deck with one cell
-missing makes ngspice exit with an error. Two cases compare the bench
+and ratios of 1.0201 and 0.97 read back within 1e-5. A stand-in with no
+output current prints the failing figures above, and a deck with one
+cell missing makes ngspice exit with an error. Two cases compare the bench
 with hand values on the schematic netlists at tt. One more finger on the
 1:4 cell's output devices scales its ratio by 9/8, and one more on its
 reference devices by 2/3, both within 0.5 % as the square law gives for
@@ -855,29 +862,33 @@ into current, 0.1 V into 0.4 % for the lowest figure here.
 -----------
 
 The figures below come from ``signoff run signoff/primitives.toml`` of
-2026-12-22 on the sources of commit 40cb104 (build/signoff/primitives,
+2026-12-22 on the sources of commit a1d9359 (build/signoff/primitives,
 spec/cm). They give the value at tt and the worst over the eight corners,
 with the corner named.
 
 ============================  ==========================  ==========================  ====================
 cell                          err (%), tt / worst         vmin (V), tt / worst        rout (kohm)
 ============================  ==========================  ==========================  ====================
-cascmirror_n2to2_w2p5_l1      0.66 / 0.77 ff_cold         0.345 / 0.399 ss_hot        1012 to 1036
-cascmirror_n1to4_w2p5_l0p5    1.02 / 1.15 fs              0.373 / 0.388 ss_hot        264 to 292
-cascmirror_n2to16_w2p5_l0p5   1.14 / 1.28 fs              0.382 / 0.394 ss_hot        62.7 to 67.7
-cascmirror_p2to2_w2p5_l1      0.11 / 0.14 ff_cold         0.362 / 0.396 ss_hot        7285 to 10434
-cascmirror_p1to4_w2p5_l0p5    0.17 / 0.24 ff_cold         0.305 / 0.330 ss_hot        2137 to 2672
-cascmirror_p2to8_w2p5_l0p5    0.16 / 0.22 ff_cold         0.305 / 0.331 ss_hot        1183 to 1442
+cascmirror_n2to2_w2p5_l1      0.62 / 0.72 ff_cold         0.345 / 0.399 ss_hot        1013 to 1038
+cascmirror_n1to4_w2p5_l0p5    0.98 / 1.12 fs              0.373 / 0.388 ss_hot        264 to 292
+cascmirror_n2to16_w2p5_l0p5   1.06 / 1.19 fs              0.381 / 0.394 ss_hot        62.9 to 67.9
+cascmirror_p2to2_w2p5_l1      0.09 / 0.13 ff_cold         0.362 / 0.396 ss_hot        7290 to 10443
+cascmirror_p1to4_w2p5_l0p5    0.15 / 0.23 ff_cold         0.304 / 0.330 ss_hot        2139 to 2674
+cascmirror_p2to8_w2p5_l0p5    0.15 / 0.21 ff_cold         0.305 / 0.331 ss_hot        1184 to 1443
 ============================  ==========================  ==========================  ====================
 
 Every ratio lies above 1. Most of the nmos error is the cascodes' own:
 at 0.6 V the output cascode has about 0.2 V more across it than the
 reference cascode, whose drain sits at the diode voltage. The same deck
 on the schematic netlists at tt gives 0.41, 0.82 and 0.85 % for the three
-nmos cells, so the extracted wiring adds 0.25 to 0.29 %. The pmos cells
-give 0.02, 0.10 and 0.09 % on the schematic, and the wiring adds 0.07 to
-0.09 %. This run does not split the wiring's share among the rail, the
-buses and the straps.
+nmos cells, so the extracted wiring adds 0.16 to 0.21 %. The pmos cells
+give 0.02, 0.10 and 0.09 % on the schematic, and the wiring adds about
+0.06 %. Before the rail strap was drawn, the run of commit 40cb104 gave
+0.66, 1.02 and 1.14 % for the nmos cells at tt. A trial outside the
+sign-off on the same sources, with the reference units moved from the
+middle to the left end of each row, gave 0.55, 0.80 and 0.63 %, so most
+of the wiring's share was the rail's drop along the row towards the
+reference in the middle. The rail strap took 0.04 to 0.08 % of it away.
 
 5 Resistor array
 ================
@@ -997,8 +1008,10 @@ section 5.3, which checks the sheet and head resistance that the deck
 reads. Known resistors with ``a`` larger and with ``b`` larger read back
 with the right sign of ``mm`` and the right worst ``err``, cells just
 past 1.5 % and 2 % of error and 0.3 % of mismatch read just over those
-limits, and a missing or a garbled cell makes the run fail. The sigma of
-the mismatch rows is signoff's own statistic over the samples.
+limits, and a missing or a garbled cell makes the run fail. An open
+string reads as about 1e14 ohm and fails its rows, where a division by
+its zero current would void the run. The sigma of the mismatch rows is
+signoff's own statistic over the samples.
 
 5.6 Rows and their reasons
 --------------------------
