@@ -78,7 +78,6 @@ RULES = {
     "Gat.b":   0.18,    # GatPoly space
     "Gat.c":   0.18,    # GatPoly extension over Activ
     "Gat.d":   0.07,    # GatPoly space to Activ
-    "NW.c":    0.31,    # NWell enclosure of P+Activ
     "NW.e":    0.24,    # NWell enclosure of N+Activ
     "pSD.c1":  0.03,    # pSD enclosure of P+Activ in PWell
     "pSD.d":   0.18,    # pSD space to unrelated N+Activ in PWell
