@@ -30,9 +30,7 @@ gds: $(VENV)/installed
 	$(RUN) -m farpaircells.build --gds build/gds --spice cells
 
 benches: $(VENV)/installed
-	$(RUN) -m farpaircells.benches.neutcap_deck benches/neutcap.sp
-	$(RUN) -m farpaircells.benches.cascmirror_deck benches/cascmirror.sp
-	$(RUN) -m farpaircells.benches.rppdarray_deck benches/rppdarray.sp
+	$(RUN) -m farpaircells.benches.decks benches
 
 check-guardring: $(VENV)/installed
 	$(RUN) -m farpaircells.checks.guardring build/gds/diffpair_*.gds build/gds/neutcap_*.gds \

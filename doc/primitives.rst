@@ -531,7 +531,7 @@ on the single-row 8 um pair.
 --------------------------
 
 benches/neutcap.sp is written by ``make benches`` (module
-farpaircells.benches.neutcap_deck) from the test cells, and
+farpaircells.benches.neutcap_deck, through farpaircells.benches.decks) from the test cells, and
 tests/test_neutcap_bench.py checks that the committed deck is the
 generated one. It runs on the extracted netlists of all four cells at
 once, at 1 GHz and at every corner. Every port sits on a DC source, so
@@ -774,7 +774,7 @@ they are left out of it.
 --------------------------
 
 benches/cascmirror.sp is written by ``make benches`` (module
-farpaircells.benches.cascmirror_deck) from the test cells, and
+farpaircells.benches.cascmirror_deck, through farpaircells.benches.decks) from the test cells, and
 tests/test_cascmirror_bench.py checks that the committed deck is the
 generated one. It runs on the extracted netlists of all six cells at once,
 at every corner. Each nmos unit takes 25 uA (5 uA/um) and each pmos unit
@@ -880,13 +880,16 @@ cascmirror_p2to8_w2p5_l0p5    0.15 / 0.21 ff_cold         0.305 / 0.331 ss_hot  
 Every ratio lies above 1. Most of the nmos error is the cascodes' own:
 at 0.6 V the output cascode has about 0.2 V more across it than the
 reference cascode, whose drain sits at the diode voltage. The same deck
-on the schematic netlists at tt gives 0.41, 0.82 and 0.85 % for the three
-nmos cells, so the extracted wiring adds 0.16 to 0.21 %. The pmos cells
+run on the schematic netlists at tt with ngspice on 2026-12-22, outside
+the sign-off, gives 0.41, 0.82 and 0.85 % for the three nmos cells, so
+the extracted wiring adds 0.16 to 0.21 %. The pmos cells
 give 0.02, 0.10 and 0.09 % on the schematic, and the wiring adds about
 0.06 %. Before the rail strap was drawn, the run of commit 40cb104 gave
 0.66, 1.02 and 1.14 % for the nmos cells at tt. A trial outside the
-sign-off on the same sources, with the reference units moved from the
-middle to the left end of each row, gave 0.55, 0.80 and 0.63 %, so most
+sign-off (``signoff sim`` at tt on the sources of commit e284091, whose
+mirror layouts equal those of 40cb104), with the reference units moved
+from the middle to the left end of each row, gave 0.55, 0.80 and 0.63 %,
+so most
 of the wiring's share was the rail's drop along the row towards the
 reference in the middle. The rail strap took 0.04 to 0.08 % of it away.
 
@@ -936,8 +939,8 @@ Every unit is its own ``rppd`` instance, never a multiplier.
 
 The generator takes the parameters below. Each bad value raises
 ``RuleError`` naming the rule or the reason, and nothing is written. The
-resistor layers' rules are read from the kit's KLayout deck, and a deck
-without them stops the generator with ``KitError``.
+resistor layers' rules stand in kit.py with the others, and
+tests/test_kit.py holds them to the kit's KLayout deck.
 
 ===============  ===================================  ========================================
 parameter        meaning                              refused when
@@ -981,7 +984,7 @@ rppdarray_r5k     2 x 9.375    4 x 1       DABBAABBAD  5000.42       input bias 
 --------------------------
 
 benches/rppdarray.sp is written by ``make benches`` (module
-farpaircells.benches.rppdarray_deck) from the test cells, and
+farpaircells.benches.rppdarray_deck, through farpaircells.benches.decks) from the test cells, and
 tests/test_rppdarray_bench.py checks that the committed deck is the
 generated one. Each resistor of a test cell has 0.1 V across it, and a
 0 V source at its second end reads the current. Beside each cell the same

@@ -11,14 +11,13 @@ import pytest
 
 from farpaircells import geometry as geo
 from farpaircells.cells import guardring
+from farpaircells.kit import STACK
 from farpaircells.checks.guardring import GuardRingInputError, check, main
 
 from cases import guardring_cells
 
 SIZES = [(2.0, 1.5), (5.0, 3.0), (12.0, 8.0)]
 GAPS = [1, 5]               # database units, one unit and one grid step
-STACK = ["Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4", "Metal5",
-         "TopVia1", "TopMetal1", "TopVia2", "TopMetal2"]
 
 
 # ----------------------------------------------------------------------

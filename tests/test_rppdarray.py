@@ -8,10 +8,9 @@ import klayout.db as db
 import pytest
 
 from farpaircells import geometry as geo
-from farpaircells import kit
 from farpaircells.cells import rppdarray
 from farpaircells.cells.rppdarray import RppdArray
-from farpaircells.kit import RuleError
+from farpaircells.kit import RULES, RuleError
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -62,22 +61,10 @@ def test_parameters_at_the_limits_pass(array):
     array.check()
 
 
-def test_deck_rules_come_from_the_kit():
-    settings = kit.deck_settings()
-    for name, key in rppdarray.DECK_RULES.items():
-        assert rppdarray.deck_rule(name) == pytest.approx(settings[key]), name
-    assert rppdarray.deck_rule("Rppd.a") == pytest.approx(0.5)
+def test_unit_gap_keeps_the_salicide_block_space():
+    """Sal.b and Sal.c stand in kit.RULES, which test_kit holds to the deck."""
+    assert RppdArray(w=1.0, l=5.0).gap == pytest.approx(RULES["Sal.b"] + 2 * RULES["Sal.c"])
     assert RppdArray(w=1.0, l=5.0).gap == pytest.approx(0.82)
-
-
-def test_missing_deck_rule_fails(monkeypatch):
-    rppdarray.deck_rule.cache_clear()
-    monkeypatch.setattr(kit, "deck_settings", lambda: {"Rppd_a": 0.5})
-    try:
-        with pytest.raises(kit.KitError, match="Rppd_e"):
-            RppdArray(w=1.0, l=5.0).check()
-    finally:
-        rppdarray.deck_rule.cache_clear()
 
 
 # ----------------------------------------------------------------------

@@ -61,6 +61,10 @@ LAYERS = {
     "TopMetal2.text": (134, 25),
 }
 
+# Metals and vias from the bottom up, as far as a check traces nets
+STACK = ("Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4",
+         "Metal5", "TopVia1", "TopMetal1", "TopVia2", "TopMetal2")
+
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4"]
 VIAS = {"Metal1": "Via1", "Metal2": "Via2", "Metal3": "Via3"}
 
@@ -82,6 +86,10 @@ RULES = {
     "pSD.c1":  0.03,    # pSD enclosure of P+Activ in PWell
     "pSD.d":   0.18,    # pSD space to unrelated N+Activ in PWell
     "pSD.j":   0.30,    # pSD space to NFET gate
+    "Rppd.a":  0.50,    # rppd GatPoly width
+    "Rppd.e":  0.50,    # rppd SalBlock length, the body length
+    "Sal.b":   0.42,    # SalBlock space
+    "Sal.c":   0.20,    # SalBlock extension over GatPoly
     "LU.b":    20.0,    # N+Activ in PWell to a substrate tie, max
     "Cnt.a":   0.16,    # Cont width, exact
     "Cnt.b":   0.18,    # Cont space

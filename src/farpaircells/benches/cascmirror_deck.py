@@ -2,10 +2,6 @@
 # cascmirror_deck.py   Writes the cascode mirror characterisation deck
 # ----------------------------------------------------------------------
 
-import argparse
-import sys
-from pathlib import Path
-
 from ..cells import cascmirror
 
 VNOM = 0.6              # nominal output voltage, V
@@ -136,14 +132,3 @@ def deck(mirrors=None):
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
-
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="cascmirror_deck")
-    parser.add_argument("output", nargs="?", default="benches/cascmirror.sp")
-    options = parser.parse_args(argv)
-    Path(options.output).write_text(deck())
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

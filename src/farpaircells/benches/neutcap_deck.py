@@ -2,10 +2,6 @@
 # neutcap_deck.py   Writes the neutcap transcapacitance deck
 # ----------------------------------------------------------------------
 
-import argparse
-import sys
-from pathlib import Path
-
 from ..cells import neutcap
 
 FREQUENCY = 1e9
@@ -118,14 +114,3 @@ def deck(tests=None):
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
-
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="neutcap_deck")
-    parser.add_argument("output", nargs="?", default="benches/neutcap.sp")
-    options = parser.parse_args(argv)
-    Path(options.output).write_text(deck())
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

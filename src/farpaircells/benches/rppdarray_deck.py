@@ -2,10 +2,6 @@
 # rppdarray_deck.py   Writes the rppd array resistance deck
 # ----------------------------------------------------------------------
 
-import argparse
-import sys
-from pathlib import Path
-
 from ..cells import rppdarray
 
 DRIVE = 0.1                 # V across each resistor
@@ -93,14 +89,3 @@ def deck(tests=None):
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
-
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="rppdarray_deck")
-    parser.add_argument("output", nargs="?", default="benches/rppdarray.sp")
-    options = parser.parse_args(argv)
-    Path(options.output).write_text(deck())
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

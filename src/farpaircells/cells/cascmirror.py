@@ -10,14 +10,11 @@ from .. import geometry as geo
 from .. import kit
 from ..kit import RULES, RuleError
 from . import fingers, guardring
-from .diffpair import RING_CLEARANCE
-from .fingers import BUS_WIDTH, GATE_BUS
+from .fingers import BUS_WIDTH, GATE_BUS, STRAP_SPACE, STRAP_WIDTH
 
 # Metal2 buses over each row, bottom to top; "rail" is vss or vdd
 BUSES = ["x1", "iref", "rail", "iout", "x2"]
 BUS_MARGIN = 0.10                   # outer bus to the Activ edge
-STRAP_WIDTH = 0.30                  # Metal3 straps over the rows
-STRAP_SPACE = 0.40
 VIA_PAD = 0.29                      # half width of a gate bus via landing
 RAIL_INSET = 0.05                   # rail plate off the Activ edge, for M1.e to the gate buses
 
@@ -159,23 +156,13 @@ def gate_net(index, gates):
     return "g" if (index - 1) % 4 in (0, 3) else "vcas"
 
 
-def _pcell(layout, mirror, gates):
-    library = kit.pcell_library()
-    return layout.create_cell(MODELS[mirror.model][0], library.name(), {
-        "model": mirror.model,
-        "w": f"{geo.snap(mirror.finger * gates):.4f}u",
-        "l": f"{mirror.l:.3f}u",
-        "ng": str(gates),
-    })
-
-
 def draw(layout, mirror):
     mirror.check()
     top = layout.create_cell(mirror.name)
     row = pattern(mirror)
     gates = 4 * len(row) + 2
-    mos = _pcell(layout, mirror, gates)
-    poly, strips = fingers.row_boxes(mos, gates)
+    mos, poly, strips = fingers.mos_row(layout, MODELS[mirror.model][0], mirror.model,
+                                        mirror.finger, mirror.l, gates)
     finger = mirror.finger
     row_pitch = geo.snap(finger + 2 * GATE_BUS[1] + RULES["Gat.b"] + 0.10)
 
@@ -223,14 +210,8 @@ def draw(layout, mirror):
             geo.pin(top, "Metal3", x, ceiling - 0.30, x + STRAP_WIDTH, ceiling, net)
 
     # guard ring, dummy gate ties and the rail plates at both row ends
-    content = top.dbbox()
-    margin = RING_CLEARANCE
     _, rail, tap = MODELS[mirror.model]
-    ring = guardring.Ring(width=geo.snap(content.width() + 2 * margin),
-                          height=geo.snap(content.height() + 2 * margin), net=rail, tap=tap)
-    x0 = geo.snap(content.left - margin)
-    y0 = geo.snap(content.bottom - margin)
-    guardring.draw(top, ring, x0, y0)
+    ring, x0, y0 = guardring.surround(top, net=rail, tap=tap)
     left, right = x0 - ring.ring / 2, x0 + ring.width + ring.ring / 2
     for r in range(mirror.rows):
         y = r * row_pitch

@@ -10,13 +10,10 @@ from .. import geometry as geo
 from .. import kit
 from ..kit import RULES, RuleError
 from . import fingers, guardring
-from .fingers import BUS_WIDTH, GATE_BUS, GATE_PAD
+from .fingers import BUS_WIDTH, GATE_BUS, GATE_PAD, STRAP_SPACE, STRAP_WIDTH
 
 PORTS = ["dp", "dn", "gp", "gn", "tail", "vss"]
 
-STRAP_WIDTH = 0.30                  # Metal3 straps between rows
-STRAP_SPACE = 0.40
-RING_CLEARANCE = 0.60               # routed pair to the ring's inner edge
 VIA_PAD = 0.29                      # half width of a gate bus via landing
 
 
@@ -133,22 +130,11 @@ def centroids(pair):
 # Layout
 # ----------------------------------------------------------------------
 
-def _pcell(layout, pair, gates):
-    library = kit.pcell_library()
-    return layout.create_cell("nmos", library.name(), {
-        "model": pair.model,
-        "w": f"{geo.snap(pair.finger * gates):.4f}u",
-        "l": f"{pair.l:.3f}u",
-        "ng": str(gates),
-    })
-
-
 def draw(layout, pair):
     pair.check()
     top = layout.create_cell(pair.name)
     gates = 4 * pair.units + 2
-    mos = _pcell(layout, pair, gates)
-    poly, strips = fingers.row_boxes(mos, gates)
+    mos, poly, strips = fingers.mos_row(layout, "nmos", pair.model, pair.finger, pair.l, gates)
     finger = pair.finger
     row_pitch = geo.snap(finger + 2 * GATE_BUS[1] + RULES["Gat.b"] + 0.10)
 
@@ -209,14 +195,7 @@ def draw(layout, pair):
         geo.pin(top, "Metal3", x, ceiling - 0.30, x + STRAP_WIDTH, ceiling, net)
 
     # guard ring and dummy gate ties
-    content = top.dbbox()
-    margin = RING_CLEARANCE
-    ring = guardring.Ring(width=geo.snap(content.width() + 2 * margin),
-                          height=geo.snap(content.height() + 2 * margin),
-                          ring=pair.ring)
-    x0 = geo.snap(content.left - margin)
-    y0 = geo.snap(content.bottom - margin)
-    guardring.draw(top, ring, x0, y0)
+    ring, x0, y0 = guardring.surround(top, ring=pair.ring)
     for r in range(pair.rows):
         fingers.dummy_ties(top, poly, r * row_pitch, x0 - ring.ring / 2,
                            x0 + ring.width + ring.ring / 2)

@@ -12,6 +12,8 @@ GATE_BUS = (0.185, 0.475)           # Metal1 gate bus, inner and outer edge
 POLY_PAD = (0.18, 0.48)
 GATE_PAD = 0.13                     # Metal1 half width over a poly contact
 BUS_WIDTH = 0.20                    # Metal2 buses along a row
+STRAP_WIDTH = 0.30                  # Metal3 straps over the rows
+STRAP_SPACE = 0.40
 
 
 def pcell_boxes(cell, name):
@@ -20,6 +22,18 @@ def pcell_boxes(cell, name):
     boxes = {(box.left, box.bottom, box.right, box.top): box
              for box in (shape.dbox for shape in cell.shapes(index).each())}
     return sorted(boxes.values(), key=lambda b: b.left)
+
+
+def mos_row(layout, pcell, model, finger, l, gates):
+    """One kit MOS PCell row of ng = gates; the cell, its gates and its strips."""
+    library = kit.pcell_library()
+    mos = layout.create_cell(pcell, library.name(), {
+        "model": model,
+        "w": f"{geo.snap(finger * gates):.4f}u",
+        "l": f"{l:.3f}u",
+        "ng": str(gates),
+    })
+    return (mos, *row_boxes(mos, gates))
 
 
 def row_boxes(mos, gates):
@@ -86,7 +100,7 @@ def strip_via(cell, strip, y):
 
 
 def strap_via(cell, x, y):
-    """Via2 from a Metal3 strap at x to the bus whose lower edge is y."""
+    """Via2 from a Metal3 strap whose left edge is x to the bus whose lower edge is y."""
     geo.box(cell, "Via2", x + 0.055, y + 0.005, x + 0.245, y + 0.195)
 
 

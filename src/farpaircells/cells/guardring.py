@@ -8,6 +8,8 @@ from .. import geometry as geo
 from .. import kit
 from ..kit import RULES, RuleError
 
+CLEARANCE = 0.60            # drawn content to the ring's inner edge
+
 
 @dataclass(frozen=True)
 class Ring:
@@ -106,6 +108,17 @@ def draw(cell, ring, x0=0.0, y0=0.0, label=True):
     if label:
         geo.label(cell, "Metal1", x0 + x1 + inset, y0 + y1 + inset, ring.net)
     return cell
+
+
+def surround(cell, clearance=CLEARANCE, **fields):
+    """Draw a ring round all that the cell holds; the ring and its hole's lower-left corner."""
+    content = cell.dbbox()
+    ring = Ring(width=geo.snap(content.width() + 2 * clearance),
+                height=geo.snap(content.height() + 2 * clearance), **fields)
+    x0 = geo.snap(content.left - clearance)
+    y0 = geo.snap(content.bottom - clearance)
+    draw(cell, ring, x0, y0)
+    return ring, x0, y0
 
 
 def subcircuit(name="guardring", net="vss"):

@@ -3,7 +3,6 @@
 # ----------------------------------------------------------------------
 
 from dataclasses import dataclass
-from functools import lru_cache
 
 import klayout.db as db
 
@@ -13,14 +12,6 @@ from ..kit import RULES, RuleError
 from . import guardring
 
 LETTERS = "AB"
-
-# Layout rules of the resistor layers, which kit.RULES does not carry
-DECK_RULES = {
-    "Rppd.a": "Rppd_a",     # rppd GatPoly width
-    "Rppd.e": "Rppd_e",     # rppd SalBlock length, the body length
-    "Sal.b":  "Sal_b",      # SalBlock space
-    "Sal.c":  "Sal_c",      # SalBlock extension over GatPoly
-}
 
 # Typical values of the kit's rppd subcircuit (cornerRES.lib res_typ)
 # The stated value follows the PCell's label. The model card adds its own
@@ -32,17 +23,6 @@ HEAD_RESISTANCE = 35.0      # rzspec, ohm um, for each head
 
 TRACK = 1.00                # Metal2 track width, for 1.8 mA split at its pin
 CLEAR = 0.20                # head pad to the first track
-RING_CLEARANCE = 0.60       # routed array to the ring's inner edge
-
-
-@lru_cache(maxsize=None)
-def deck_rule(name):
-    """A rule of DECK_RULES as the kit's KLayout deck sets it, um."""
-    settings = kit.deck_settings()
-    key = DECK_RULES[name]
-    if key not in settings:
-        raise kit.KitError(f"rppdarray: the kit's deck has no setting {key} for {name}")
-    return float(settings[key])
 
 
 @dataclass(frozen=True)
@@ -71,9 +51,9 @@ class RppdArray:
             if abs(geo.snap(value) - value) > 1e-9:
                 raise RuleError(f"rppdarray: {name} {value} um is off the {kit.GRID} um grid")
         for name, value, rule in (("width", self.w, "Rppd.a"), ("length", self.l, "Rppd.e")):
-            if value < deck_rule(rule) - 1e-9:
+            if value < RULES[rule] - 1e-9:
                 raise RuleError(f"rppdarray: {name} {value} um is under {rule} "
-                                f"({deck_rule(rule)} um)")
+                                f"({RULES[rule]} um)")
         if self.resistors == 2 and self.units % 2:
             raise RuleError(f"rppdarray: {self.units} units of each resistor cannot be "
                             f"common-centroid in one row (an even count is needed)")
@@ -91,7 +71,7 @@ class RppdArray:
     @property
     def gap(self):
         """Space between bodies, so neighbouring SalBlocks keep Sal.b."""
-        return geo.snap(deck_rule("Sal.b") + 2 * deck_rule("Sal.c"))
+        return geo.snap(RULES["Sal.b"] + 2 * RULES["Sal.c"])
 
     @property
     def pitch(self):
@@ -271,13 +251,7 @@ def draw(layout, array):
     _side(top, array, sides[1], top_pad, +1)
 
     # guard ring, the dummies' heads strapped to it on Metal1
-    content = top.dbbox()
-    margin = RING_CLEARANCE
-    ring = guardring.Ring(width=geo.snap(content.width() + 2 * margin),
-                          height=geo.snap(content.height() + 2 * margin))
-    x0 = geo.snap(content.left - margin)
-    y0 = geo.snap(content.bottom - margin)
-    guardring.draw(top, ring, x0, y0)
+    ring, x0, y0 = guardring.surround(top)
     for pad in (bottom_pad, top_pad):
         geo.box(top, "Metal1", x0 - ring.ring / 2, pad.bottom, pad.right, pad.top)
         geo.box(top, "Metal1", last * pitch + pad.left, pad.bottom,

@@ -10,16 +10,14 @@ from pathlib import Path
 
 import klayout.db as db
 
-from ..kit import LAYERS
+from ..kit import LAYERS, STACK
 
 GROUNDS = ("vss", "gnd", "avss", "dvss")
 REACH = 1.0                 # um, tap loop to the nearest contact, max
 REQUIRED = ("Activ", "pSD", "Cont", "Metal1")
 CIRCLE_POINTS = 64
 
-# Metal stack bottom up, each via between the metals either side of it
-STACK = ("Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4",
-         "Metal5", "TopVia1", "TopMetal1", "TopVia2", "TopMetal2")
+# kit.STACK alternates metals and the vias between them
 METALS = STACK[0::2]
 VIAS = STACK[1::2]
 
