@@ -16,8 +16,8 @@ CASES = ROOT / "tests" / "cases"
 
 
 def limits():
-    """Balance limits of signoff/primitives.toml, by figure."""
-    config = tomllib.loads((ROOT / "signoff" / "primitives.toml").read_text())
+    """Balance limits of the locked signoff/primitives.limits.toml, by figure."""
+    config = tomllib.loads((ROOT / "signoff" / "primitives.limits.toml").read_text())
     found = {}
     for row in config["spec"]:
         if row["figure"].startswith("bal_w"):
