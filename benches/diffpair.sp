@@ -5,7 +5,8 @@
 * stage-1 load, gates at 0.7 V common mode. A differential sweep of
 * +-20 mV gives gm at balance and the input offset where the two drain
 * currents are equal. Without mismatch that offset is the systematic one
-* that the wiring's resistance leaves.
+* that the wiring's resistance leaves. An offset past the sweep still
+* prints a figure, which fails DP_VOS and DP_OS.
 
 .param vcm=0.7 vload=0.36 idens=20u
 
@@ -43,7 +44,31 @@ foreach size 8 16 60 80
   let id = i(vd$size{p}) - i(vd$size{n})
   let g = deriv(id)
   meas dc gm$size find g at=0
-  meas dc vos$size when id=0
+
+  * offset, also past the sweep
+  * Where the currents do not cross inside the sweep, the offset is taken
+  * on the tangent at the nearer end, so that the pair still prints a
+  * figure, one that overstates the offset and fails its rows, instead of
+  * voiding the run. A flat end is taken at the end itself.
+  let vin = v(vid)
+  let last = length(id) - 1
+  if id[0] ge 0
+    if g[0] gt 0
+      let vos$size = vin[0] - id[0] / g[0]
+    else
+      let vos$size = vin[0]
+    end
+  else
+    if id[last] le 0
+      if g[last] gt 0
+        let vos$size = vin[last] - id[last] / g[last]
+      else
+        let vos$size = vin[last]
+      end
+    else
+      meas dc vos$size when id=0
+    end
+  end
 end
 let gmw_w8 = gm8 * 1e3 / 8
 let gmw_w16 = gm16 * 1e3 / 16

@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------
 
 import math
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -23,6 +24,13 @@ def run(tmp_path, body):
 
 def bench_body():
     return ngspice.body(BENCH)
+
+
+def limit(name):
+    """Bound of one locked row of the pair, by name."""
+    config = tomllib.loads((ROOT / "signoff" / "primitives.limits.toml").read_text())
+    row, = [row for row in config["spec"] if row["name"] == name]
+    return row["max"]
 
 
 def test_gm_equals_the_device_gm(tmp_path):
@@ -48,3 +56,19 @@ def test_offset_has_its_size_and_sense(tmp_path, planted):
     assert figures["avt_w8"] == pytest.approx(-planted * 1e3 * math.sqrt(8 * 0.13), rel=0.03)
     assert figures["vos_w8"] == pytest.approx(abs(planted) * 1e3, rel=0.03)
     assert abs(figures["vos16"]) < 0.05e-3
+
+
+@pytest.mark.parametrize("planted", [21e-3, -21e-3, 30e-3, -30e-3])
+def test_offset_past_the_sweep_prints_a_failing_figure(tmp_path, planted):
+    """The sweep ends at +-20 mV; an offset beyond it must fail DP_VOS and DP_OS."""
+    body = bench_body().replace(
+        "X8    d8p d8n gp gn t8 0 diffpair_w8_nf4",
+        f"VOS8  gp8 gp {planted}\nX8    d8p d8n gp8 gn t8 0 diffpair_w8_nf4")
+    assert "gp8" in body
+    figures = run(tmp_path, body)
+    assert figures["vos_w8"] > limit("DP_VOS_W8")
+    assert figures["vos_w8"] >= abs(planted) * 1e3 * 0.99
+    assert abs(figures["avt_w8"]) > limit("DP_OS_W8")
+    assert math.copysign(1, figures["avt_w8"]) == -math.copysign(1, planted)
+    assert figures["vos_w16"] < limit("DP_VOS_W16")
+    assert {"gmw_w8", "avt_w16", "avt_w60", "avt_w80", "vos_w80"} <= set(figures)
