@@ -395,6 +395,49 @@ def test_one_cut_strap_of_two_fails(tmp_path, which):
     assert len(result.messages) == 1
 
 
+def test_two_ringed_pairs_inside_an_outer_ring_pass(tmp_path):
+    layout, _ = guardring_cells.pairs(outer=True)
+    result = check(write(layout, tmp_path))
+    assert result.passed, result.messages
+    assert len(result.messages) == 2
+
+
+@pytest.mark.parametrize("which", [0, 1])
+@pytest.mark.parametrize("name, word", [
+    ("Activ", "p+ tap inside the hole of the loop round 10 gates"),
+    ("pSD", "p+ tap inside the hole of the loop round 10 gates"),
+    ("Metal1", "Metal1 forms no closed loop round the 10 gates"),
+])
+def test_one_opened_ring_of_two_inside_an_outer_ring_fails(tmp_path, name, word, which):
+    layout, _ = guardring_cells.pairs(opened=name, which=which, outer=True)
+    result = check(write(layout, tmp_path))
+    assert failed_with(result, word), result.messages
+    assert len(result.messages) == 1
+
+
+@pytest.mark.parametrize("opened", [("Activ",), ("pSD",), ("Metal1",), ("Activ", "pSD", "Metal1")])
+def test_single_opened_ring_inside_an_outer_ring_fails(tmp_path, opened):
+    layout, _ = guardring_cells.pairs(1, opened=opened, outer=True)
+    result = check(write(layout, tmp_path))
+    assert not result.passed, result.messages
+
+
+@pytest.mark.parametrize("name", ["Activ", "pSD"])
+def test_opened_ring_tied_to_the_outer_ring_fails(tmp_path, name):
+    """A p+ strap joins the opened ring to the outer one, so both are one closed shape."""
+    layout, _ = guardring_cells.pairs(opened=name, outer=True, tied=True)
+    result = check(write(layout, tmp_path))
+    assert failed_with(result, "p+ tap inside the hole of the loop round 10 gates"), result.messages
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss test:guardring_tied_ring in signoff/pending")
+def test_closed_ring_tied_to_the_outer_ring_passes(tmp_path):
+    """The p+ strap carries no Metal1, so the pair's ring and the outer one are one tap loop."""
+    layout, _ = guardring_cells.pairs(outer=True, tied=True)
+    result = check(write(layout, tmp_path))
+    assert result.passed, result.messages
+
+
 def nested_rings(stripped, between):
     """A closed ring inside another, one of them stripped of its contacts."""
     layout, cell, inner = ring_cell()

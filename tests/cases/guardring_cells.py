@@ -1,11 +1,12 @@
 # ----------------------------------------------------------------------
-# guardring_cells.py   Blocks of two ringed pairs for the ring check
+# guardring_cells.py   Blocks of ringed pairs for the ring check
 # ----------------------------------------------------------------------
 
 import klayout.db as db
 
 from farpaircells import geometry as geo
-from farpaircells.cells import diffpair
+from farpaircells import kit
+from farpaircells.cells import diffpair, guardring
 from farpaircells.cells.diffpair import DiffPair
 
 PAIR = DiffPair(w=8.0, nf=4, rows=1)
@@ -43,35 +44,53 @@ def open_ring(cell, name):
     cut(cell, name, cuts[name])
 
 
-def two_pairs(opened=None, strap_cut=False, which=0):
-    """A block of two ringed pairs side by side and a Metal1 vss pin below them.
+def tie(block, box, outer, x0, y0):
+    """A p+ tap strap from the top side of a pair's ring up to the outer ring."""
+    unit = block.layout().dbu
+    centre = box.center().x * unit
+    half = STRAP / 2
+    enclosure = kit.RULES["pSD.c1"]
+    top = y0 + outer.height
+    geo.box(block, "Activ", centre - half, box.top * unit - PAIR.ring, centre + half, top)
+    geo.box(block, "pSD", centre - half - enclosure, box.top * unit - PAIR.ring,
+            centre + half + enclosure, top)
+
+
+def pairs(count=2, opened=(), strap_cut=False, which=0, outer=False, tied=False):
+    """A block of ringed pairs side by side and a Metal1 vss pin below them.
 
     The pair at position which, 0 on the left, gets its ring opened in the
-    layer named by opened, or its strap to the pin cut.
+    layers named by opened, or its strap to the pin cut. outer draws one more
+    closed ring round the whole block, and tied joins the opened pair's ring
+    to it with a p+ tap strap.
     """
+    if isinstance(opened, str):
+        opened = (opened,)
     layout = geo.new_layout()
     pair = diffpair.draw(layout, PAIR)
     edited = pair.dup() if opened else pair
-    if opened:
-        open_ring(edited, opened)
+    for name in opened:
+        open_ring(edited, name)
     block = layout.create_cell("block")
 
     # pairs side by side
     box = ring_box(pair)
     step = box.width() + geo.dbu(SPACE)
-    cells = [edited if position == which else pair for position in (0, 1)]
+    cells = [edited if position == which else pair for position in range(count)]
     for position, cell in enumerate(cells):
         block.insert(db.CellInstArray(cell.cell_index(), db.Trans(db.Point(position * step, 0))))
+    if pair not in cells:
+        layout.delete_cell(pair.cell_index())
 
     # pin bar and straps
     unit = layout.dbu
     left, bottom = box.left * unit, box.bottom * unit
-    right = (box.right + step) * unit
+    right = (box.right + (count - 1) * step) * unit
     bar_top = bottom - DROP
     geo.box(block, "Metal1", left, bar_top - BAR, right, bar_top)
     geo.pin(block, "Metal1", left, bar_top - BAR, left + BAR, bar_top, "vss")
     half = STRAP / 2
-    for position in (0, 1):
+    for position in range(count):
         centre = (box.center().x + position * step) * unit
         geo.box(block, "Metal1", centre - half, bar_top - BAR / 2, centre + half,
                 bottom + PAIR.ring / 2)
@@ -80,4 +99,14 @@ def two_pairs(opened=None, strap_cut=False, which=0):
         middle = geo.dbu(bottom - DROP / 2)
         cut(block, "Metal1", db.Box(centre - geo.dbu(STRAP), middle,
                                     centre + geo.dbu(STRAP), middle + GAP))
+
+    # outer ring round everything
+    if outer:
+        ring, x0, y0 = guardring.surround(block)
+        if tied:
+            tie(block, box.moved(which * step, 0), ring, x0, y0)
     return layout, block
+
+
+def two_pairs(**options):
+    return pairs(2, **options)

@@ -124,6 +124,10 @@ def loops(region, gates):
     return found, most
 
 
+def holes(polygon):
+    return [db.Polygon(list(polygon.each_point_hole(index))) for index in range(polygon.holes())]
+
+
 def guarded(tap, gates):
     """Each tap loop with the gates it is the innermost loop round, and the rest."""
     rings = []
@@ -134,6 +138,26 @@ def guarded(tap, gates):
             rings.append((hull, polygon, held))
             left = left.not_inside(hull)
     return rings, left
+
+
+def stray(tap, loop, held):
+    """Gates of held whose hole in the loop has more tap within its bounding box.
+
+    A ring opened inside an outer ring leaves its tap in the outer ring's
+    hole, joined to that ring or not, and its gates must not pass on the
+    outer ring.
+    """
+    gates = db.Region()
+    found = db.Region()
+    for hole in (hole for polygon in loop.each() for hole in holes(polygon)):
+        inside = held.inside(db.Region(hole))
+        if inside.is_empty():
+            continue
+        extra = tap & db.Region(hole.bbox())
+        if not extra.is_empty():
+            gates += inside
+            found += extra
+    return gates, found
 
 
 def trace(start, regions):
@@ -262,6 +286,13 @@ def check(path, cell=None, grounds=GROUNDS, reach=REACH):
     # each ring round its own gates
     passes = []
     for hull, tap_loop, held in rings:
+        crowded, extra = stray(tap, tap_loop, held)
+        if not crowded.is_empty():
+            result.passed = False
+            result.messages.append(f"p+ tap inside the hole of the loop round "
+                                   f"{plural(crowded.count(), 'gate')}, within "
+                                   f"{where(extra, unit)}, so they have no closed ring "
+                                   f"of their own")
         findings, net = judge_ring(hull, tap_loop, held, regions, labels, grounds, reach, unit)
         if findings:
             result.passed = False
