@@ -2,7 +2,7 @@
 farpaircells design review
 ==========================
 
-The plan of the project went through three design reviews. The first
+The plan of the project went through four design reviews. The first
 worked concrete cases on the kit models, and its findings R1 to R10 are
 carried in the plan. The second read the plan and the specification
 without simulation, and its cases C1 to C4 are entered here where they
@@ -11,9 +11,10 @@ findings P1, P2 and R11 to R17 are in section 3. Section 4 holds what the
 repairs of the pair and the ring found on the built cells, section 5
 what the capacitor's build found, with the first review's note on the
 capacitor screen, and section 6 what the mirror's and the resistor
-array's build found. Each row names
-the test or run that covers it, or says that the part is not built yet.
-Every part that is not built yet has a row in signoff/pending.
+array's build found. The fourth review followed those landings, and its
+findings P3, P4, R18 to R22 and K1 are in section 7. Each row names the
+test or run that covers it, or says that the part is not built yet. Every
+part that is not built yet has a row in signoff/pending.
 
 1 First review
 ==============
@@ -199,7 +200,7 @@ C1 to C4 of this review are the cases of section 2.
      - No mandatory tail, the low-voltage cascode where a tail is used,
        and the topology chosen by common-mode mu and headroom at ss_cold.
      - The low-voltage cascode is built as ``cascmirror``, and its rows
-       CM_VMIN_* in signoff/primitives.toml bound the least output
+       CM_VMIN_* in the locked signoff/primitives.limits.toml bound the least output
        voltage within 1 % at every corner (0.28 to 0.40 V measured, see
        M4 in section 6). The block's topology and its headroom report are
        not built yet (pending rows ``review:common_mode`` and
@@ -412,7 +413,7 @@ and 5.
      - low
      - The mismatch rows use the difference of two resistors, which the
        common shift leaves alone, and the datasheet states the shift.
-     - The RP_MM_SIGMA_* rows of signoff/primitives.toml; the primitives
+     - The RP_MM_SIGMA_* rows of the locked signoff/primitives.limits.toml; the primitives
        datasheet, section 5.7.
    * - M4
      - At its test bias the low-voltage cascode keeps 1 % of its current
@@ -423,6 +424,110 @@ and 5.
      - The mirror feeds diodes at the pairs' Vgs (0.58 V or more at every
        corner), and its rows bound the least output voltage at 0.45 V. A
        tail stays out of the block unless the gate bias is raised.
-     - The CM_VMIN_* rows of signoff/primitives.toml, and the stand-in
+     - The CM_VMIN_* rows of the locked signoff/primitives.limits.toml, and the stand-in
        curves of tests/test_cascmirror_bench.py. The block's topology is
        not built yet (pending row ``review:cold_slow_headroom``).
+
+7 Review of the capacitor, mirror and array landings
+====================================================
+
+The review re-ran the sign-off on a clean clone, probed the guard-ring
+check with edited copies of the landed cells, read the kit's resistor
+mismatch model, and re-ran the corner search of the core block with kit
+passives and three levers. A further reading of the changed plan gave
+R19 to R21. The project's own rows of the primitives now stand in the
+locked signoff/primitives.limits.toml.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 32 8 26 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - P3
+     - diffpair_w8_nf4 with its own ring cut across one side in Activ,
+       pSD and Metal1, inside one more closed ring drawn by
+       ``guardring.surround``, passed the check, because each gate was
+       judged against its innermost closed loop, which was the outer ring.
+     - high
+     - The hole of the innermost loop round a gate must hold no other p+
+       tap within its bounding box, so an opened pair ring fails inside an
+       outer ring, joined to it or not (primitives datasheet, section 1.4).
+     - ``test_two_ringed_pairs_inside_an_outer_ring_pass``,
+       ``test_one_opened_ring_of_two_inside_an_outer_ring_fails`` (Activ,
+       pSD and Metal1, either pair),
+       ``test_single_opened_ring_inside_an_outer_ring_fails`` (each layer
+       and all three, the probe's case) and
+       ``test_opened_ring_tied_to_the_outer_ring_fails`` in
+       tests/test_guardring_check.py. A closed ring joined to the outer
+       one by a p+ strap without Metal1 fails the check, a listed miss
+       (pending row ``test:guardring_tied_ring``).
+   * - P4
+     - The pair bench found the offset with ``meas ... when id=0`` in a
+       sweep of +-20 mV, so an offset outside the sweep voided the run
+       instead of printing a failing figure.
+     - low
+     - Past the sweep the offset is taken on the tangent at the nearer
+       end, which prints a figure past 20 mV that fails DP_VOS and, as a
+       sample, DP_OS.
+     - ``test_offset_past_the_sweep_prints_a_failing_figure`` in
+       tests/test_diffpair_bench.py (21 and 30 mV of either sign). The 48
+       spec items of ``signoff run signoff/primitives.toml`` read the same
+       on commits 4645594 and e95e966, before and after the change.
+   * - R18
+     - A corner search with kit passives and ideal sinks met B1 to B3
+       only with no margin and with the negative-capacitance pair's sinks
+       at -0.05 to 0.04 V. With the pair's gates coupled through
+       capacitors and real single-device sinks, the best point was
+       13.87 dB, 1.96 GHz and 8.11 mA.
+     - high
+     - The reference is cascoded, capacitive degeneration of stage 2 is
+       the third lever, and B2 or B3 may end out of reach after three
+       recorded attempts.
+     - Not built yet (pending rows ``review:recorded_attempts``,
+       ``study:sizing`` and ``cell:cgm_bias``).
+   * - R19
+     - Each split tail of stage 2 needs a sink, and a low-voltage cascode
+       sink with Vgs2 and body effect puts the stage-2 gates at 1.13 to
+       1.23 V, at or above the 1.14 V supply.
+     - high
+     - Single-device sinks of the mirror primitive, and the gate-side
+       stack against vdd at ss_hot_rlow and ss_cold in the hand budget
+       and the headroom table.
+     - Not built yet (pending rows ``review:gate_side_headroom``,
+       ``study:hand_budget`` and ``review:cold_slow_headroom``).
+   * - R20
+     - Coupling the negative-capacitance pair's gates through capacitors
+       lifts its sources but lowers its own Vds by as much, so a cascode
+       sink fits at no corner.
+     - medium
+     - Single-device sinks sized with the pair device's own vdsat plus
+       50 mV, or rppd source resistors that keep its DC loop gain under 1.
+     - Not built yet (pending row ``review:ncap_pair_sinks``).
+   * - R21
+     - A cascode gate for the reference from two stacked diodes needs
+       1.04 to 1.1 V and left the 1:K cascode with 76 mV at ss_cold.
+     - medium
+     - The cascode gate comes from one diode over a triode or long-L
+       device, or from a resistor drop, at about Vgs + 0.25 V, and the
+       reference's bench steps the supply from 1.14 to 1.26 V.
+     - Not built yet (pending rows ``review:cgm_cascode_gate`` and
+       ``cell:cgm_bias``).
+   * - R22
+     - The corner search's 10 pF output blocks read 1.6 kohm at 10 MHz,
+       so the bench, not the block, set mu at the low end of B5.
+     - medium
+     - The DC-blocked bench uses 10 nF blocks and states their value.
+     - Not built yet (pending row ``review:dc_blocks``).
+   * - K1
+     - The kit's rppd mismatch model draws its deviations with a mean of
+       one sigma, so mismatch samples of one resistor read high.
+     - low
+     - No change to the design. Rows on rppd mismatch use the difference
+       of two resistors. This is M3 of section 6.
+     - The RP_MM_SIGMA_* rows of the locked
+       signoff/primitives.limits.toml, and the primitives datasheet,
+       section 5.7.

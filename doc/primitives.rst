@@ -86,6 +86,19 @@ within 1 um of a contact. A corner touch never closes a loop, a strap
 across the hole is allowed, and a gap of 1 nm in any one layer fails the
 cell.
 
+The hole of the innermost loop round a gate must hold no other p+ tap
+within its bounding box. A pair whose own ring is opened inside an outer
+ring leaves the open tap in the outer ring's hole, so its gates fail
+instead of passing on the outer ring, whether the open tap touches the
+outer ring or not. A closed ring round a whole block therefore never
+stands in for the ring of a pair. A gate placed between an inner ring and
+an outer one fails for the same reason, because it has no ring of its own.
+One case is a listed miss (pending row ``test:guardring_tied_ring``). A
+closed pair ring that is joined to an outer ring by a p+ strap without
+Metal1 on it fails, because the joined tap is judged as one loop, and the
+contacts of the pair's ring do not lie under the outer Metal1 loop. The
+block's layout must therefore put Metal1 over any p+ strap between rings.
+
 The ring's Metal1 is traced through the metals and vias from Metal1 to
 TopMetal2, and its net must carry a pin label of the top cell whose name
 is a ground (vss, gnd, avss or dvss, or the names given with
@@ -97,9 +110,15 @@ net with no top-cell label fails. The last line is ``guardring: PASS`` or
 ``guardring: FAIL``, and a missing, garbled or incomplete file fails with
 exit code 2. tests/test_guardring_check.py holds its cases, among them a
 gap of 1 nm and of 5 nm in Activ alone, in pSD alone and in Metal1 alone,
-a ring on vdd, and a block of two 8 um pairs built by
-tests/cases/guardring_cells.py, whole, with one ring opened in each layer
-in turn and with one strap to the top cell's vss pin cut.
+a ring on vdd, and blocks of 8 um pairs built by
+tests/cases/guardring_cells.py. Two pairs are tested whole, with one ring
+opened in each layer in turn and with one strap to the top cell's vss pin
+cut. The same two pairs inside one more closed ring round the block pass
+whole and fail with one ring opened in Activ, in pSD or in Metal1. A
+single pair opened in one layer or in all three fails inside an outer
+ring, and so does a pair opened in Activ or pSD whose ring is joined to
+the outer ring by a p+ strap. A gate between two nested closed rings
+fails.
 
 2 Differential pair
 ===================
@@ -208,6 +227,18 @@ magnitude of the offset in mV. Under mismatch the offset is the random
 one, and without it the offset is the systematic one that the wiring's
 resistance leaves.
 
+An offset outside the sweep has no crossing to measure. The deck then
+takes it where the tangent at the nearer end of the sweep crosses zero,
+or at that end if the slope there is not positive, so that it still
+prints a figure past 20 mV, which fails DP_VOS and, as a sample, DP_OS.
+The tangent overstates a far offset and is close just past the end. In a
+run of the deck on the schematic netlists at tt, a source in series with
+one gate of the 8 um pair read 285 mV for 200 mV and 30.01 mV for 30 mV.
+An offset inside the sweep is measured as before. The 48 spec items of
+``signoff run signoff/primitives.toml`` on commit 4645594, before the
+deck was changed, and on commit e95e966, after it, read the same. ``test_offset_past_the_sweep_prints_a_failing_figure`` in
+tests/test_diffpair_bench.py plants 21 and 30 mV of either sign.
+
 The bench ``bal_w*`` of each pair is ``python -m
 farpaircells.benches.balance CELL``, which reads the extracted netlist
 that signoff gives in ``$SIGNOFF_NETLIST``. It sums the coupling
@@ -233,9 +264,8 @@ tests/test_diffpair_wiring.py compares it on a fresh extraction of the
 2.6 Rows and their reasons
 --------------------------
 
-The pair's rows are listed below. They hold at every size. DP_GM and DP_OS
-stand in the locked specification file, and the other rows in
-signoff/primitives.toml.
+The pair's rows are listed below. They hold at every size and stand in
+the locked signoff/primitives.limits.toml.
 
 ================  ==============================  ==============  ==================================
 row               figure                          limit           condition
@@ -581,8 +611,8 @@ an error, which voids the run.
 3.6 Rows and their reasons
 --------------------------
 
-The capacitor's rows are listed below. They stand in
-signoff/primitives.toml and hold at every corner.
+The capacitor's rows are listed below. They stand in the locked
+signoff/primitives.limits.toml and hold at every corner.
 
 ================  ==============  ==========  ==========================================
 row               figure          limit       condition
@@ -828,8 +858,8 @@ operating point (269.8 kohm by both in the run of the test).
 4.6 Rows and their reasons
 --------------------------
 
-The mirror's rows are listed below. They stand in signoff/primitives.toml
-and hold at every corner.
+The mirror's rows are listed below. They stand in the locked
+signoff/primitives.limits.toml and hold at every corner.
 
 ================  ================  ==========  ==========================================
 row               figure            limit       condition
@@ -1019,7 +1049,8 @@ signoff's own statistic over the samples.
 5.6 Rows and their reasons
 --------------------------
 
-The array's rows are listed below. They stand in signoff/primitives.toml.
+The array's rows are listed below. They stand in the locked
+signoff/primitives.limits.toml.
 The corner rows say in their reason that the deck has no supply.
 
 ==================  ==============  ================  ==========================================

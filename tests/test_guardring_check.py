@@ -453,6 +453,30 @@ def nested_rings(stripped, between):
     return layout
 
 
+def tap_island(cell, x, y, size=0.01):
+    geo.box(cell, "Activ", x, y, x + size, y + size)
+    geo.box(cell, "pSD", x, y, x + size, y + size)
+
+
+@pytest.mark.parametrize("x, passed", [(0.05, False), (-0.40, True)])
+def test_tap_island_in_the_hole_fails(tmp_path, x, passed):
+    """A 10 nm p+ island just inside the hole, and just outside the ring's outer edge."""
+    layout, cell, _ = ring_cell()
+    tap_island(cell, x, 0.05)
+    result = check(write(layout, tmp_path))
+    assert result.passed is passed, result.messages
+    assert passed or failed_with(result, "p+ tap inside the hole of the loop round 1 gate,")
+
+
+def test_gate_between_two_closed_rings_fails(tmp_path):
+    layout, cell, inner = ring_cell()
+    guardring.draw(cell, guardring.Ring(9.0, 7.0), -2.0, -2.0)
+    device(cell, inner.width / 2, -1.2)
+    result = check(write(layout, tmp_path))
+    assert failed_with(result, "p+ tap inside the hole of the loop round 1 gate,"), result.messages
+    assert len(result.messages) == 1
+
+
 @pytest.mark.parametrize("stripped, between, passed", [
     ("inner", False, False),
     ("outer", False, True),
