@@ -61,7 +61,7 @@ The repository is laid out as follows.
 ## 4 Build times
 
 The budget for `.ci/run` is 60 minutes on 2 cores, installs included. The
-times below were taken on 2026-12-22 from clean clones of commit 4860ddf
+times below were taken on 2026-12-22 from clean clones of commit 1a3f2bc
 with an empty HOME.
 The 2-core column is `.ci/run` pinned to two cores of the development
 machine with `taskset -c 0,1`; the 8-core column is each step run alone on
@@ -69,9 +69,9 @@ the whole machine.
 
 | step                                  | 2 cores | 8 cores |
 |---------------------------------------|---------|---------|
-| install and `make test`               | 28 s    | 30 s    |
-| `make gds`                            |         | 1.3 s   |
-| `signoff run signoff/primitives.toml` |         | 47 s    |
-| `signoff run signoff/lna.toml`        |         | 0.8 s   |
-| `make` (the three steps above)        | 143 s   |         |
-| whole `.ci/run`                       | 171 s   |         |
+| install and `make test`               | 30 s    | 33 s    |
+| `make gds`                            |         | 0.6 s   |
+| `signoff run signoff/primitives.toml` |         | 42 s    |
+| `signoff run signoff/lna.toml`        |         | 0.5 s   |
+| `make` (the three steps above)        | 118 s   |         |
+| whole `.ci/run`                       | 148 s   |         |
