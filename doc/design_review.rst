@@ -457,7 +457,7 @@ locked signoff/primitives.limits.toml.
        tap within its bounding box, so an opened pair ring fails inside an
        outer ring, joined to it or not (primitives datasheet, section 1.4).
      - ``test_two_ringed_pairs_inside_an_outer_ring_pass``,
-       ``test_one_opened_ring_of_two_inside_an_outer_ring_fails`` (Activ,
+       ``test_one_opened_ring_of_two_fails`` with the outer ring (Activ,
        pSD and Metal1, either pair),
        ``test_single_opened_ring_inside_an_outer_ring_fails`` (each layer
        and all three, the probe's case) and

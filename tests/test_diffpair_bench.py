@@ -26,6 +26,15 @@ def bench_body():
     return ngspice.body(BENCH)
 
 
+def planted_body(planted):
+    """The bench with a source of planted volts in series with one gate of the 8 um pair."""
+    body = bench_body().replace(
+        "X8    d8p d8n gp gn t8 0 diffpair_w8_nf4",
+        f"VOS8  gp8 gp {planted}\nX8    d8p d8n gp8 gn t8 0 diffpair_w8_nf4")
+    assert "gp8" in body
+    return body
+
+
 def limit(name):
     """Bound of one locked row of the pair, by name."""
     config = tomllib.loads((ROOT / "signoff" / "primitives.limits.toml").read_text())
@@ -47,11 +56,7 @@ def test_gm_equals_the_device_gm(tmp_path):
 @pytest.mark.parametrize("planted", [2e-3, -3e-3])
 def test_offset_has_its_size_and_sense(tmp_path, planted):
     """A source in series with one gate must read back as minus its value."""
-    body = bench_body().replace(
-        "X8    d8p d8n gp gn t8 0 diffpair_w8_nf4",
-        f"VOS8  gp8 gp {planted}\nX8    d8p d8n gp8 gn t8 0 diffpair_w8_nf4")
-    assert "gp8" in body
-    figures = run(tmp_path, body)
+    figures = run(tmp_path, planted_body(planted))
     assert figures["vos8"] == pytest.approx(-planted, abs=0.05e-3)
     assert figures["avt_w8"] == pytest.approx(-planted * 1e3 * math.sqrt(8 * 0.13), rel=0.03)
     assert figures["vos_w8"] == pytest.approx(abs(planted) * 1e3, rel=0.03)
@@ -61,11 +66,7 @@ def test_offset_has_its_size_and_sense(tmp_path, planted):
 @pytest.mark.parametrize("planted", [21e-3, -21e-3, 30e-3, -30e-3])
 def test_offset_past_the_sweep_prints_a_failing_figure(tmp_path, planted):
     """The sweep ends at +-20 mV; an offset beyond it must fail DP_VOS and DP_OS."""
-    body = bench_body().replace(
-        "X8    d8p d8n gp gn t8 0 diffpair_w8_nf4",
-        f"VOS8  gp8 gp {planted}\nX8    d8p d8n gp8 gn t8 0 diffpair_w8_nf4")
-    assert "gp8" in body
-    figures = run(tmp_path, body)
+    figures = run(tmp_path, planted_body(planted))
     assert figures["vos_w8"] > limit("DP_VOS_W8")
     assert figures["vos_w8"] >= abs(planted) * 1e3 * 0.99
     assert abs(figures["avt_w8"]) > limit("DP_OS_W8")

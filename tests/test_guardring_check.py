@@ -375,13 +375,17 @@ def test_two_ringed_pairs_pass(tmp_path):
 
 
 @pytest.mark.parametrize("which", [0, 1])
-@pytest.mark.parametrize("name, word", [
-    ("Activ", "p+ tap forms no closed loop round 10 gates of 20"),
-    ("pSD", "p+ tap forms no closed loop round 10 gates of 20"),
-    ("Metal1", "Metal1 forms no closed loop round the 10 gates"),
+@pytest.mark.parametrize("name, outer, word", [
+    ("Activ", False, "p+ tap forms no closed loop round 10 gates of 20"),
+    ("pSD", False, "p+ tap forms no closed loop round 10 gates of 20"),
+    ("Metal1", False, "Metal1 forms no closed loop round the 10 gates"),
+    ("Activ", True, "p+ tap inside the hole of the loop round 10 gates"),
+    ("pSD", True, "p+ tap inside the hole of the loop round 10 gates"),
+    ("Metal1", True, "Metal1 forms no closed loop round the 10 gates"),
 ])
-def test_one_opened_ring_of_two_fails(tmp_path, name, word, which):
-    layout, _ = guardring_cells.two_pairs(opened=name, which=which)
+def test_one_opened_ring_of_two_fails(tmp_path, name, outer, word, which):
+    """With outer, one more closed ring surrounds the block and must not stand in."""
+    layout, _ = guardring_cells.pairs(opened=name, which=which, outer=outer)
     result = check(write(layout, tmp_path))
     assert failed_with(result, word), result.messages
     assert len(result.messages) == 1
@@ -400,19 +404,6 @@ def test_two_ringed_pairs_inside_an_outer_ring_pass(tmp_path):
     result = check(write(layout, tmp_path))
     assert result.passed, result.messages
     assert len(result.messages) == 2
-
-
-@pytest.mark.parametrize("which", [0, 1])
-@pytest.mark.parametrize("name, word", [
-    ("Activ", "p+ tap inside the hole of the loop round 10 gates"),
-    ("pSD", "p+ tap inside the hole of the loop round 10 gates"),
-    ("Metal1", "Metal1 forms no closed loop round the 10 gates"),
-])
-def test_one_opened_ring_of_two_inside_an_outer_ring_fails(tmp_path, name, word, which):
-    layout, _ = guardring_cells.pairs(opened=name, which=which, outer=True)
-    result = check(write(layout, tmp_path))
-    assert failed_with(result, word), result.messages
-    assert len(result.messages) == 1
 
 
 @pytest.mark.parametrize("opened", [("Activ",), ("pSD",), ("Metal1",), ("Activ", "pSD", "Metal1")])
