@@ -6,7 +6,8 @@
 * +-20 mV gives gm at balance and the input offset where the two drain
 * currents are equal. Without mismatch that offset is the systematic one
 * that the wiring's resistance leaves. An offset past the sweep still
-* prints a figure, which fails DP_VOS and DP_OS.
+* prints a figure past 20 mV, which fails DP_VOS and, as one sample,
+* exceeds the DP_OS bound.
 
 .param vcm=0.7 vload=0.36 idens=20u
 
@@ -48,8 +49,8 @@ foreach size 8 16 60 80
   * offset, also past the sweep
   * Where the currents do not cross inside the sweep, the offset is taken
   * on the tangent at the nearer end, so that the pair still prints a
-  * figure, one that overstates the offset and fails its rows, instead of
-  * voiding the run. A flat end is taken at the end itself.
+  * figure past the end instead of voiding the run. The tangent overstates
+  * a far offset. A flat end is taken at the end itself.
   let vin = v(vid)
   let last = length(id) - 1
   if id[0] ge 0
