@@ -368,7 +368,7 @@ def test_metal_gap_bridged_by_straps_outside_the_ring_fails(tmp_path):
 # ----------------------------------------------------------------------
 
 def test_two_ringed_pairs_pass(tmp_path):
-    layout, _ = guardring_cells.two_pairs()
+    layout, _ = guardring_cells.pairs()
     result = check(write(layout, tmp_path))
     assert result.passed, result.messages
     assert len(result.messages) == 2
@@ -393,7 +393,7 @@ def test_one_opened_ring_of_two_fails(tmp_path, name, outer, word, which):
 
 @pytest.mark.parametrize("which", [0, 1])
 def test_one_cut_strap_of_two_fails(tmp_path, which):
-    layout, _ = guardring_cells.two_pairs(strap_cut=True, which=which)
+    layout, _ = guardring_cells.pairs(strap_cut=True, which=which)
     result = check(write(layout, tmp_path))
     assert failed_with(result, "reaches no ground pin of the top cell"), result.messages
     assert len(result.messages) == 1
@@ -406,11 +406,16 @@ def test_two_ringed_pairs_inside_an_outer_ring_pass(tmp_path):
     assert len(result.messages) == 2
 
 
-@pytest.mark.parametrize("opened", [("Activ",), ("pSD",), ("Metal1",), ("Activ", "pSD", "Metal1")])
-def test_single_opened_ring_inside_an_outer_ring_fails(tmp_path, opened):
+@pytest.mark.parametrize("opened, word", [
+    (("Activ",), "p+ tap inside the hole of the loop round 10 gates"),
+    (("pSD",), "p+ tap inside the hole of the loop round 10 gates"),
+    (("Metal1",), "Metal1 forms no closed loop round the 10 gates"),
+    (("Activ", "pSD", "Metal1"), "p+ tap inside the hole of the loop round 10 gates"),
+])
+def test_single_opened_ring_inside_an_outer_ring_fails(tmp_path, opened, word):
     layout, _ = guardring_cells.pairs(1, opened=opened, outer=True)
     result = check(write(layout, tmp_path))
-    assert not result.passed, result.messages
+    assert failed_with(result, word), result.messages
 
 
 @pytest.mark.parametrize("name", ["Activ", "pSD"])
@@ -450,7 +455,7 @@ def tap_island(cell, x, y, size=0.01):
 
 
 @pytest.mark.parametrize("x, passed", [(0.05, False), (-0.40, True)])
-def test_tap_island_in_the_hole_fails(tmp_path, x, passed):
+def test_tap_island_inside_and_just_outside_the_ring(tmp_path, x, passed):
     """A 10 nm p+ island just inside the hole, and just outside the ring's outer edge."""
     layout, cell, _ = ring_cell()
     tap_island(cell, x, 0.05)

@@ -106,7 +106,3 @@ def pairs(count=2, opened=(), strap_cut=False, which=0, outer=False, tied=False)
         if tied:
             tie(block, box.moved(which * step, 0), ring, x0, y0)
     return layout, block
-
-
-def two_pairs(**options):
-    return pairs(2, **options)
