@@ -5,6 +5,7 @@
 import argparse
 import sys
 
+from .blocks import lna
 from .cells import cascmirror, diffpair, guardring, neutcap, rppdarray
 from .kit import KitError, RuleError
 
@@ -35,6 +36,8 @@ def main(argv=None):
             for test in module.SIZES:
                 module.write(test, args.gds, args.spice)
                 print(f"{name}: {test.name}")
+        for target in lna.write(args.spice):
+            print(f"lna: {target.name}")
     except (RuleError, KitError) as error:
         print(f"build: {error}", file=sys.stderr)
         return 1

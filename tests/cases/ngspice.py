@@ -21,8 +21,9 @@ def body(path):
     return "".join(lines[1:])
 
 
-def run(tmp_path, title, cells, deck_body, libraries=(("cornerMOSlv.lib", "mos_tt"),)):
-    """Run cells and deck_body at tt with the kit's models; the result and its figures.
+def run(tmp_path, title, cells, deck_body, libraries=(("cornerMOSlv.lib", "mos_tt"),),
+        temp=27, vdd=1.2):
+    """Run cells and deck_body with the kit's models; the result and its figures.
 
     libraries holds (file, section) pairs of the kit's model libraries.
     """
@@ -31,7 +32,7 @@ def run(tmp_path, title, cells, deck_body, libraries=(("cornerMOSlv.lib", "mos_t
     models = kit.pdk_root() / "libs.tech" / "ngspice"
     shutil.copy(models / ".spiceinit", tmp_path / ".spiceinit")
     loads = "".join(f".lib {models / 'models' / name} {section}\n" for name, section in libraries)
-    header = f"* {title}\n{loads}.temp 27\n.param vdd=1.2\n"
+    header = f"* {title}\n{loads}.temp {temp:g}\n.param vdd={vdd:g}\n"
     deck = tmp_path / "bench.sp"
     deck.write_text(header + cells + deck_body)
     result = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path,
