@@ -18,10 +18,11 @@ XR3 r3 vss vss rppd w=1u l=63.57u b=0
 * feed of the block's replica and sink mirrors
 XP4 ibn pg vdd vdd sg13_lv_pmos w=1360u l=1u ng=544
 
-* start-up: XS1 pulls pg down until XS3 sees n1 rise
+* start-up: XS1 pulls pg down until XS3 sees vcn rise
 * XS1 sinks to vss and not into n1, because with the cascodes off
-* n1 takes no current and vcn, fed from pg, would stay low.
+* n1 takes no current. XS3 senses vcn, not n1, because n1 drifts up
+* to 0.4 V during a ramp and would release the start-up too early.
 XS1 pg st vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-XS2 st vss vdd vdd sg13_lv_pmos w=0.15u l=10u ng=1
-XS3 st n1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+XS2 st vss vdd vdd sg13_lv_pmos w=0.15u l=40u ng=1
+XS3 st vcn vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 .ends cgm_bias

@@ -11,7 +11,7 @@ PORTS = ["ibn", "vcn", "vdd", "vss"]
 NMOS = "sg13_lv_nmos"
 PMOS = "sg13_lv_pmos"
 CORE_L = 0.13               # the pairs' length, so that gm follows 1/rs
-START_W, START_L = 0.15, 10.0   # start-up pull-up, always on and weak
+START_W, START_L = 0.15, 40.0   # start-up pull-up, always on, a few hundred nA
 
 
 def mos(name, drain, gate, source, bulk, model, w, l, fingers=1):
@@ -48,12 +48,13 @@ def devices(reference):
         "* feed of the block's replica and sink mirrors",
         mos("XP4", "ibn", "pg", "vdd", "vdd", PMOS, feed, lp, fingers(feed)),
         "",
-        "* start-up: XS1 pulls pg down until XS3 sees n1 rise",
+        "* start-up: XS1 pulls pg down until XS3 sees vcn rise",
         "* XS1 sinks to vss and not into n1, because with the cascodes off",
-        "* n1 takes no current and vcn, fed from pg, would stay low.",
+        "* n1 takes no current. XS3 senses vcn, not n1, because n1 drifts up",
+        "* to 0.4 V during a ramp and would release the start-up too early.",
         mos("XS1", "pg", "st", "vss", "vss", NMOS, 1.0, CORE_L),
         mos("XS2", "st", "vss", "vdd", "vdd", PMOS, START_W, START_L),
-        mos("XS3", "st", "n1", "vss", "vss", NMOS, 1.0, CORE_L),
+        mos("XS3", "st", "vcn", "vss", "vss", NMOS, 1.0, CORE_L),
     ]
 
 
