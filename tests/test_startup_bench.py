@@ -147,3 +147,20 @@ def test_the_reference_needs_its_start_up_at_ss_cold(tmp_path, start):
         assert found["start_ratio"] < 0.01
         assert found["settle_us"] == pytest.approx(9.0)
     assert 0 < figures["supply_pct"] < 5
+
+
+def test_a_slow_ramp_starts_the_reference_at_ss_cold(tmp_path):
+    """A 100 us ramp gives the core time to drift up on leakage alone, which
+    must not release the start-up early."""
+    body = ngspice.body(BENCH)
+    for old, new in (("pwl(0 0 1u {vdd})", "pwl(0 0 100u {vdd})"),
+                     ("let ramp = 1e-6", "let ramp = 100e-6"),
+                     ("tran 2n 10u", "tran 20n 110u")):
+        assert old in body
+        body = body.replace(old, new)
+    result, _ = ngspice.run(tmp_path, "cgm_bias slow ramp", cells(), body, SS_COLD,
+                            temp=-40, vdd=1.14)
+    assert result.returncode == 0, result.stdout + result.stderr
+    found = startup.figures(tmp_path)
+    assert found["start_ratio"] == pytest.approx(1.0, abs=0.01)
+    assert found["settle_us"] < 2
