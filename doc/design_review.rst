@@ -12,7 +12,8 @@ repairs of the pair and the ring found on the built cells, section 5
 what the capacitor's build found, with the first review's note on the
 capacitor screen, and section 6 what the mirror's and the resistor
 array's build found. The fourth review followed those landings, and its
-findings P3, P4, R18 to R22 and K1 are in section 7. Each row names the
+findings P3, P4, R18 to R22 and K1 are in section 7. Section 8 holds
+what the build of the core block's schematics found. Each row names the
 test or run that covers it, or says that the part is not built yet. Every
 part that is not built yet has a row in signoff/pending.
 
@@ -44,14 +45,20 @@ The findings of the first review are listed below, most severe first.
      - high
      - B1 counts ``lna`` and ``cgm_bias`` together, a tt budget of about
        5.5 mA, and sizing constraints at all seven corners.
-     - Not built yet (sizing study, ``signoff run signoff/lna.toml``).
+     - B1 of ``signoff run signoff/lna.toml`` runs the dc bench on both
+       cells at all eight corners, on the schematic until the layout
+       exists (7.55 mA at ss_hot_rlow, 1.16 times tt, lna datasheet
+       section 5). The sizing study is not built yet.
    * - R3
      - A direct coupling from stage 1 to stage 2 leaves no headroom for a
        tail at ss_hot_rlow.
      - high
      - Stages coupled through ``cap_cmim`` with their own gate bias; a tail
        only where it keeps 50 mV over vdsat at ss_hot_rlow and ss_hot.
-     - Not built yet (headroom table of the sizing study).
+     - Both forms couple the stages through ``cap_cmim`` and use no tail.
+       The project row HEAD holds every device that carries 1 uA or more
+       to 50 mV over vdsat at every corner (56.0 mV at ss_cold in the
+       ``plain`` form on the schematic).
    * - R4
      - ngspice refers NF to the circuit temperature, so a failing NF at
        ss_hot reads as a pass.
@@ -147,7 +154,9 @@ is built.
      - The crossings run the DC and S-parameter benches against B1 to B6,
        ss at -40 C and 1.14 V is named among them, and it is added to the
        headroom report.
-     - Not built yet (pending row ``review:cold_slow_headroom``).
+     - ss_cold is a corner of both limits files, and HEAD holds at it
+       (56.0 mV, the least of the eight corners in the ``plain`` form).
+       The crossings are not built yet (pending row ``study:crossings``).
    * - C4
      - The four signal pins carry DC bias, but nothing in the plan says who
        blocks it. The bench's floating 100 ohm ports draw no DC current,
@@ -156,7 +165,10 @@ is built.
      - All four signal pins need external DC blocks, and their bias
        voltages are given in the symbol and the datasheet. One bench runs
        with 50 ohm per side to ground through such blocks.
-     - Not built yet (pending row ``review:dc_blocks``).
+     - The lna datasheet, section 2, gives each pin's bias at tt and over
+       the corners and states the blocks. The dc bench runs through them.
+       The symbol and the S-parameter bench through blocks are not built
+       yet (pending rows ``view:symbol`` and ``review:dc_blocks``).
 
 3 Review of the changed plan
 ============================
@@ -202,9 +214,9 @@ C1 to C4 of this review are the cases of section 2.
      - The low-voltage cascode is built as ``cascmirror``, and its rows
        CM_VMIN_* in the locked signoff/primitives.limits.toml bound the least output
        voltage within 1 % at every corner (0.28 to 0.40 V measured, see
-       M4 in section 6). The block's topology and its headroom report are
-       not built yet (pending rows ``review:common_mode`` and
-       ``review:cold_slow_headroom``).
+       M4 in section 6). Both stages of the block have grounded sources
+       and HEAD holds at every corner. The common-mode bench is not built
+       yet (pending row ``review:common_mode``).
    * - R12
      - On the first numbers the -3 dB edge falls near 1.6 to 1.7 GHz and
        B2 is short at ff_cold_rhigh, so a least-current study may find no
@@ -213,7 +225,11 @@ C1 to C4 of this review are the cases of section 2.
      - A hand budget of gm/C and current at ss_hot_rlow, ff_cold_rhigh and
        ss_hot before the study, and the reference copying the pairs' length
        and density.
-     - Not built yet (pending row ``study:hand_budget``).
+     - The lna datasheet, section 3, from ``python -m
+       farpaircells.study.budget`` with tests/test_budget.py. The budget
+       does not close: 14 dB and a 2 GHz pole at ss_hot ask 8.21 mA at tt,
+       9.51 mA at ss_hot_rlow against B1's 8 mA. ``cgm_bias`` copies the
+       pairs' length and runs its core near their density.
    * - R13
      - Cn buys nothing on B1 to B4, so a least-current study drives it
        down until the doubled-capacitor fault no longer fails B5.
@@ -257,7 +273,11 @@ C1 to C4 of this review are the cases of section 2.
      - high
      - The reference holds gm RL flat over the corners, the pair's boost
        stays modest, and the study judges all eight corners.
-     - Not built yet (pending rows ``study:sizing`` and ``cell:cgm_bias``).
+     - The dc bench prints gm RL of each stage and of the pair at every
+       corner (lna datasheet section 5). With the cascoded ``cgm_bias``,
+       gm RL1 spreads by 1.2 dB and gm RL2 by 1.2 dB, and the pair's gm
+       RL1 stays between 0.66 and 0.68. The study is not built yet
+       (pending row ``study:sizing``).
 
 4 Repairs of the pair and the ring
 ==================================
@@ -497,8 +517,11 @@ locked signoff/primitives.limits.toml.
      - Single-device sinks of the mirror primitive, and the gate-side
        stack against vdd at ss_hot_rlow and ss_cold in the hand budget
        and the headroom table.
-     - Not built yet (pending rows ``review:gate_side_headroom``,
-       ``study:hand_budget`` and ``review:cold_slow_headroom``).
+     - Neither form has split tails yet. With grounded sources each
+       stage's gates sit one Vgs over ground (0.56 to 0.66 V, lna
+       datasheet section 2), and HEAD covers every device. The sinks of
+       stage-2 degeneration are not built yet (pending row
+       ``review:gate_side_headroom``).
    * - R20
      - Coupling the negative-capacitance pair's gates through capacitors
        lifts its sources but lowers its own Vds by as much, so a cascode
@@ -506,7 +529,11 @@ locked signoff/primitives.limits.toml.
      - medium
      - Single-device sinks sized with the pair device's own vdsat plus
        50 mV, or rppd source resistors that keep its DC loop gain under 1.
-     - Not built yet (pending row ``review:ncap_pair_sinks``).
+     - The ``ncap`` form couples the gates through ``cap_cmim`` and biases
+       them from vdd, with low-voltage ``cascmirror`` sinks as the core
+       block's issue asks. HEAD reads 45.7 mV at ss_cold and 49.5 mV at fs
+       there, so the form is not selected and the miss stands in pending
+       row ``review:ncap_pair_sinks``.
    * - R21
      - A cascode gate for the reference from two stacked diodes needs
        1.04 to 1.1 V and left the 1:K cascode with 76 mV at ss_cold.
@@ -514,14 +541,19 @@ locked signoff/primitives.limits.toml.
      - The cascode gate comes from one diode over a triode or long-L
        device, or from a resistor drop, at about Vgs + 0.25 V, and the
        reference's bench steps the supply from 1.14 to 1.26 V.
-     - Not built yet (pending rows ``review:cgm_cascode_gate`` and
+     - vcn of ``cgm_bias`` is one diode over an rppd drop of about
+       0.27 V, and its devices are in HEAD. The project row REF_SUPPLY
+       bounds the feed's change over 1.14 to 1.26 V to 5 % (3.3 % at
+       ss_cold). The layout is not built yet (pending row
        ``cell:cgm_bias``).
    * - R22
      - The corner search's 10 pF output blocks read 1.6 kohm at 10 MHz,
        so the bench, not the block, set mu at the low end of B5.
      - medium
      - The DC-blocked bench uses 10 nF blocks and states their value.
-     - Not built yet (pending row ``review:dc_blocks``).
+     - The dc bench runs through 10 nF blocks to 50 ohm per side. The
+       S-parameter bench through them is not built yet (pending row
+       ``review:dc_blocks``).
    * - K1
      - The kit's rppd mismatch model draws its deviations with a mean of
        one sigma, so mismatch samples of one resistor read high.
@@ -531,3 +563,59 @@ locked signoff/primitives.limits.toml.
      - The RP_MM_SIGMA_* rows of the locked
        signoff/primitives.limits.toml, and the primitives datasheet,
        section 5.7.
+
+8 Core block schematics
+=======================
+
+The schematics of ``lna`` and ``cgm_bias``, their dc bench and their
+start-up bench found the cases below while they were built. Each was run
+on the kit models with ``signoff sim signoff/lna.toml`` on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 32 8 26 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - S1
+     - A pmos ``cascmirror`` feeding a diode replica from a sink of the
+       reference did not fit. Its reference-side cascode keeps only
+       Vsg - vsd of the mirror device, and the kit's pmos gave Vsg - 2
+       vdsat of 0.16 V at best, so the cascode kept 10 mV over vdsat at
+       sf.
+     - high
+     - The replica is an nmos ``cascmirror`` 1:2 at L = 0.13 um with its
+       output tied to its input, fed by a pmos output of ``cgm_bias``.
+     - HEAD on the schematic at every corner.
+   * - S2
+     - The first start-up pulled n1 up from the pmos gates and left the
+       reference at 16 nA at ss_cold in the ``ncap`` form, because vcn,
+       fed from the pmos gates, held the cascodes off and n1 took no
+       current. With the pull-up made weaker, a start-up sensing n1 was
+       released as n1 drifted to 0.4 V during the ramp, and the core
+       started 1.3 us after the ramp at ss_hot.
+     - high
+     - XS1 sinks the pmos gates to ground, and XS3 senses vcn.
+     - REF_START and REF_SETTLE on the schematic at every corner in both
+       forms. ``test_the_reference_needs_its_start_up_at_ss_cold`` and
+       ``test_a_slow_ramp_starts_the_reference_at_ss_cold`` in
+       tests/test_startup_bench.py.
+   * - S3
+     - HEAD leaves out devices under 1 uA, and the start-up pull-up at
+       L = 10 um carried 0.96 uA at ff_cold, so the row hung on its floor.
+     - medium
+     - The pull-up is 0.15 / 40 um and carries 0.24 uA at most.
+     - ``test_devices_under_the_current_floor_are_left_out`` in
+       tests/test_lna_dc_bench.py, at 0.99 and 1.01 uA. The figure is in
+       the lna datasheet, section 1.3.
+   * - S4
+     - With the reference's pmos at L = 0.5 um the feed into ``ibn``
+       changed by 5.1 % over 1.14 to 1.26 V at ss_cold.
+     - medium
+     - The reference's pmos are 80 / 1 um, and the feed changes by 3.3 %
+       at most.
+     - REF_SUPPLY on the schematic at every corner.
+

@@ -1,0 +1,753 @@
+==============================
+lna and cgm_bias datasheet
+==============================
+
+1 Design
+========
+
+1.1 Circuit
+-----------
+
+``lna`` is a two-stage differential common-source amplifier of
+``sg13_lv_nmos`` at L = 0.13 um for a 1.2 V supply. Each stage is one
+``diffpair`` with grounded sources and ``rppdarray`` loads to vdd. Stage 1
+drives the stage-2 gates through ``cap_cmim`` coupling capacitors, and the
+stage-2 gates have their own rppd bias, so the two stages keep separate
+operating points. The stage-2 drains are the outputs.
+
+Both stages take their gate bias from one replica: an nmos ``cascmirror``
+1:2 at L = 0.13 um whose output is tied to its input, so that its three
+units form one cascoded diode on the pin ``ibn``. ``cgm_bias`` feeds that
+diode with a current, and the voltage it settles at is the gate bias of
+both pairs, taken through rppd resistors of 5 kohm to the inputs and
+10 kohm to the stage-2 gates. The pairs therefore run at a current density
+set by the reference, with no tail and no device under their sources. This
+keeps the drain side of each stage at one load drop under vdd and the gate
+side at one Vgs over ground, which is the trade of the design plan's
+section 3 for a 1.14 V supply.
+
+The neutralization capacitors are coupling capacitance of the layout and
+have no element in the schematic, so the schematic runs un-neutralized
+until the layout exists.
+
+1.2 Forms
+---------
+
+design.toml selects one of two forms, and ``make gds`` writes both.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 44 44
+
+   * - form
+     - stage-1 load
+     - files
+   * - ``plain``
+     - rppd only
+     - cells/lna.spice and cells/cgm_bias.spice while selected, else
+       cells/lna_plain.spice and cells/cgm_bias_plain.spice
+   * - ``ncap``
+     - rppd and a negative-capacitance pair
+     - cells/lna.spice and cells/cgm_bias.spice while selected, else
+       cells/lna_ncap.spice and cells/cgm_bias_ncap.spice
+
+The ``plain`` form is selected. In the ``ncap`` form each stage-1 load node
+carries one device of a cross-coupled pair. Each device is one
+``diffpair`` with both halves in parallel, so that the two devices have
+separate sources, and each source is fed by an nmos ``cascmirror`` sink
+whose input shares the replica's node. A ``cap_cmim`` between the two
+sources sets the negative capacitance of about -2 Cx. The gates are
+coupled from the opposite load node through ``cap_cmim`` and biased from
+vdd through rppd, which lifts the sources to about vdd - Vgs so that the
+sinks fit (design review R20). With its sources apart the pair has no gain
+at DC and cannot latch.
+
+1.3 Bias reference
+------------------
+
+``cgm_bias`` is a cascoded beta multiplier. Its diode device XN1 has the
+pairs' length and runs near their current density, and the device XN2 is
+four times wider over the rppd resistor rs, so that gm of XN1 follows
+1/rs. The pairs are biased from the same density through the replica, so
+gm RL of each stage follows a ratio of rppd resistors over the corners.
+The nmos cascode gate vcn comes from one diode over an rppd drop of about
+0.27 V (design review R21). A pmos output XP4 copies the core current
+into ``ibn``. The start-up device XS1 pulls the pmos gates down while the
+core is off and is released by XS3 once vcn rises. XS1 sinks to ground
+and not into n1, because with the cascodes still off n1 takes no current.
+XS3 senses vcn and not n1, because n1 drifts up to about 0.4 V during a
+supply ramp, enough for XS3 to hold the start-up off while the core is
+still off. The pull-up XS2 carries 0.24 uA at most (ff_cold), under the
+1 uA floor of the headroom row.
+
+2 Ports
+=======
+
+The ports of ``lna`` are listed below with their DC voltages from the dc
+bench at tt and their range over the eight corners (section 5 names the
+run). ``cgm_bias`` has the ports ``ibn``, ``vcn``, ``vdd`` and ``vss``,
+wired to the same nets.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 12 16 18 44
+
+   * - pin
+     - direction
+     - DC at tt (V)
+     - DC range (V)
+     - use
+   * - inp, inn
+     - input
+     - 0.596
+     - 0.559 to 0.663
+     - signal input, biased through 5 kohm from ``ibn``, needs an
+       external DC block
+   * - outp, outn
+     - output
+     - 0.922
+     - 0.855 to 0.998
+     - signal output, in phase with inp and inn, needs an external DC
+       block
+   * - ibn
+     - input
+     - 0.596
+     - 0.559 to 0.663
+     - bias current from ``cgm_bias``, 200 uA at tt in the ``plain``
+       form and 339 uA in the ``ncap`` form
+   * - vcn
+     - input
+     - 0.867
+     - 0.807 to 0.931
+     - nmos cascode gate from ``cgm_bias``
+   * - vdd
+     - supply
+     - 1.20
+     - 1.14 to 1.26
+     - supply
+   * - vss
+     - ground
+     - 0
+     - 0
+     - ground and substrate
+
+All four signal pins carry DC and must be blocked externally. The dc bench
+runs through 10 nF blocks to 50 ohm per side, as a balun with a grounded
+centre tap would load the block, and every figure of section 5 was taken
+so.
+
+3 Hand budget
+=============
+
+Together the two stages must give a voltage gain A1 A2 of at least 2.506
+for 14 dB of S21 between 50 ohm per side. Stage 2 drives the port
+directly and needs much gm2 for little gain, and that gm2 brings a Miller
+input capacitance onto the stage-1 drains, where B3 allows a pole no lower
+than 2 GHz. The budget finds the split of gain between the stages that meets
+both with the least current at each corner, and the tt current that this
+asks of the bias reference.
+
+3.1 Method
+----------
+
+With high-impedance inputs, the differential S21 between 100 ohm ports
+is 2 A1 A2, with A1 = gm1 (RL1 || ro1) and A2 = gm2 (RL2 || 50 || ro2).
+The output resistance of both stages is included.
+
+The device figures come from an ngspice operating point of one
+``sg13_lv_nmos`` (L = 0.13 um, W = 10 um, 4 fingers) in the corner's
+section of cornerMOSlv.lib and at its temperature. Its drain is held at
+0.8 V and its gate is servoed until the device carries the pair density J
+of the corner. The figures are defined per um of width from the PSP
+operating-point parameters as follows.
+
+======  =========================  =====
+figure  definition                 unit
+======  =========================  =====
+g       gm / W                     mS/um
+go      gds / W                    uS/um
+cin     (cgg + cgsol + cgdol) / W  fF/um
+cgd     (cgd + cgdol) / W          fF/um
+cd      (cjd + cgdol) / W          fF/um
+======  =========================  =====
+
+For a chosen A2 and RL2, stage 2 needs the following, where Cin2 takes the
+Miller capacitance of the un-neutralized schematic:
+
+- gm2 = A2 (1/RL2 + 1/50) / (1 - A2 go / g)
+- W2 = gm2 / g
+- Cin2 = W2 (cin + A2 cgd)
+
+Stage 1 must then give A1 = 2.506 / A2 with its pole at f = 2 GHz over
+C1 = Cin2 + W1 cd. With w = 2 pi f this gives:
+
+- W1 = A1 w Cin2 / (g - A1 w cd)
+- R1 = 1 / (w C1), and 1/RL1 = 1/R1 - go W1
+
+A point is feasible only where g exceeds A1 w cd and both A1 and A2 stay
+under g/go.
+Where it is not, the script prints the figure that fails in place of the
+row. The current at a corner is I = 2 J (W1 + W2) + 0.26 mA k, in which
+the second term is the reference and the gate-bias replica, and the tt
+current that the corner asks for is I_tt = I / k.
+
+Every point must also leave both drains at 0.8 V or above, after the load
+drop J W RL from the corner's own supply, because the device figures were
+taken at that drain voltage. Without this bound the least current falls on
+the border of the grid at every corner, with RL1 of 1.8 to 2.3 kohm that
+drops 1.2 to 1.6 V (``--supply 3``, where no drain reaches the bound).
+
+A2 is swept from 0.30 to 1.50 in steps of 0.01 and RL2 from 75 to 400 ohm
+in steps of 5 ohm, and the point of least current is kept at each corner.
+No pick lies on the border of the grid. The budget closes if the largest
+I_tt over the four corners, tt included, times k(ss_hot_rlow) is at most
+8 mA, which is B1 at its own corner.
+
+The budget rests on these simplifications:
+
+- The gain is taken at low frequency, and the 0.97 dB that a pole at
+  2 GHz takes from S21 at 1 GHz is not counted against B2.
+- Each corner is sized on its own, so the largest I_tt is a lower bound on
+  the current of one design that serves all four corners.
+- Stage 2 runs at the stage-1 density J, because the reference sets the
+  density of every pair.
+- The rppd corner enters only through k, and the device figures depend on
+  the MOS section and the temperature alone.
+- J and k were measured at 1.2 V and are used unchanged at the 1.14 V and
+  1.26 V corners.
+
+3.2 Corners and inputs
+----------------------
+
+The budget is taken at the corners that bind B1 to B3, with tt as a
+reference line. J and the supply-current ratio k = I(corner) / I(tt) at
+1.2 V were measured by the dc bench (benches/lna_dc.sp) on the plain form
+of the schematic at commit eec815d (section 5). On that schematic the
+block and its reference draw 6.52 mA at tt, of which 0.26 mA is the
+reference and the gate-bias replica and the rest the two pairs. The inputs of each corner are given below.
+
+=============  ===  =====  =========  =======  =========  =====
+corner         MOS  rppd   temp (C)   vdd (V)  J (uA/um)  k
+=============  ===  =====  =========  =======  =========  =====
+ss_hot_rlow    ss   bcs           85     1.14      25.55  1.159
+ff_cold_rhigh  ff   wcs          -40     1.26      19.87  0.844
+ss_hot         ss   wcs           85     1.14      20.47  0.931
+tt             tt   typ           27     1.20      22.75  1.000
+=============  ===  =====  =========  =======  =========  =====
+
+3.3 Device figures
+------------------
+
+The device figures below were printed by ``PYTHONPATH=src
+build/venv/bin/python -m farpaircells.study.budget --devices`` at commit
+4bf1bf9. J is the measured device's own density, which lies within 0.4 %
+of the input. cgd lies above the NMOS Miller capacitance of the process
+specification (0.32 to 0.40 fF/um) at every corner.
+
+=============  =========  =======  =======  =======  =======  =======  =========
+corner         J          g        go       cin      cgd      cd       vdsat (V)
+               (uA/um)    (mS/um)  (uS/um)  (fF/um)  (fF/um)  (fF/um)
+=============  =========  =======  =======  =======  =======  =======  =========
+ss_hot_rlow        25.56   0.2259    11.20    1.247    0.431    0.622      0.199
+ff_cold_rhigh      19.89   0.2188     9.07    1.351    0.461    0.618      0.167
+ss_hot             20.54   0.1957     9.85    1.227    0.430    0.621      0.188
+tt                 22.79   0.2237    10.57    1.286    0.445    0.619      0.185
+=============  =========  =======  =======  =======  =======  =======  =========
+
+3.4 Budget per corner
+---------------------
+
+The least-current point of each corner below was printed by
+``PYTHONPATH=src build/venv/bin/python -m farpaircells.study.budget`` at
+commit 4bf1bf9, with each corner's own supply in the drain bound. f1 is
+2 GHz at every corner by construction. Every pick leaves both drains
+between 0.801 and 0.809 V, which shows that the drain bound sets the
+loads at all four corners.
+
+=============  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====
+corner         A1     A2     RL1    RL2    W1     W2     Cin2   C1     f1     I      I_tt
+                             (ohm)  (ohm)  (um)   (um)   (fF)   (fF)   (GHz)  (mA)   (mA)
+=============  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====
+ss_hot_rlow    2.610   0.96  367.5     95   36.1  136.2  226.2  248.7   2.00  9.108  7.859
+ff_cold_rhigh  4.177   0.60  786.2    360   29.4   64.1  104.3  122.4   2.00  3.932  4.659
+ss_hot         2.784   0.90  373.7    120   44.3  136.5  220.2  247.6   2.00  7.642  8.208
+tt             3.297   0.76  580.3    195   30.1   88.5  143.8  162.4   2.00  5.657  5.657
+=============  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====  =====
+
+3.5 Result
+----------
+
+The budget does not close. ss_hot asks 8.208 mA at tt, and the reference
+raises this by k(ss_hot_rlow) = 1.159 to 9.513 mA at the B1 corner, which
+is 1.513 mA over B1. ss_hot sets the figure because it has the lowest g
+(0.196 mS/um), with only 0.34 V for each load drop.
+
+The closing figure depends on the supply in the drain bound, as the table
+below shows. The second row holds every corner at 1.2 V (``--supply
+1.2``), which leaves 0.4 V for each load drop.
+
+======================  =================  ======  ===========================  ==============
+drain bound             largest I_tt (mA)  corner  at k(ss_hot_rlow) (mA)       B1 (8 mA)
+======================  =================  ======  ===========================  ==============
+own supply of corner                8.208  ss_hot                        9.513  does not close
+1.2 V at every corner               6.709  ss_hot                        7.776  closes
+======================  =================  ======  ===========================  ==============
+
+The first row applies, because B2 and B3 must hold at 1.14 V at ss_hot
+and ss_hot_rlow. The 0.8 V bound is the bias of the device figures
+rather than a limit of the device, whose vdsat is under 0.2 V, and a lower
+drain voltage needs device figures taken at that voltage.
+
+The budget leaves out second poles (the stage-2 output pole among them),
+the divider of the coupling capacitor against Cin2, wiring capacitance,
+neutralization and noise.
+
+The plain form of section 4 draws 6.52 mA at tt with stage widths of 56 and
+72 um, under the 8.2 mA that 14 dB at ss_hot asks for, so it cannot meet
+B2 at every corner on this budget. The negative-capacitance form and the
+levers of the design plan's section 7 are the way past it, and the sizing
+study judges them with the S-parameter bench.
+
+4 Devices
+=========
+
+4.1 Plain form
+--------------
+
+The instances of the ``plain`` form are listed below. Resistors are
+stated at the typical sheet and capacitors at the typical area
+capacitance.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 34 30 24
+
+   * - instance
+     - cell
+     - size
+     - use
+   * - XM
+     - cascmirror_n1to2_w2p1_l0p13
+     - 3 units of 4.2 um, L 0.13 um
+     - gate-bias replica
+   * - XS1
+     - diffpair_w56_nf28
+     - 56 um a side, 28 fingers
+     - stage-1 pair
+   * - XL1
+     - rppdarray_w2_l4p36_s1_p2_r2
+     - 300 ohm a side
+     - stage-1 loads
+   * - XB1
+     - rppdarray_w2_l19p02_s2_p1_r2
+     - 5.0 kohm a side
+     - input bias
+   * - XK1, XK2
+     - cap_cmim
+     - 26 x 26 um, 1.02 pF
+     - coupling
+   * - XB2
+     - rppdarray_w2_l38p305_s2_p1_r2
+     - 10.0 kohm a side
+     - stage-2 gate bias
+   * - XS2
+     - diffpair_w72_nf24
+     - 72 um a side, 24 fingers
+     - stage-2 pair
+   * - XL2
+     - rppdarray_w2_l4p36_s1_p4_r2
+     - 150 ohm a side
+     - stage-2 loads
+
+4.2 Negative-capacitance form
+-----------------------------
+
+The ``ncap`` form changes stage 1 and adds the instances below. Stage 1
+is diffpair_w40_nf16 (40 um a side) with 330 ohm loads
+(rppdarray_w2_l4p82_s1_p2_r2). Stage 2, the replica and the bias
+resistors are those of the ``plain`` form.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 34 30 24
+
+   * - instance
+     - cell
+     - size
+     - use
+   * - XX1, XX2
+     - diffpair_w12_nf8
+     - both halves, 24 um a device
+     - cross-coupled pair
+   * - XG1, XG2
+     - cap_cmim
+     - 18 x 18 um, 489 fF
+     - gate coupling
+   * - XBX
+     - rppdarray_w2_l38p305_s2_p1_r2
+     - 10.0 kohm a side
+     - gate bias from vdd
+   * - XCX
+     - cap_cmim
+     - 23 x 23 um, 797 fF
+     - Cx between the sources
+   * - XMX1, XMX2
+     - cascmirror_n1to2_w2p1_l0p13
+     - 1:2, L 0.13 um
+     - source sinks
+
+4.3 Bias reference
+------------------
+
+The devices of ``cgm_bias`` are listed below. The nmos devices are
+``sg13_lv_nmos`` and the pmos devices ``sg13_lv_pmos``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 28 56
+
+   * - instance
+     - size
+     - use
+   * - XP1, XP2, XP3
+     - 80 / 1 um
+     - pmos mirror of the core, XP3 feeds vcn
+   * - XN1, XC1
+     - 1.25 / 0.13 um, 2.5 / 0.13 um
+     - core diode and its cascode
+   * - XN2, XC2
+     - 5 / 0.13 um, 10 / 0.13 um
+     - degenerated core device and its cascode
+   * - XRS
+     - rppd 1 x 20.045 um, 5.25 kohm
+     - rs, sets gm of XN1
+   * - XN3, XR3
+     - 2.5 / 0.13 um, rppd 16.5 kohm
+     - vcn, one diode over a resistor drop
+   * - XP4
+     - 800 / 1 um (``ncap``: 1360 / 1 um)
+     - feed of ``ibn``
+   * - XS1, XS2, XS3
+     - 1 / 0.13, 0.15 / 40, 1 / 0.13 um
+     - start-up
+
+5 DC figures
+============
+
+5.1 Rows
+--------
+
+The dc bench (benches/lna_dc.sp with the post script
+farpaircells.benches.lna_dc) and the start-up bench
+(benches/cgm_startup.sp with farpaircells.benches.startup) run both cells
+at every corner. Until the layout exists, signoff holds the schematic to
+each row through the item ROW/schematic. The rows below are judged.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 22 14 50
+
+   * - row
+     - figure
+     - bound
+     - condition
+   * - B1
+     - dc.idd_ma
+     - <= 8 mA
+     - supply current of ``lna`` and ``cgm_bias`` at 1.2 V
+   * - HEAD
+     - dc.headroom_mv
+     - >= 50 mV
+     - least vds - vdsat (``vdss`` of the model) over every device that
+       carries 1 uA or more, at the corner's supply
+   * - REF_START
+     - su.start_ratio
+     - 0.99 to 1.01
+     - feed into ``ibn`` 9 us after a 1 us supply ramp from 0 V, over its
+       operating point
+   * - REF_SETTLE
+     - su.settle_us
+     - <= 2 us
+     - time from the end of the ramp until the feed stays within 1 %
+   * - REF_SUPPLY
+     - su.supply_pct
+     - <= 5 %
+     - change of the feed from 1.14 to 1.26 V over its value at the
+       corner's supply
+
+The devices left out of HEAD by the 1 uA floor are the dummies of the
+primitives and the start-up devices XS1 to XS3.
+
+5.2 Plain form
+--------------
+
+The figures of the ``plain`` form at every corner are listed below, from
+``signoff sim signoff/lna.toml dc su --schematic`` at commit eec815d.
+gm RL is the stage device's gm times its load resistor at the operating
+point, and RL2 does not include the 50 ohm port.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 10 12 10 10 22 10 10
+
+   * - corner
+     - B1 (mA)
+     - idd at vdd (mA)
+     - core (uA)
+     - HEAD (mV)
+     - least device
+     - gm RL1
+     - gm RL2
+   * - tt
+     - 6.52
+     - 6.52
+     - 19.96
+     - 64.7
+     - xlna.xm.xm2
+     - 3.72
+     - 2.62
+   * - ss_hot
+     - 6.07
+     - 5.90
+     - 18.36
+     - 64.1
+     - xlna.xm.xm2
+     - 3.60
+     - 2.54
+   * - ff_cold
+     - 6.86
+     - 7.05
+     - 21.74
+     - 67.8
+     - xlna.xm.xm2
+     - 3.81
+     - 2.67
+   * - ss_hot_rlow
+     - 7.55
+     - 7.35
+     - 24.02
+     - 58.7
+     - xbias.xp3
+     - 3.44
+     - 2.41
+   * - ff_cold_rhigh
+     - 5.50
+     - 5.66
+     - 16.59
+     - 64.2
+     - xlna.xm.xm2
+     - 3.95
+     - 2.78
+   * - sf
+     - 6.47
+     - 6.47
+     - 19.92
+     - 68.5
+     - xlna.xm.xm2
+     - 3.73
+     - 2.63
+   * - fs
+     - 6.47
+     - 6.47
+     - 19.69
+     - 61.2
+     - xlna.xm.xm2
+     - 3.73
+     - 2.62
+   * - ss_cold
+     - 5.30
+     - 5.14
+     - 15.44
+     - 56.0
+     - xlna.xm.xm2
+     - 3.75
+     - 2.66
+
+B1 holds at every corner with 7.55 mA at ss_hot_rlow, 1.16 times the tt
+current, and HEAD holds with 56.0 mV at ss_cold. gm RL1 spreads by 1.2 dB
+and gm RL2 by 1.2 dB over the eight corners, ss_hot_rlow lowest and
+ff_cold_rhigh highest.
+
+5.3 Negative-capacitance form
+-----------------------------
+
+The figures of the ``ncap`` form are listed below, from
+``signoff sim signoff/lna.toml dc su --schematic -D form=_ncap`` at
+commit eec815d. gm RLx is the pair device's gm times the stage-1 load
+resistor.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 9 11 9 9 20 9 9 9
+
+   * - corner
+     - B1 (mA)
+     - idd at vdd (mA)
+     - core (uA)
+     - HEAD (mV)
+     - least device
+     - gm RL1
+     - gm RL2
+     - gm RLx
+   * - tt
+     - 6.39
+     - 6.39
+     - 19.96
+     - 62.4
+     - xlna.xmx2.xm1
+     - 3.08
+     - 2.65
+     - 0.667
+   * - ss_hot
+     - 5.96
+     - 5.80
+     - 18.36
+     - 56.2
+     - xlna.xmx2.xm2
+     - 2.98
+     - 2.56
+     - 0.658
+   * - ff_cold
+     - 6.73
+     - 6.91
+     - 21.74
+     - 65.4
+     - xlna.xmx2.xm1
+     - 3.14
+     - 2.70
+     - 0.682
+   * - ss_hot_rlow
+     - 7.44
+     - 7.24
+     - 24.02
+     - 55.6
+     - xlna.xmx2.xm2
+     - 2.84
+     - 2.44
+     - 0.657
+   * - ff_cold_rhigh
+     - 5.38
+     - 5.53
+     - 16.59
+     - 62.0
+     - xlna.xmx2.xm1
+     - 3.27
+     - 2.81
+     - 0.683
+   * - sf
+     - 6.35
+     - 6.35
+     - 19.92
+     - 63.7
+     - xlna.xmx2.xm2
+     - 3.09
+     - 2.65
+     - 0.674
+   * - fs
+     - 6.34
+     - 6.34
+     - 19.69
+     - 49.5
+     - xlna.xx2.xmn
+     - 3.08
+     - 2.65
+     - 0.662
+   * - ss_cold
+     - 5.20
+     - 5.05
+     - 15.44
+     - 45.7
+     - xlna.xmx2.xm2
+     - 3.11
+     - 2.69
+     - 0.665
+
+B1 holds at every corner with 7.44 mA at ss_hot_rlow. HEAD misses at
+ss_cold (45.7 mV on the sink's mirror device) and at fs (49.5 mV on the
+pair device), so the ``ncap`` form is not selected, and the miss stands in
+signoff/pending. gm RLx stays between 0.66 and 0.68, under 1, so the
+pair's negative conductance stays under the load's conductance at high
+frequency. Its stability is judged by Core block 1b's mu and transient
+kick.
+
+6 Reference
+===========
+
+The start-up bench's figures are listed below for both forms, from the
+runs of section 5. The feed is the current into ``ibn``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 12 12 14 12 12
+
+   * - corner
+     - feed plain (uA)
+     - settle (us)
+     - supply (%)
+     - feed ncap (uA)
+     - settle (us)
+     - supply (%)
+   * - tt
+     - 199.7
+     - 0.019
+     - 2.71
+     - 339.4
+     - 0.161
+     - 2.71
+   * - ss_hot
+     - 183.7
+     - 0.205
+     - 2.56
+     - 312.3
+     - 0.379
+     - 2.56
+   * - ff_cold
+     - 217.5
+     - 0.053
+     - 2.92
+     - 369.7
+     - 0.091
+     - 2.93
+   * - ss_hot_rlow
+     - 240.4
+     - 0.181
+     - 2.73
+     - 408.6
+     - 0.345
+     - 2.73
+   * - ff_cold_rhigh
+     - 165.9
+     - 0.071
+     - 2.81
+     - 282.1
+     - 0.119
+     - 2.81
+   * - sf
+     - 199.3
+     - 0.023
+     - 2.71
+     - 338.7
+     - 0.161
+     - 2.71
+   * - fs
+     - 197.0
+     - 0.009
+     - 2.65
+     - 334.8
+     - 0.163
+     - 2.65
+   * - ss_cold
+     - 154.6
+     - 0.005
+     - 3.29
+     - 262.8
+     - 0.137
+     - 3.29
+
+The reference leaves its zero-current state at every corner and settles
+within 0.38 us of the end of the ramp. A 100 us ramp at ss_cold starts it
+as well (``test_a_slow_ramp_starts_the_reference_at_ss_cold``). With the start-up
+device's gate tied to ground the reference stays off at ss_cold, and the
+bench then reads a start ratio under 0.01 and the whole 9 us window
+(``test_the_reference_needs_its_start_up_at_ss_cold`` in
+tests/test_startup_bench.py).

@@ -10,7 +10,10 @@ constant-gm bias reference.
 The five primitives are built and signed off: the guard ring, the
 common-centroid differential pair, the cross-coupled neutralization
 capacitor, the low-voltage cascode mirror (nmos and pmos) and the rppd
-resistor array. The LNA and its bias reference are not built yet;
+resistor array. The LNA and its bias reference exist as schematics
+written from src/farpaircells/design.toml, in two forms, and their dc and
+start-up benches run on the schematic at every corner (doc/lna.rst). Their
+layouts, the S-parameter bench and the studies are not built yet;
 signoff/pending lists every row, cell, fault, study and view that is
 still open.
 
@@ -21,6 +24,10 @@ virtual environment in build/venv on first use.
 
     make test       # pytest
     make            # every layout and netlist, then every signoff run
+
+`make` signs off the form of the core block that design.toml selects. The
+other form is run on the same benches with, for example,
+`signoff sim signoff/lna.toml dc su --schematic -D form=_ncap`.
 
 ## 2 Required tools
 
@@ -50,13 +57,16 @@ The repository is laid out as follows.
 | src/farpaircells/kit.py    | SG13G2 layers, the layout rules used, PCells   |
 | src/farpaircells/geometry.py | drawing helpers                              |
 | src/farpaircells/cells/    | one generator per primitive                    |
+| src/farpaircells/blocks/   | the schematics of lna and cgm_bias             |
+| src/farpaircells/design.toml | sizes of both blocks, and the form selected  |
+| src/farpaircells/study/    | the hand budget of the core block              |
 | src/farpaircells/checks/   | the guard-ring check                           |
-| src/farpaircells/benches/  | the pair's coupling balance bench, the writers of the capacitor, mirror and resistor decks |
-| cells/                     | subcircuits written by the generators          |
+| src/farpaircells/benches/  | the pair's coupling balance bench, the writers of the capacitor, mirror and resistor decks, the post scripts of the lna dc and start-up benches |
+| cells/                     | subcircuits written by the generators; lna and cgm_bias in the selected form, lna_FORM and cgm_bias_FORM in the other |
 | benches/                   | ngspice decks that signoff runs; neutcap.sp, cascmirror.sp and rppdarray.sp are written by `make benches` |
 | signoff/                   | sign-off configurations, locked limits, pending |
 | tests/                     | pytest, own inputs and their builders in tests/cases/, planted faults in tests/faults/ |
-| doc/                       | primitives datasheet and the design review     |
+| doc/                       | primitives datasheet, lna datasheet and the design review |
 
 ## 4 Build times
 
