@@ -1,5 +1,5 @@
 * cgm_bias: written by farpaircells.blocks.cgm_bias from design.toml, ncap form
-* core 16 uA at tt, rs 5250 ohm, k = 4
+* rs 5250 ohm, k = 4
 .subckt cgm_bias ibn vcn vdd vss
 * core: XN1 diode through its cascode, XN2 k times wider over rs
 XP1 n1 pg vdd vdd sg13_lv_pmos w=80u l=1u ng=32

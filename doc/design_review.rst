@@ -229,7 +229,8 @@ C1 to C4 of this review are the cases of section 2.
        farpaircells.study.budget`` with tests/test_budget.py. The budget
        does not close: 14 dB and a 2 GHz pole at ss_hot ask 8.21 mA at tt,
        9.51 mA at ss_hot_rlow against B1's 8 mA. ``cgm_bias`` copies the
-       pairs' length and runs its core near their density.
+       pairs' length, and the pairs take their gate voltage from its
+       current through the replica.
    * - R13
      - Cn buys nothing on B1 to B4, so a least-current study drives it
        down until the doubled-capacitor fault no longer fails B5.

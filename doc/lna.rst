@@ -66,12 +66,15 @@ at DC and cannot latch.
 ------------------
 
 ``cgm_bias`` is a cascoded beta multiplier. Its diode device XN1 has the
-pairs' length and runs near their current density, and the device XN2 is
-four times wider over the rppd resistor rs, so that gm of XN1 follows
-1/rs. The pairs are biased from the same density through the replica, so
-gm RL of each stage follows a ratio of rppd resistors over the corners.
-The nmos cascode gate vcn comes from one diode over an rppd drop of about
-0.27 V (design review R21). A pmos output XP4 copies the core current
+pairs' length, and the device XN2 is four times wider over the rppd
+resistor rs, so that gm of XN1 follows 1/rs. XN1 and the replica's units
+run at about 16 uA/um at tt with 0.26 to 0.30 V on their drains. The
+pairs sit at the replica's gate voltage with 0.75 to 0.9 V on their
+drains and carry 22.8 uA/um (stage 1) and 25.8 uA/um (stage 2) at tt,
+because at L = 0.13 um the current rises with the drain voltage. gm RL of
+each stage follows a ratio of rppd resistors over the corners to within
+the spread of section 5. The nmos cascode gate vcn comes from one diode
+over an rppd drop of about 0.27 V (design review R21). A pmos output XP4 copies the core current
 into ``ibn``. The start-up device XS1 pulls the pmos gates down while the
 core is off and is released by XS3 once vcn rises. XS1 sinks to ground
 and not into n1, because with the cascodes still off n1 takes no current.
@@ -302,8 +305,13 @@ The budget leaves out second poles (the stage-2 output pole among them),
 the divider of the coupling capacitor against Cin2, wiring capacitance,
 neutralization and noise.
 
-The plain form of section 4 draws 6.52 mA at tt with stage widths of 56 and
-72 um, under the 8.2 mA that 14 dB at ss_hot asks for, so it cannot meet
+The sizes of section 4 keep the design plan's first numbers (60 and
+80 um at 1.2 and 1.8 mA a side) nearly unscaled, at 56 and 72 um and
+6.52 mA at tt with the reference. The plan's tt figure of about 5.5 mA
+allowed for a reference that raises its current by up to 1.42 at
+ss_hot_rlow. ``cgm_bias`` raises it by 1.16, and B1 reads 7.55 mA there,
+so the current that B1 leaves is spent on gain. Even so, 6.52 mA is under
+the 8.2 mA that 14 dB at ss_hot asks for, and the plain form cannot meet
 B2 at every corner on this budget. The negative-capacitance form and the
 levers of the design plan's section 7 are the way past it, and the sizing
 study judges them with the S-parameter bench.

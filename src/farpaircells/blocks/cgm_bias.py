@@ -62,7 +62,7 @@ def subcircuit(design_data, form):
     reference = design_data[form]["reference"]
     lines = [
         f"* {NAME}: written by farpaircells.blocks.cgm_bias from design.toml, {form} form",
-        f"* core {reference['iref']:g} uA at tt, rs {reference['rs']:g} ohm, k = {reference['k']}",
+        f"* rs {reference['rs']:g} ohm, k = {reference['k']}",
         f".subckt {NAME} {' '.join(PORTS)}",
         *devices(reference),
         f".ends {NAME}",
