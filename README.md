@@ -71,7 +71,7 @@ The repository is laid out as follows.
 ## 4 Build times
 
 The budget for `.ci/run` is 60 minutes on 2 cores, installs included. The
-times below were taken on 2026-12-22 from clean clones of commit 1a3f2bc
+times below were taken on 2026-12-22 from clean clones of commit 71d152d
 with an empty HOME.
 The 2-core column is `.ci/run` pinned to two cores of the development
 machine with `taskset -c 0,1`; the 8-core column is each step run alone on
@@ -79,9 +79,9 @@ the whole machine.
 
 | step                                  | 2 cores | 8 cores |
 |---------------------------------------|---------|---------|
-| install and `make test`               | 30 s    | 33 s    |
-| `make gds`                            |         | 0.6 s   |
-| `signoff run signoff/primitives.toml` |         | 42 s    |
-| `signoff run signoff/lna.toml`        |         | 0.5 s   |
-| `make` (the three steps above)        | 118 s   |         |
-| whole `.ci/run`                       | 148 s   |         |
+| install and `make test`               | 38 s    | 38 s    |
+| `make gds`                            |         | 0.7 s   |
+| `signoff run signoff/primitives.toml` |         | 48 s    |
+| `signoff run signoff/lna.toml`        |         | 5.1 s   |
+| `make` (the three steps above)        | 158 s   |         |
+| whole `.ci/run`                       | 196 s   |         |
