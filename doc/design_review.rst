@@ -569,8 +569,11 @@ locked signoff/primitives.limits.toml.
 =======================
 
 The schematics of ``lna`` and ``cgm_bias``, their dc bench and their
-start-up bench found the cases below while they were built. Each was run
-on the kit models with ``signoff sim signoff/lna.toml`` on the schematic.
+start-up bench found the cases below while they were built. The failing
+figures come from ``signoff sim signoff/lna.toml`` runs on the schematic
+of intermediate designs in the working tree, which no commit holds. The
+figures after each fix come from the runs named in the lna datasheet,
+section 5, and the tests named in the last column.
 
 .. list-table::
    :header-rows: 1

@@ -109,12 +109,16 @@ def test_resistor_pairs_state_their_value(ohms):
     assert array.stated() == pytest.approx(ohms, rel=2e-3)
 
 
-def test_a_resistor_just_under_the_body_rule_fails():
-    shortest = design.rppd_length(400.0, series=1, parallel=1)
-    assert shortest >= 0.5
-    with pytest.raises(RuleError, match="Rppd.e"):
-        design.rppd_length(60.0)
-    assert design.rppd_length(68.0 + 260 * 0.5 / 2.006 + 0.01) >= 0.5
+@pytest.mark.parametrize("step, passes", [(0.5, True), (-0.5, False)])
+def test_a_resistor_just_past_the_body_rule(step, passes):
+    """A 0.5 um body at w = 2 um is 35 + 0.5 x 260 / 2.006 = 99.81 ohm with
+    its two heads; half an ohm is more than the 0.005 um grid can round."""
+    edge = 2 * 35.0 / 2.0 + 0.5 * 260.0 / 2.006
+    if passes:
+        assert 0.5 <= design.rppd_length(edge + step) <= 0.505
+    else:
+        with pytest.raises(RuleError, match="Rppd.e"):
+            design.rppd_length(edge + step)
 
 
 def test_cmim_capacitance_at_typ():

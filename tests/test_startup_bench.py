@@ -34,13 +34,12 @@ def steps(values, step=1e-7):
 # ----------------------------------------------------------------------
 
 def test_an_exponential_settles_at_tau_ln_100():
-    """200 uA reached with tau = 100 ns after the ramp: within 1 % from
-    100 ns ln(100) = 460.5 ns on."""
+    """Off until the ramp's end, then 200 uA reached with tau = 100 ns:
+    within 1 % from 100 ns ln(100) = 460.5 ns on."""
     tau, step = 100e-9, 1e-9
-    points = [(k * step, 200.0 * (k * step / RAMP if k * step < RAMP else
-                                  1 - math.exp(-(k * step - RAMP) / tau)))
-              for k in range(3001)]
-    points = [(time, feed if time < RAMP else max(feed, 0.0)) for time, feed in points]
+    times = [k * step for k in range(3001)]
+    points = [(time, 0.0 if time < RAMP else 200.0 * (1 - math.exp(-(time - RAMP) / tau)))
+              for time in times]
     settle = startup.settling(points, 200.0, RAMP)
     assert settle == pytest.approx(tau * math.log(100), abs=step)
 
