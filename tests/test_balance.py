@@ -80,10 +80,10 @@ def test_one_side_without_coupling():
 def test_pieces_and_suffixes():
     assert balance.net("dp__label1xt0") == "dp"
     assert balance.net("x1_n") == "x1_n"
-    assert balance.value("2.5f") == pytest.approx(2.5e-15)
+    assert balance.value("2.5f") * 1e15 == pytest.approx(2.5)
     assert balance.value("1meg") == pytest.approx(1e6)
-    assert balance.value("3e-16") == pytest.approx(3e-16)
-    assert balance.value("0.2fF") == pytest.approx(0.2e-15)
+    assert balance.value("3e-16") * 1e15 == pytest.approx(0.3)
+    assert balance.value("0.2fF") * 1e15 == pytest.approx(0.2)
 
 
 # ----------------------------------------------------------------------
