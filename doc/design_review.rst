@@ -13,7 +13,8 @@ what the capacitor's build found, with the first review's note on the
 capacitor screen, and section 6 what the mirror's and the resistor
 array's build found. The fourth review followed those landings, and its
 findings P3, P4, R18 to R22 and K1 are in section 7. Section 8 holds
-what the build of the core block's schematics found. Each row names the
+what the build of the core block's schematics found, and section 9 what
+its S-parameter bench found. Each row names the
 test or run that covers it, or says that the part is not built yet. Every
 part that is not built yet has a row in signoff/pending.
 
@@ -65,8 +66,10 @@ The findings of the first review are listed below, most severe first.
      - high
      - The post script refers NF and NFmin to 290 K from the corner
        temperature.
-     - Not built yet (pytest case of a 100 ohm resistor at 85 C against
-       3.49 dB).
+     - ``test_a_series_resistor_at_85_c_reads_3_49_db`` runs the
+       resistor between the sp bench's ports at 85 C in ngspice (3.01 dB)
+       and refers it to 3.49 dB. tests/test_rf.py converts 3.01 dB at
+       -40, 27 and 85 C to 2.56, 3.09 and 3.49 dB.
    * - R5
      - A guard-ring check that merged all layers saw a closed ring with a
        gap in Activ or pSD under whole Metal1.
@@ -91,7 +94,11 @@ The findings of the first review are listed below, most severe first.
      - Figures at named frequencies from runs at exactly those
        frequencies; a failing value printed; a non-zero exit only for
        broken input.
-     - Not built yet (pytest cases of the sp post script).
+     - benches/lna_sp.sp runs 0.3, 1, 2 and 20 GHz on their own and sweeps
+       each band edge densely. tests/test_lna_sp_bench.py has a band off
+       the sweep start, 1 GHz outside the band (``bw3db_ghz = 0``), a
+       truncated file and the other broken inputs, each failing with
+       exit 2.
    * - R8
      - The sizing study was budgeted for 8 cores and needed a database
        server.
@@ -109,7 +116,8 @@ The findings of the first review are listed below, most severe first.
      - B5 needs mu strictly above 1, and no test had mu exactly 1.
      - low
      - A pytest case at exactly 1, which fails.
-     - Not built yet (pytest of rf.py).
+     - tests/test_rf.py and tests/test_lna_sp_bench.py, with one point at
+       0.999, 1.001 and exactly 1 among points above 1.
 
 2 Second review
 ===============
@@ -623,3 +631,53 @@ section 5, and the tests named in the last column.
        at most.
      - REF_SUPPLY on the schematic at every corner.
 
+9 Core block S-parameter bench
+==============================
+
+The S-parameter and two-tone benches, the Cgd study and their mismatch
+runs found the cases below. The figures come from the runs named in the
+lna datasheet, section 7, at commit f2e9642.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 32 8 26 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - S5
+     - The reference's core current has a sigma of 13 % over 40 mismatch
+       samples at tt, because the threshold mismatch of its 1:K devices
+       (1.25 and 5 um at L = 0.13 um) adds to the 0.1 V across XRS. S21
+       at 1 GHz then has a sigma of 0.88 dB, the supply current spreads
+       from 5.40 to 7.51 mA, and ``vcn`` moves the replica's cascode so
+       that its mirror device keeps -0.7 mV over vdsat in one sample.
+       B1 and HEAD are judged at the corners only and catch none of it.
+     - high
+     - The reference's devices are sized for mismatch when it is laid
+       out, and its mismatch sigma is reported with its layout.
+     - Not built yet (pending row ``review:reference_mismatch``).
+   * - S6
+     - The hand budget took Cgd from a 10 um, 4-finger device, 0.43 to
+       0.46 fF/um. The block's devices of 16 to 28 fingers read 0.385 to
+       0.417 fF/um, because the model's outer fringe capacitance per um
+       falls with the number of fingers.
+     - low
+     - The datasheet gives Cgd of each stage's device at its operating
+       point, and the neutralization sweep takes Cgd from the device of
+       the block.
+     - ``farpaircells.study.cgd`` and tests/test_cgd.py, which hold cgd +
+       cgdol against -Im(Y12)/omega of a lone copy.
+   * - S7
+     - The ``ncap`` form's pair is coupled through its gate capacitors,
+       so its boost is band-limited. \|S21\| rises from 9.4 dB at
+       100 MHz to 13.7 dB near 1 GHz at tt, the band begins at 0.17 to
+       0.26 GHz and is 1.52 to 2.00 GHz wide, and B3 is missed at every
+       corner. Its third-order product rises by only 2.3 to 2.6 dB/dB at
+       -40 dBm.
+     - medium
+     - The ``plain`` form stays selected. The sizing study judges the
+       ``ncap`` form with the same bench.
+     - The ``ncap`` table in the lna datasheet, section 7.4.

@@ -244,8 +244,10 @@ tt             tt   typ           27     1.20      22.75  1.000
 The device figures below were printed by ``PYTHONPATH=src
 build/venv/bin/python -m farpaircells.study.budget --devices`` at commit
 4bf1bf9. J is the measured device's own density, which lies within 0.4 %
-of the input. cgd lies above the NMOS Miller capacitance of the process
-specification (0.32 to 0.40 fF/um) at every corner.
+of the input. The cgd of this 10 um, 4-finger device lies above the NMOS
+Miller capacitance of the process specification (0.32 to 0.40 fF/um) at
+every corner. The block's devices have more fingers and read about 10 %
+lower (section 7.6).
 
 =============  =========  =======  =======  =======  =======  =======  =========
 corner         J          g        go       cin      cgd      cd       vdsat (V)
@@ -675,8 +677,8 @@ ss_cold (45.7 mV on the sink's mirror device) and at fs (49.5 mV on the
 pair device), so the ``ncap`` form is not selected, and the miss stands in
 signoff/pending. gm RLx stays between 0.66 and 0.68, under 1, so the
 pair's negative conductance stays under the load's conductance at high
-frequency. Its stability is judged by Core block 1b's mu and transient
-kick.
+frequency. Its least mu on the schematic is 2.05 (section 7.3), and the
+common-mode kick of Core block 2 is not built yet.
 
 6 Reference
 ===========
@@ -759,3 +761,478 @@ device's gate tied to ground the reference stays off at ss_cold, and the
 bench then reads a start ratio under 0.01 and the whole 9 us window
 (``test_the_reference_needs_its_start_up_at_ss_cold`` in
 tests/test_startup_bench.py).
+
+7 RF figures
+============
+
+7.1 Bench
+---------
+
+The S-parameter bench (benches/lna_sp.sp with the post script
+farpaircells.benches.lna_sp) places port 1 between ``inp`` and ``inn``
+and port 2 between ``outp`` and ``outn``, each a 100 ohm port source
+floating between its pins, so the pins keep their own bias and no DC block
+is needed. The grid runs 100 points a decade from 10 MHz to 20.4 GHz with
+noise, and ``wrs2p`` writes it referred to 100 ohm. Figures at 0.3, 1, 2
+and 20 GHz come from runs at exactly those frequencies, because only
+1 GHz is a grid point. Each edge of the band is bracketed between two grid
+points by the deck and swept again with 41 points between them, and the
+post script interpolates the edge in log f within that sweep.
+
+The post script prints the figures below. A design that misses a row
+still prints its figure, for example a band of 0 when 1 GHz lies outside
+it. The script exits with 2 only on broken input, such as a missing or
+short file, a NaN or an unparsed line.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 52 30
+
+   * - figure
+     - meaning
+     - frequencies
+   * - s21_1g_db
+     - differential \|S21\|
+     - 1 GHz run
+   * - bw3db_ghz
+     - width of the band holding 1 GHz where \|S21\| stays within 3 dB of
+       its peak, ended at 10 MHz or 20 GHz where it runs off the sweep
+     - grid, named runs and the edge sweeps
+   * - nf_1g_db
+     - noise figure from the 100 ohm port, referred to 290 K
+     - 1 GHz run
+   * - mu_min
+     - least mu of the two-port
+     - grid to 20 GHz and the named runs
+   * - s12_2g_db
+     - differential \|S12\|
+     - 2 GHz run
+   * - s11_max_db
+     - largest \|S11\|
+     - grid from 0.3 to 2 GHz and the 0.3 and 2 GHz runs
+
+It also prints the peak, the band ends, NFmin, the least K, Gmax and
+\|S22\| at 1 GHz. ngspice refers its noise figure to the circuit
+temperature, so the post script converts NF and NFmin with F290 = 1 +
+(F - 1) T / 290, T being the corner's temperature in kelvin. mu, K and
+Gmax are computed by src/farpaircells/rf.py.
+
+The two-tone bench (benches/lna_iip3.sp with
+farpaircells.benches.iip3) drives the inputs from a floating 100 ohm
+source with tones at 1.00 and 1.02 GHz and loads the outputs with 100 ohm.
+Each level runs 100 ns from the operating point, and the last 50 ns hold
+whole periods of both tones and both third-order products. IIP3 is taken
+at -40 dBm of available power per tone from the lower of the two
+products' intercepts, and the slope of that product from -40 to -30 dBm is
+printed beside it.
+
+7.2 Rows
+--------
+
+B2 to B6 run at every corner and B6_mc over 40 fixed-seed mismatch
+samples at tt, all on the schematic through the items ROW/schematic until
+the layout exists. S11 and IIP3 are stretch rows and gate nothing. The
+figures of both forms below come from ``signoff sim signoff/lna.toml sp
+iip3 --schematic`` at commit f2e9642, with ``-D form=_ncap`` for the
+``ncap`` form. S11 is the largest over 0.3 to 2 GHz.
+
+7.3 Plain form
+--------------
+
+The figures of the ``plain`` form, which design.toml selects, are listed
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 10 10 12 10 10 10 10 12
+
+   * - corner
+     - S21 (dB)
+     - band (GHz)
+     - band ends (GHz)
+     - NF (dB)
+     - least mu
+     - S12 (dB)
+     - S11 (dB)
+     - IIP3 (dBm)
+   * - tt
+     - 10.73
+     - 4.18
+     - 0.014 to 4.19
+     - 5.02
+     - 2.22
+     - -56.6
+     - -0.18
+     - -6.9
+   * - ss_hot
+     - 9.52
+     - 4.00
+     - 0.011 to 4.01
+     - 6.05
+     - 2.06
+     - -56.1
+     - -0.16
+     - -6.9
+   * - ff_cold
+     - 11.82
+     - 4.31
+     - 0.017 to 4.33
+     - 3.88
+     - 2.40
+     - -57.2
+     - -0.20
+     - -7.3
+   * - ss_hot_rlow
+     - 10.00
+     - 4.61
+     - 0.014 to 4.63
+     - 5.66
+     - 2.41
+     - -57.8
+     - -0.20
+     - -6.3
+   * - ff_cold_rhigh
+     - 11.22
+     - 3.74
+     - 0.014 to 3.76
+     - 4.25
+     - 2.06
+     - -55.5
+     - -0.17
+     - -8.0
+   * - sf
+     - 10.82
+     - 4.18
+     - 0.014 to 4.19
+     - 5.00
+     - 2.21
+     - -56.8
+     - -0.18
+     - -7.3
+   * - fs
+     - 10.72
+     - 4.15
+     - 0.014 to 4.16
+     - 5.01
+     - 2.22
+     - -56.5
+     - -0.18
+     - -6.9
+   * - ss_cold
+     - 10.67
+     - 3.76
+     - 0.012 to 3.77
+     - 4.39
+     - 2.05
+     - -55.7
+     - -0.17
+     - -8.7
+
+B3, B5 and B6 are met at every corner. B2 is missed at every corner, with
+9.52 dB at ss_hot and 11.82 dB at best at ff_cold, as the hand budget of
+section 3 predicts for 6.52 mA at tt. B4 is missed at ss_hot only, with
+6.05 dB. The devices' noise at 85 C is set against a source referred to
+290 K there, and stage 1 carries 1.15 mA a side against 1.43 mA at
+ss_hot_rlow (section 7.6). The band starts at
+11 to 17 MHz, where the coupling capacitor meets the 10 kohm stage-2 gate
+bias, and ends at 3.74 GHz at the earliest. The least mu lies at 10 MHz at
+every corner except ss_hot_rlow, where it lies at 20 GHz. S11 stays near
+0 dB, because the inputs are gates with 5 kohm bias resistors and have no
+match. Both misses stand in signoff/pending with their figures.
+
+7.4 Negative-capacitance form
+-----------------------------
+
+The figures of the ``ncap`` form are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 10 10 12 10 10 10 10 12
+
+   * - corner
+     - S21 (dB)
+     - band (GHz)
+     - band ends (GHz)
+     - NF (dB)
+     - least mu
+     - S12 (dB)
+     - S11 (dB)
+     - IIP3 (dBm)
+   * - tt
+     - 13.44
+     - 1.82
+     - 0.204 to 2.02
+     - 6.31
+     - 2.22
+     - -56.4
+     - -0.16
+     - -17.2
+   * - ss_hot
+     - 12.09
+     - 1.70
+     - 0.172 to 1.88
+     - 7.44
+     - 2.06
+     - -56.2
+     - -0.14
+     - -16.6
+   * - ff_cold
+     - 14.75
+     - 1.88
+     - 0.256 to 2.14
+     - 5.04
+     - 2.41
+     - -56.6
+     - -0.17
+     - -18.0
+   * - ss_hot_rlow
+     - 12.78
+     - 2.00
+     - 0.208 to 2.21
+     - 7.03
+     - 2.42
+     - -57.2
+     - -0.18
+     - -16.1
+   * - ff_cold_rhigh
+     - 13.95
+     - 1.60
+     - 0.213 to 1.81
+     - 5.45
+     - 2.06
+     - -55.6
+     - -0.14
+     - -18.6
+   * - sf
+     - 13.71
+     - 1.78
+     - 0.216 to 2.00
+     - 6.30
+     - 2.22
+     - -56.4
+     - -0.16
+     - -17.6
+   * - fs
+     - 13.30
+     - 1.82
+     - 0.197 to 2.02
+     - 6.31
+     - 2.22
+     - -56.3
+     - -0.16
+     - -17.2
+   * - ss_cold
+     - 13.67
+     - 1.52
+     - 0.197 to 1.72
+     - 5.60
+     - 2.05
+     - -55.7
+     - -0.14
+     - -19.4
+
+The pair raises S21 by 2.6 to 3.0 dB at 1 GHz but meets B2 only at
+ff_cold. Its boost is band-limited, since the pair's gates are coupled
+through capacitors, so \|S21\| rises from 9.4 dB at 100 MHz to its peak
+near 1 GHz at tt, and the band runs from 0.17 to 0.26 GHz up to 1.72 to
+2.21 GHz.
+B3 is therefore missed at every corner, and B4 at five, with 7.44 dB at
+ss_hot, because stage 1 runs at 0.98 mA a side against 1.27 mA in the
+``plain`` form. The third-order product rises by only 2.3 to 2.6 dB/dB
+from -40 to -30 dBm, so the pair is not yet in its cubic range at
+-40 dBm, and its IIP3 of -16 to -19 dBm is an extrapolation.
+
+7.5 Mismatch
+------------
+
+The 40 mismatch samples of B6_mc at tt give the spread below, from the
+runs of section 7.2 and ``signoff sim signoff/lna.toml dc --schematic
+--corner tt --samples 40`` at commit f2e9642.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 22 22 26
+
+   * - figure
+     - plain
+     - ncap
+     - plain, sigma
+   * - S12 at 2 GHz (dB)
+     - -56.63 to -56.55
+     - -57.12 to -56.00
+     - 0.02
+   * - S21 at 1 GHz (dB)
+     - 8.72 to 12.15
+     - 10.62 to 15.32
+     - 0.88
+   * - NF at 1 GHz (dB)
+     - 4.63 to 5.65
+     - 5.97 to 6.85
+     - 0.26
+   * - reference core current (uA)
+     - 14.59 to 25.16
+     -
+     - 2.66
+   * - supply current (mA)
+     - 5.40 to 7.51
+     -
+     - 0.55
+   * - least vds - vdsat (mV)
+     - -0.7 to 103.6
+     -
+     - 28.9
+
+B6_mc holds with 31 dB of margin in both forms. The spread of S21 comes
+from the reference, whose core current has a sigma of 13 % at tt. Its 1:K
+devices are 1.25 and 5 um wide at L = 0.13 um, and their threshold
+mismatch adds directly to the 0.1 V across XRS. The cascode gate ``vcn``
+follows the core current through its 16.5 kohm drop, with a sigma of
+53 mV, so the replica's mirror device falls under 50 mV of vds - vdsat in
+16 of the 40 samples and to -0.7 mV in one. HEAD and B1 are judged at the corners
+only, so these samples fail no row, but the reference's mismatch is a
+weakness of the design, and it stands in signoff/pending as
+``review:reference_mismatch`` until the reference is laid out and sized
+for it.
+
+7.6 Cgd at the operating point
+------------------------------
+
+The Cgd of each stage's input device is listed below, from ``PYTHONPATH=src
+build/venv/bin/python -m farpaircells.study.cgd`` and the same with
+``--form ncap`` at commit f2e9642. "op" is cgd + cgdol of the device in
+the block at its operating point. "Y12" is -Im(Y12)/omega at 1 GHz of a
+lone copy of the device biased at the same vgs and vds, with its gate
+grounded for AC. "fF/um" is the op figure over the device width, to be
+set beside the NMOS Miller capacitance of the SG13G2 process
+specification, section 2.1 (0.32 to 0.40 fF/um). The ``ncap`` form's
+stage 2 is the ``plain`` form's device and reads within 0.2 % of it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 9 9 9 9 9 9 9 9 9
+
+   * - corner
+     - plain XS1 op (fF)
+     - plain XS1 Y12 (fF)
+     - plain XS1 (fF/um)
+     - XS2 op (fF)
+     - XS2 Y12 (fF)
+     - XS2 (fF/um)
+     - ncap XS1 op (fF)
+     - ncap XS1 Y12 (fF)
+     - ncap XS1 (fF/um)
+   * - tt
+     - 22.495
+     - 22.495
+     - 0.4017
+     - 28.423
+     - 28.423
+     - 0.3948
+     - 16.223
+     - 16.223
+     - 0.4056
+   * - ss_hot
+     - 21.845
+     - 21.845
+     - 0.3901
+     - 27.686
+     - 27.686
+     - 0.3845
+     - 15.772
+     - 15.772
+     - 0.3943
+   * - ff_cold
+     - 23.154
+     - 23.154
+     - 0.4135
+     - 29.146
+     - 29.146
+     - 0.4048
+     - 16.680
+     - 16.680
+     - 0.4170
+   * - ss_hot_rlow
+     - 21.996
+     - 21.996
+     - 0.3928
+     - 27.853
+     - 27.853
+     - 0.3868
+     - 15.880
+     - 15.880
+     - 0.3970
+   * - ff_cold_rhigh
+     - 22.973
+     - 22.973
+     - 0.4102
+     - 28.945
+     - 28.945
+     - 0.4020
+     - 16.549
+     - 16.549
+     - 0.4137
+   * - sf
+     - 22.221
+     - 22.221
+     - 0.3968
+     - 28.109
+     - 28.109
+     - 0.3904
+     - 16.033
+     - 16.033
+     - 0.4008
+   * - fs
+     - 22.736
+     - 22.736
+     - 0.4060
+     - 28.700
+     - 28.700
+     - 0.3986
+     - 16.391
+     - 16.391
+     - 0.4098
+   * - ss_cold
+     - 22.275
+     - 22.275
+     - 0.3978
+     - 28.256
+     - 28.256
+     - 0.3924
+     - 16.079
+     - 16.079
+     - 0.4020
+
+The two figures agree within 3 ppm at every corner, and the copy at
+100 MHz reads the same, because the kit's default device card is
+quasi-static and has no gate resistance. Per um of width, Cgd lies
+between 0.385 and 0.417 fF/um. It lies above the process specification
+at 4 of the 8 corners for the ``plain`` stage 1, at 2 for stage 2 and at 6
+for the ``ncap`` stage 1, by 4.3 % at most. The specification gives its
+figure for a test structure, not for an operating point. The model card
+adds an outer fringe capacitance per um that falls with the number of
+fingers, so these devices read about 10 % under the 10 um, 4-finger
+device of the hand budget in section 3.3.
+
+7.7 Checks of the figures
+-------------------------
+
+Each kind of figure that signoff does not simulate again is compared with
+a hand value or a second simulation in pytest:
+
+* mu at one frequency against a hand calculation, and K and Gmax against
+  scikit-rf's ``stability`` and ``max_gain`` (tests/test_rf.py);
+* a 100 ohm series resistor between the 100 ohm ports at 85 C, which
+  ngspice reads as 3.01 dB, is referred to 3.49 dB at 290 K
+  (tests/test_lna_sp_bench.py);
+* the block's sp noise figure at 1 GHz at tt, 5.017 dB, against a
+  ``.noise`` run of the same block with a 100 ohm source and a noiseless
+  100 ohm load, which reads the same to 1e-6 dB (tests/test_lna_sp_bench.py);
+* band edges against the analytic -3 dB frequency of a one-pole response
+  (tests/test_rf.py, tests/test_lna_sp_bench.py);
+* IIP3 of a behavioural cubic two-port run through the bench deck,
+  -7.786 dBm against -7.782 dBm by hand (tests/test_iip3_bench.py);
+* Cgd at the operating point against -Im(Y12)/omega at tt in both forms
+  (tests/test_cgd.py).
+
+The two-tone bench's fundamental gain at tt, 10.73 dB, lies within
+0.01 dB of S21 from the S-parameter bench.

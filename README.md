@@ -11,9 +11,9 @@ The five primitives are built and signed off: the guard ring, the
 common-centroid differential pair, the cross-coupled neutralization
 capacitor, the low-voltage cascode mirror (nmos and pmos) and the rppd
 resistor array. The LNA and its bias reference exist as schematics
-written from src/farpaircells/design.toml, in two forms, and their dc and
-start-up benches run on the schematic at every corner (doc/lna.rst). Their
-layouts, the S-parameter bench and the studies are not built yet;
+written from src/farpaircells/design.toml, in two forms. Their dc,
+start-up, S-parameter and two-tone benches run on the schematic at every
+corner (doc/lna.rst). Their layouts and the studies are not built yet;
 signoff/pending lists every row, cell, fault, study and view that is
 still open.
 
@@ -27,7 +27,7 @@ virtual environment in build/venv on first use.
 
 `make` signs off the form of the core block that design.toml selects. The
 other form is run on the same benches with, for example,
-`signoff sim signoff/lna.toml dc su --schematic -D form=_ncap`.
+`signoff sim signoff/lna.toml dc su sp iip3 --schematic -D form=_ncap`.
 
 ## 2 Required tools
 
@@ -59,9 +59,10 @@ The repository is laid out as follows.
 | src/farpaircells/cells/    | one generator per primitive                    |
 | src/farpaircells/blocks/   | the schematics of lna and cgm_bias             |
 | src/farpaircells/design.toml | sizes of both blocks, and the form selected  |
-| src/farpaircells/study/    | the hand budget of the core block              |
+| src/farpaircells/rf.py     | mu, K, Gmax, the -3 dB band and NF at 290 K    |
+| src/farpaircells/study/    | the hand budget of the core block, Cgd of its stage devices |
 | src/farpaircells/checks/   | the guard-ring check                           |
-| src/farpaircells/benches/  | the pair's coupling balance bench, the writers of the capacitor, mirror and resistor decks, the post scripts of the lna dc and start-up benches |
+| src/farpaircells/benches/  | the pair's coupling balance bench, the writers of the capacitor, mirror and resistor decks, the post scripts of the lna dc, start-up, S-parameter and two-tone benches |
 | cells/                     | subcircuits written by the generators; lna and cgm_bias in the selected form, lna_FORM and cgm_bias_FORM in the other |
 | benches/                   | ngspice decks that signoff runs; neutcap.sp, cascmirror.sp and rppdarray.sp are written by `make benches` |
 | signoff/                   | sign-off configurations, locked limits, pending |
