@@ -244,7 +244,7 @@ def test_crashed_run(tmp_path, monkeypatch, capsys):
 
 def test_run_without_a_table(tmp_path, monkeypatch):
     fake_ngspice(tmp_path, monkeypatch, "exit 0\n")
-    with pytest.raises(BudgetError, match="no operating point"):
+    with pytest.raises(BudgetError, match="wrote no ops.txt"):
         budget.measure("tt", tmp_path)
 
 

@@ -3,11 +3,12 @@
 # ----------------------------------------------------------------------
 
 import math
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
+
+from farpaircells.benches.values import BenchError, number, report
 
 # Tones, window and ports of benches/lna_iip3.sp
 F1      = 1.00e9            # Hz
@@ -22,20 +23,6 @@ FLOOR   = 1e-15             # V; smaller amplitudes read as this, so a dead bloc
 PURITY  = 0.99              # share of the source's power in the two tones
 BALANCE = 0.1               # dB between the source's two tones
 SPREAD  = 1e-2              # of the time step
-
-
-class BenchError(Exception):
-    pass
-
-
-def number(word, what):
-    try:
-        value = float(word)
-    except ValueError:
-        raise BenchError(f"{what} is not a number: '{word}'") from None
-    if not math.isfinite(value):
-        raise BenchError(f"{what} is {word}")
-    return value
 
 
 def waveform(text):
@@ -143,16 +130,7 @@ def figures(folder):
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    folder = argv[0] if argv else os.environ.get("SIGNOFF_DIR", ".")
-    try:
-        result = figures(folder)
-    except (BenchError, OSError) as error:
-        print(f"iip3: {error}", file=sys.stderr)
-        return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return report("iip3", figures, argv)
 
 
 if __name__ == "__main__":

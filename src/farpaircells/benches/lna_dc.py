@@ -8,6 +8,8 @@ import re
 import sys
 from pathlib import Path
 
+from farpaircells.benches.values import BenchError
+
 FLOOR = 1e-6                # A; devices under it are off (dummies, start-up)
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 NODE = re.compile(rf"^\s*(v\([\w.]+\))\s*=\s*({NUMBER})\s*$")
@@ -16,10 +18,6 @@ NODE = re.compile(rf"^\s*(v\([\w.]+\))\s*=\s*({NUMBER})\s*$")
 STAGE1 = "xlna.xs1.xmp"
 STAGE2 = "xlna.xs2.xmp"
 PAIR = ("xlna.xx1.xmp", "xlna.xx1.xmn")
-
-
-class BenchError(Exception):
-    pass
 
 
 def path(name):

@@ -10,6 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from farpaircells import rf
+from farpaircells.benches.values import BenchError, number
 from farpaircells.rf import RFError
 
 START = 10e6                # Hz, band and mu from here
@@ -19,10 +20,6 @@ MATCH = (0.3e9, 2e9)        # Hz, span of the S11 figure
 NAMED = {"0p3g": 0.3e9, "1g": 1e9, "2g": 2e9, "20g": 20e9}
 GRID = 332                  # points of 100 a decade from 10 MHz to 20.4 GHz
 SPAN = 1e-5                 # relative slack on a dense sweep's ends
-
-
-class BenchError(Exception):
-    pass
 
 
 def noise(path, what):
@@ -36,10 +33,7 @@ def noise(path, what):
             continue
         if len(words) != 12:
             raise BenchError(f"{what}: unparsed line '{line.strip()}'")
-        try:
-            values = [rf.finite(word, what) for word in words]
-        except RFError as error:
-            raise BenchError(str(error)) from None
+        values = [number(word, what) for word in words]
         if len({values[0], values[3], values[6], values[9]}) != 1:
             raise BenchError(f"{what}: the vectors disagree on the frequency at {values[0]:g}")
         rows.append((values[0], values[1], values[4]))

@@ -2,29 +2,15 @@
 # startup.py   Post script of the cgm_bias start-up bench
 # ----------------------------------------------------------------------
 
-import math
-import os
 import re
 import sys
 from pathlib import Path
 
+from farpaircells.benches.values import BenchError, number, report
+
 BAND = 0.01                 # settled: within 1 % of the operating point
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 VALUE = re.compile(rf"^\s*(?:\w+\.)?(\w+)\s*=\s*({NUMBER})\s*$")
-
-
-class BenchError(Exception):
-    pass
-
-
-def number(word, what):
-    try:
-        value = float(word)
-    except ValueError:
-        raise BenchError(f"{what} is not a number: '{word}'") from None
-    if not math.isfinite(value):
-        raise BenchError(f"{what} is {word}")
-    return value
 
 
 def waveform(text):
@@ -100,16 +86,7 @@ def figures(folder):
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    folder = argv[0] if argv else os.environ.get("SIGNOFF_DIR", ".")
-    try:
-        result = figures(folder)
-    except (BenchError, OSError) as error:
-        print(f"startup: {error}", file=sys.stderr)
-        return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return report("startup", figures, argv)
 
 
 if __name__ == "__main__":

@@ -4,15 +4,13 @@
 
 import argparse
 import math
-import os
-import shutil
-import subprocess
 import sys
 import tempfile
 from collections import namedtuple
 from pathlib import Path
 
 from farpaircells import kit
+from farpaircells.study import spice
 
 PORT = 50.0                         # ohm per side
 PRODUCT = 10 ** (14 / 20) / 2       # A1 A2 for 14 dB of differential S21 (B2)
@@ -27,7 +25,6 @@ FINGERS = 4
 VDS = 0.8                           # V
 GATE_START = 0.6                    # V
 SETTLE = 0.01                       # servo error allowed on the density
-TIMEOUT = 120                       # s
 
 # Sweep of stage 2
 GAINS2 = tuple(round(0.30 + 0.01 * step, 2) for step in range(121))
@@ -270,34 +267,15 @@ def per_width(values, width=WIDTH):
 
 def measure(name, folder=None):
     """Device figures per um at a corner, from one ngspice run in its own folder."""
-    if shutil.which("ngspice") is None:
-        raise BudgetError("ngspice is not on the PATH")
     try:
         text = deck(name)
-        spiceinit = kit.pdk_root() / "libs.tech" / "ngspice" / ".spiceinit"
     except kit.KitError as error:
         raise BudgetError(str(error)) from None
     with tempfile.TemporaryDirectory(prefix=f"budget-{name}-", dir=folder) as run:
         run = Path(run)
-        shutil.copy(spiceinit, run / ".spiceinit")
-        (run / "deck.sp").write_text(text)
+        spice.run(text, run, name, BudgetError, outputs=("ops.txt",))
         try:
-            result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=run,
-                                    env=dict(os.environ, PDK=kit.KIT),
-                                    capture_output=True, text=True, timeout=TIMEOUT)
-        except subprocess.TimeoutExpired:
-            raise BudgetError(f"ngspice at {name} ran past {TIMEOUT} s") from None
-        except OSError as error:
-            raise BudgetError(f"ngspice at {name} did not start: {error}") from None
-        if result.returncode != 0:
-            tail = (result.stdout + result.stderr).strip().splitlines()[-5:]
-            raise BudgetError(f"ngspice at {name} exited with {result.returncode}: "
-                              + " | ".join(tail))
-        table = run / "ops.txt"
-        if not table.is_file():
-            raise BudgetError(f"ngspice at {name} wrote no operating point")
-        try:
-            figures = per_width(parse(table.read_text()))
+            figures = per_width(parse((run / "ops.txt").read_text()))
         except BudgetError as error:
             raise BudgetError(f"{name}: {error}") from None
 

@@ -5,16 +5,14 @@
 import argparse
 import cmath
 import math
-import os
 import re
-import shutil
-import subprocess
 import sys
 from collections import namedtuple
 from pathlib import Path
 
 from farpaircells import kit
 from farpaircells.blocks import design
+from farpaircells.study import spice
 
 ROOT = Path(__file__).resolve().parents[3]
 CELLS = ROOT / "cells"
@@ -27,7 +25,6 @@ FREQUENCIES = {"1g": 1e9, "100meg": 1e8}    # Hz, file tag and frequency
 PARAMETERS = ("ids", "vgs", "vds", "cgd", "cgdol")
 AGREEMENT = 1e-3                            # ids of the copy against the block's
 VOLTAGE_MATCH = 1e-3                        # V, vgs and vds of the copy
-TIMEOUT = 120                               # s
 
 # NMOS Miller capacitance CMILLERN, SG13G2 process specification, section 2.1
 MILLER = (0.32e-15, 0.40e-15)               # F/um, min and max
@@ -387,46 +384,17 @@ def run(corner_name, form=None, folder=None):
     """Table rows of both stages at a corner, by stage, from one ngspice run."""
     if corner_name not in CORNERS:
         raise CgdError(f"no corner {corner_name}")
-    if shutil.which("ngspice") is None:
-        raise CgdError("ngspice is not on the PATH")
     form, files = netlists(form)
     text = files[0].read_text()
     devices = [device(text, stage) for stage in STAGES]
     try:
         source = deck(corner_name, files, devices)
-        spiceinit = kit.pdk_root() / "libs.tech" / "ngspice" / ".spiceinit"
     except kit.KitError as error:
         raise CgdError(str(error)) from None
 
     folder = Path(folder) if folder else RUNS / f"cgd_{form}" / corner_name
-    folder.mkdir(parents=True, exist_ok=True)
     outputs = ["ops.txt"] + [f"ac_{tag}.txt" for tag in FREQUENCIES]
-    # Tables of an earlier run would pass for this one's.
-    for name in outputs:
-        (folder / name).unlink(missing_ok=True)
-    shutil.copy(spiceinit, folder / ".spiceinit")
-    (folder / "deck.sp").write_text(source)
-
-    try:
-        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder,
-                                env=dict(os.environ, PDK=kit.KIT),
-                                capture_output=True, text=True, timeout=TIMEOUT)
-    except subprocess.TimeoutExpired:
-        raise CgdError(f"ngspice at {corner_name} ran past {TIMEOUT} s") from None
-    except OSError as error:
-        raise CgdError(f"ngspice at {corner_name} did not start: {error}") from None
-    log = (result.stdout + result.stderr).strip().splitlines()
-    (folder / "ngspice.log").write_text("\n".join(log) + "\n")
-    if result.returncode != 0:
-        raise CgdError(f"ngspice at {corner_name} exited with {result.returncode}: "
-                       + " | ".join(log[-5:]))
-    # ngspice -b exits with 0 after a failed command in the control block.
-    errors = [line.strip() for line in log if line.lstrip().startswith("Error")]
-    if errors:
-        raise CgdError(f"ngspice at {corner_name}: " + " | ".join(errors[:3]))
-    for name in outputs:
-        if not (folder / name).is_file():
-            raise CgdError(f"ngspice at {corner_name} wrote no {name}")
+    spice.run(source, folder, corner_name, CgdError, outputs)
 
     try:
         shown = [name for item in devices for name in names(item.stage)[:2]]
