@@ -36,9 +36,9 @@ The findings of the first review are listed below, most severe first.
      - CI was budgeted at 120 minutes against a limit of 60.
      - high
      - 60 minutes on 2 cores with installs, split by step.
-     - The step times of ``.ci/run`` in section 4 of the README. Only the
-       primitives run exists so far, so the split is not yet tested
-       against the LNA's share.
+     - The step times of ``.ci/run`` in section 4 of the README. The LNA
+       run holds its benches on the schematic only (19 s on 8 cores), so
+       its share with layout, extraction and faults is not yet tested.
    * - R2
      - The constant-gm reference raises the current by up to 1.42 at slow
        and hot corners, so B1 fails, and at ff_cold_rhigh S21 falls under

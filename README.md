@@ -72,17 +72,17 @@ The repository is laid out as follows.
 ## 4 Build times
 
 The budget for `.ci/run` is 60 minutes on 2 cores, installs included. The
-times below were taken on 2026-12-22 from clean clones of commit 71d152d
+times below were taken on 2026-12-22 from clean clones of commit dc65131
 with an empty HOME.
 The 2-core column is `.ci/run` pinned to two cores of the development
-machine with `taskset -c 0,1`; the 8-core column is each step run alone on
+machine with `taskset -c 2,3`; the 8-core column is each step run alone on
 the whole machine.
 
 | step                                  | 2 cores | 8 cores |
 |---------------------------------------|---------|---------|
-| install and `make test`               | 38 s    | 38 s    |
-| `make gds`                            |         | 0.7 s   |
-| `signoff run signoff/primitives.toml` |         | 48 s    |
-| `signoff run signoff/lna.toml`        |         | 5.1 s   |
-| `make` (the three steps above)        | 158 s   |         |
-| whole `.ci/run`                       | 196 s   |         |
+| install and `make test`               | 41 s    | 38 s    |
+| `make gds`                            |         | 0.6 s   |
+| `signoff run signoff/primitives.toml` |         | 41 s    |
+| `signoff run signoff/lna.toml`        |         | 19 s    |
+| `make` (the three steps above)        | 186 s   |         |
+| whole `.ci/run`                       | 227 s   |         |
