@@ -3,10 +3,10 @@
 # ----------------------------------------------------------------------
 
 import math
-import os
 
 import pytest
 
+from cases import ngspice
 from farpaircells import kit
 from farpaircells.study import budget
 from farpaircells.study.budget import BudgetError
@@ -213,15 +213,6 @@ def test_parse_fails_on_an_empty_text(text):
 # Device run
 # ----------------------------------------------------------------------
 
-def fake_ngspice(folder, monkeypatch, script):
-    """An ngspice ahead of the real one on the PATH, running script in the run folder."""
-    tool = folder / "bin" / "ngspice"
-    tool.parent.mkdir()
-    tool.write_text("#!/bin/sh\n" + script)
-    tool.chmod(0o755)
-    monkeypatch.setenv("PATH", f"{tool.parent}{os.pathsep}{os.environ['PATH']}")
-
-
 def test_missing_ngspice(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(BudgetError, match="not on the PATH"):
@@ -235,7 +226,7 @@ def test_wrong_kit(tmp_path, monkeypatch):
 
 
 def test_crashed_run(tmp_path, monkeypatch, capsys):
-    fake_ngspice(tmp_path, monkeypatch, "echo 'fatal error' \nexit 1\n")
+    ngspice.fake(tmp_path, monkeypatch, "echo 'fatal error' \nexit 1\n")
     with pytest.raises(BudgetError, match="exited with 1"):
         budget.measure("tt", tmp_path)
     assert budget.main([]) == 1
@@ -243,7 +234,7 @@ def test_crashed_run(tmp_path, monkeypatch, capsys):
 
 
 def test_run_without_a_table(tmp_path, monkeypatch):
-    fake_ngspice(tmp_path, monkeypatch, "exit 0\n")
+    ngspice.fake(tmp_path, monkeypatch, "exit 0\n")
     with pytest.raises(BudgetError, match="wrote no ops.txt"):
         budget.measure("tt", tmp_path)
 
@@ -256,7 +247,7 @@ def test_run_without_a_table(tmp_path, monkeypatch):
     ({"ids": 2.275e-4, "vds": 0.8011}, False),
 ])
 def test_servo_settled(tmp_path, monkeypatch, values, settled):
-    fake_ngspice(tmp_path, monkeypatch, f"cat > ops.txt <<'END'\n{table_with(**values)}END\n")
+    ngspice.fake(tmp_path, monkeypatch, f"cat > ops.txt <<'END'\n{table_with(**values)}END\n")
     if settled:
         assert budget.measure("tt", tmp_path)["g"] * 1e3 == pytest.approx(0.223727)
     else:

@@ -2,12 +2,12 @@
 # test_cgd.py   Cgd study of the stage devices, parsers and runs
 # ----------------------------------------------------------------------
 
-import os
 import tomllib
 from pathlib import Path
 
 import pytest
 
+from cases import ngspice
 from farpaircells import kit
 from farpaircells.blocks import design
 from farpaircells.study import cgd
@@ -346,15 +346,6 @@ def test_bench_lines_of_a_wrong_bench(tmp_path, edit, message):
 # Runs
 # ----------------------------------------------------------------------
 
-def fake_ngspice(folder, monkeypatch, script):
-    """An ngspice ahead of the real one on the PATH, running script in the run folder."""
-    tool = folder / "bin" / "ngspice"
-    tool.parent.mkdir()
-    tool.write_text("#!/bin/sh\n" + script)
-    tool.chmod(0o755)
-    monkeypatch.setenv("PATH", f"{tool.parent}{os.pathsep}{os.environ['PATH']}")
-
-
 def tables(ops=TABLE, printed=PRINTED):
     """Shell lines that write the three tables of a run."""
     slow = printed.replace("1.0000000000e+09", "1.0000000000e+08")
@@ -364,7 +355,7 @@ def tables(ops=TABLE, printed=PRINTED):
 
 
 def test_fake_run_of_good_tables(tmp_path, monkeypatch):
-    fake_ngspice(tmp_path, monkeypatch, tables())
+    ngspice.fake(tmp_path, monkeypatch, tables())
     _, _, rows = cgd.run("tt", "plain", tmp_path / "run")
     # The 100 MHz file reuses the 1 GHz currents, so it reads ten times larger.
     assert rows["XS1"]["100meg"] / rows["XS1"]["1g"] == pytest.approx(10, rel=1e-9)
@@ -389,7 +380,7 @@ def test_unknown_corner(tmp_path):
 
 
 def test_crashed_run(tmp_path, monkeypatch, capsys):
-    fake_ngspice(tmp_path, monkeypatch, "echo 'fatal error'\nexit 1\n")
+    ngspice.fake(tmp_path, monkeypatch, "echo 'fatal error'\nexit 1\n")
     with pytest.raises(CgdError, match="exited with 1"):
         cgd.run("tt", None, tmp_path / "run")
     assert cgd.main([]) == 1
@@ -397,7 +388,7 @@ def test_crashed_run(tmp_path, monkeypatch, capsys):
 
 
 def test_error_in_the_control_block(tmp_path, monkeypatch):
-    fake_ngspice(tmp_path, monkeypatch,
+    ngspice.fake(tmp_path, monkeypatch,
                  tables() + "echo 'Error: no such vector vgs1'\nexit 0\n")
     with pytest.raises(CgdError, match="no such vector"):
         cgd.run("tt", None, tmp_path / "run")
@@ -409,7 +400,7 @@ def test_stale_tables_are_not_read(tmp_path, monkeypatch):
     (run / "ops.txt").write_text(TABLE)
     (run / "ac_1g.txt").write_text(PRINTED)
     (run / "ac_100meg.txt").write_text(PRINTED.replace("1.0000000000e+09", "1.0000000000e+08"))
-    fake_ngspice(tmp_path, monkeypatch, "exit 0\n")
+    ngspice.fake(tmp_path, monkeypatch, "exit 0\n")
     with pytest.raises(CgdError, match="wrote no ops.txt"):
         cgd.run("tt", None, run)
 
@@ -425,7 +416,7 @@ def test_stale_tables_are_not_read(tmp_path, monkeypatch):
 ], ids=["garbled", "copy off", "frequency", "missing"])
 def test_bad_tables_of_a_run(tmp_path, monkeypatch, script, message):
     assert script != tables()
-    fake_ngspice(tmp_path, monkeypatch, script)
+    ngspice.fake(tmp_path, monkeypatch, script)
     with pytest.raises(CgdError, match=f"^tt: .*{message}"):
         cgd.run("tt", None, tmp_path / "run")
 

@@ -44,3 +44,12 @@ def run(tmp_path, title, cells, deck_body, libraries=(("cornerMOSlv.lib", "mos_t
         if match:
             figures[match.group(1).lower()] = float(match.group(2))
     return result, figures
+
+
+def fake(folder, monkeypatch, script):
+    """An ngspice ahead of the real one on the PATH, running script in the run folder."""
+    tool = folder / "bin" / "ngspice"
+    tool.parent.mkdir()
+    tool.write_text("#!/bin/sh\n" + script)
+    tool.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tool.parent}{os.pathsep}{os.environ['PATH']}")
