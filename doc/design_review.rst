@@ -98,7 +98,7 @@ The findings of the first review are listed below, most severe first.
        each band edge densely. tests/test_lna_sp_bench.py has a band off
        the sweep start, 1 GHz outside the band (``bw3db_ghz = 0``), a
        truncated file and the other broken inputs, each failing with
-       exit 2.
+       exit 1.
    * - R8
      - The sizing study was budgeted for 8 cores and needed a database
        server.

@@ -781,7 +781,7 @@ post script interpolates the edge in log f within that sweep.
 
 The post script prints the figures below. A design that misses a row
 still prints its figure, for example a band of 0 when 1 GHz lies outside
-it. The script exits with 2 only on broken input, such as a missing or
+it. The script exits with 1 only on broken input, such as a missing or
 short file, a NaN or an unparsed line.
 
 .. list-table::
@@ -1234,5 +1234,5 @@ a hand value or a second simulation in pytest:
 * Cgd at the operating point against -Im(Y12)/omega at tt in both forms
   (tests/test_cgd.py).
 
-The two-tone bench's fundamental gain at tt, 10.73 dB, lies within
-0.01 dB of S21 from the S-parameter bench.
+In the runs of section 7.2, the two-tone bench's fundamental gain at tt,
+10.73 dB, lies within 0.01 dB of S21 from the S-parameter bench.

@@ -2,9 +2,6 @@
 # test_cgd.py   Cgd study of the stage devices, parsers and runs
 # ----------------------------------------------------------------------
 
-import tomllib
-from pathlib import Path
-
 import pytest
 
 from cases import ngspice
@@ -12,9 +9,6 @@ from farpaircells import kit
 from farpaircells.blocks import design
 from farpaircells.study import cgd
 from farpaircells.study.cgd import CgdError
-
-ROOT = Path(__file__).resolve().parents[1]
-LIMITS = ROOT / "signoff" / "lna.limits.toml"
 
 BLOCK1, COPY1, GATE1, DRAIN1 = cgd.names("XS1")
 BLOCK2, COPY2, GATE2, DRAIN2 = cgd.names("XS2")
@@ -60,19 +54,6 @@ v(drain1) = 1.0000000000e+00,0.0000000000e+00
 i(vgate2) = 1.3457103976e-07,1.7858613979e-04
 v(drain2) = 1.0000000000e+00,0.0000000000e+00
 """
-
-NETLIST = """\
-* lna: test netlist, plain form
-.subckt pair dp dn gp gn tail vss
-XMP dp gp tail vss sg13_lv_nmos w=56u l=0.13u ng=28
-XMN dn gn tail vss sg13_lv_nmos w=56u l=0.13u ng=28
-.ends pair
-.subckt lna inp inn outp outn ibn vcn vdd vss
-XS1 o1p o1n inp inn vss vss pair
-XS2 outp outn g2p g2n vss vss pair
-.ends lna
-"""
-
 
 # ----------------------------------------------------------------------
 # Cgd at tt
@@ -254,38 +235,17 @@ def test_parse_print_fails_on_a_missing_vector():
 # Netlists
 # ----------------------------------------------------------------------
 
-@pytest.mark.parametrize("form, stage, size", [
-    ("plain", "XS1", (56.0, 0.13, 28)), ("plain", "XS2", (72.0, 0.13, 24)),
-    ("ncap", "XS1", (40.0, 0.13, 16)), ("ncap", "XS2", (72.0, 0.13, 24)),
+@pytest.mark.parametrize("form, sizes", [
+    ("plain", [("XS1", 56.0, 0.13, 28), ("XS2", 72.0, 0.13, 24)]),
+    ("ncap", [("XS1", 40.0, 0.13, 16), ("XS2", 72.0, 0.13, 24)]),
 ])
-def test_device_of_each_form(form, stage, size):
-    _, files = cgd.netlists(form)
-    item = cgd.device(files[0].read_text(), stage)
-    assert (item.width, item.length, item.fingers) == pytest.approx(size)
+def test_devices_of_each_form(form, sizes):
+    assert [tuple(item) for item in cgd.devices(form)] == sizes
 
 
-def test_device_of_the_test_netlist():
-    item = cgd.device(NETLIST, "XS2")
-    assert (item.stage, item.width, item.length, item.fingers) == ("XS2", 56.0, 0.13, 28)
-
-
-@pytest.mark.parametrize("text, message", [
-    (NETLIST.replace("XS1 o1p o1n inp inn vss vss pair", "XS1 o1p o1n inp inn tail vss pair"),
-     "source on tail"),
-    (NETLIST.replace("XS1 o1p o1n inp inn vss vss pair\n", ""), "0 XS1"),
-    (NETLIST.replace("vss pair\nXS2", "vss other\nXS2"), "not in the netlist"),
-    (NETLIST.replace("XS1 o1p o1n inp inn vss vss pair", "XS1 o1p o1n inp vss vss pair"),
-     "pins"),
-    (NETLIST.replace("XMP dp gp tail vss sg13_lv_nmos", "XMP dp gp tail vss sg13_lv_pmos"),
-     "not an sg13_lv_nmos"),
-    (NETLIST.replace("w=56u l=0.13u ng=28\nXMN", "w=5#u l=0.13u ng=28\nXMN"), "no single w"),
-    (NETLIST.replace("l=0.13u ng=28\nXMN", "l=0.13u\nXMN"), "no single ng"),
-    (NETLIST.replace(".subckt lna", ".subckt lnb"), "no lna"),
-], ids=["source", "no instance", "no subcircuit", "pins", "model", "width", "fingers", "no lna"])
-def test_device_fails_on_a_wrong_netlist(text, message):
-    assert text != NETLIST
-    with pytest.raises(CgdError, match=message):
-        cgd.device(text, "XS1")
+def test_devices_of_an_unknown_form():
+    with pytest.raises(CgdError, match="nocap"):
+        cgd.devices("nocap")
 
 
 def test_netlists_of_a_stale_title(tmp_path):
@@ -306,22 +266,27 @@ def test_netlists_of_an_unknown_form():
 # Corners
 # ----------------------------------------------------------------------
 
-def test_corners_follow_the_limits():
-    with open(LIMITS, "rb") as handle:
-        corners = tomllib.load(handle)["corner"]
-    expected = {
-        corner["name"]: cgd.Corner(f"mos_{corner['process']}", f"res_{corner.get('res', 'typ')}",
-                                   f"cap_{corner.get('cap', 'typ')}", corner["temp"],
-                                   corner["vdd"])
-        for corner in corners
-    }
-    assert cgd.CORNERS == expected
+@pytest.mark.parametrize("name, corner", [
+    ("tt", cgd.Corner("mos_tt", "res_typ", "cap_typ", 27, 1.2)),
+    ("ss_hot_rlow", cgd.Corner("mos_ss", "res_bcs", "cap_wcs", 85, 1.14)),
+    ("ff_cold_rhigh", cgd.Corner("mos_ff", "res_wcs", "cap_bcs", -40, 1.26)),
+])
+def test_corners_of_the_limits(name, corner):
+    assert len(cgd.CORNERS) == 8
+    assert cgd.CORNERS[name] == corner
+
+
+@pytest.mark.parametrize("text", ["", "[[corner]]\nname = \"tt\"\n", "[[corner\n"])
+def test_a_limits_file_without_corners_fails(tmp_path, text):
+    path = tmp_path / "lna.limits.toml"
+    path.write_text(text)
+    with pytest.raises(CgdError, match="no corner table"):
+        cgd.corners(path)
 
 
 def test_deck_holds_the_corner(tmp_path):
     _, files = cgd.netlists("plain")
-    devices = [cgd.device(files[0].read_text(), stage) for stage in cgd.STAGES]
-    text = cgd.deck("ss_hot_rlow", files, devices)
+    text = cgd.deck("ss_hot_rlow", files, cgd.devices("plain"))
     assert "cornerMOSlv.lib mos_ss\n" in text
     assert "cornerRES.lib res_bcs\n" in text
     assert "cornerCAP.lib cap_wcs\n" in text

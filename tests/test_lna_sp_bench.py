@@ -28,7 +28,7 @@ def run(folder, monkeypatch, capsys, temp="27"):
         monkeypatch.delenv("SIGNOFF_TEMP", raising=False)
     else:
         monkeypatch.setenv("SIGNOFF_TEMP", temp)
-    code = lna_sp.main()
+    code = lna_sp.main([])
     out, err = capsys.readouterr()
     return code, out, err
 
@@ -298,11 +298,11 @@ def swapped(lines):
     (write("at_1g_noise.txt", sp_bench.noise(f=2e9)), "exactly 1 GHz"),
     (write("at_1g_noise.txt", "\n"), "no point"),
 ])
-def test_broken_input_exits_2(tmp_path, monkeypatch, capsys, damage, message):
+def test_broken_input_exits_1(tmp_path, monkeypatch, capsys, damage, message):
     sp_bench.bench(tmp_path, LOW_PASS)
     damage(tmp_path)
     code, out, err = run(tmp_path, monkeypatch, capsys)
-    assert code == 2
+    assert code == 1
     assert out == ""
     assert err.startswith("lna_sp: ")
     assert len(err.splitlines()) == 1
@@ -312,10 +312,10 @@ def test_broken_input_exits_2(tmp_path, monkeypatch, capsys, damage, message):
 
 @pytest.mark.parametrize("temp, message", [(None, "SIGNOFF_TEMP is not set"),
                                            ("hot", "not a number"), ("nan", "nan")])
-def test_a_missing_or_garbled_temperature_exits_2(tmp_path, monkeypatch, capsys, temp, message):
+def test_a_missing_or_garbled_temperature_exits_1(tmp_path, monkeypatch, capsys, temp, message):
     sp_bench.bench(tmp_path, LOW_PASS)
     code, out, err = run(tmp_path, monkeypatch, capsys, temp=temp)
-    assert code == 2
+    assert code == 1
     assert out == ""
     assert message in err
 

@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from farpaircells import rf
-from farpaircells.benches.values import BenchError, number
+from farpaircells.benches.values import BenchError, number, report
 from farpaircells.rf import RFError
 
 START = 10e6                # Hz, band and mu from here
@@ -139,20 +139,18 @@ def figures(folder, temp_c):
     }
 
 
-def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+def measured(folder):
+    """figures() at the corner temperature that signoff sets."""
     if "SIGNOFF_TEMP" not in os.environ:
-        print("lna_sp: SIGNOFF_TEMP is not set", file=sys.stderr)
-        return 2
+        raise BenchError("SIGNOFF_TEMP is not set")
     try:
-        temp_c = rf.finite(os.environ["SIGNOFF_TEMP"], "SIGNOFF_TEMP")
-        values = figures(folder, temp_c)
-    except (BenchError, RFError) as error:
-        print(f"lna_sp: {error}", file=sys.stderr)
-        return 2
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+        return figures(Path(folder), rf.finite(os.environ["SIGNOFF_TEMP"], "SIGNOFF_TEMP"))
+    except RFError as error:
+        raise BenchError(str(error)) from None
+
+
+def main(argv=None):
+    return report("lna_sp", measured, argv)
 
 
 if __name__ == "__main__":

@@ -7,16 +7,20 @@ import cmath
 import math
 import re
 import sys
+import tomllib
 from collections import namedtuple
 from pathlib import Path
 
 from farpaircells import kit
+from farpaircells.kit import RuleError
 from farpaircells.blocks import design
+from farpaircells.cells.diffpair import DiffPair
 from farpaircells.study import spice
 
 ROOT = Path(__file__).resolve().parents[3]
 CELLS = ROOT / "cells"
 BENCH = ROOT / "benches" / "lna_dc.sp"
+LIMITS = ROOT / "signoff" / "lna.limits.toml"
 RUNS = ROOT / "build"
 
 STAGES = ("XS1", "XS2")
@@ -31,7 +35,6 @@ MILLER = (0.32e-15, 0.40e-15)               # F/um, min and max
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 PRINT_LINE = re.compile(rf"^(\S+) = ({NUMBER}),({NUMBER})$")
-SCALE = {"": 1.0, "u": 1e-6, "n": 1e-9}
 
 
 class CgdError(Exception):
@@ -44,17 +47,20 @@ class CgdError(Exception):
 
 Corner = namedtuple("Corner", "mos res cap temperature supply")
 
-CORNERS = {
-    #                       MOS       rppd      MIM       C     vdd
-    "tt":            Corner("mos_tt", "res_typ", "cap_typ",  27, 1.20),
-    "ss_hot":        Corner("mos_ss", "res_wcs", "cap_wcs",  85, 1.14),
-    "ff_cold":       Corner("mos_ff", "res_bcs", "cap_bcs", -40, 1.26),
-    "ss_hot_rlow":   Corner("mos_ss", "res_bcs", "cap_wcs",  85, 1.14),
-    "ff_cold_rhigh": Corner("mos_ff", "res_wcs", "cap_bcs", -40, 1.26),
-    "sf":            Corner("mos_sf", "res_typ", "cap_typ",  27, 1.20),
-    "fs":            Corner("mos_fs", "res_typ", "cap_typ",  27, 1.20),
-    "ss_cold":       Corner("mos_ss", "res_wcs", "cap_wcs", -40, 1.14),
-}
+
+def corners(path=LIMITS):
+    """The corners of the locked specification, as model library sections."""
+    try:
+        with open(path, "rb") as handle:
+            rows = tomllib.load(handle)["corner"]
+        return {row["name"]: Corner(f"mos_{row['process']}", f"res_{row.get('res', 'typ')}",
+                                    f"cap_{row.get('cap', 'typ')}", row["temp"], row["vdd"])
+                for row in rows}
+    except (OSError, tomllib.TOMLDecodeError, KeyError, TypeError) as error:
+        raise CgdError(f"{path}: no corner table ({error})") from None
+
+
+CORNERS = corners()
 
 
 # ----------------------------------------------------------------------
@@ -84,68 +90,17 @@ def netlists(form=None, cells=CELLS):
     return form, files
 
 
-def subcircuits(text):
-    """Body lines of every subcircuit, by name, with their port lists."""
-    found = {}
-    name = None
-    for line in text.splitlines():
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
-        keyword = words[0].lower()
-        if keyword == ".subckt":
-            name = words[1]
-            found[name] = (words[2:], [])
-        elif keyword == ".ends":
-            name = None
-        elif name is not None:
-            found[name][1].append(words)
-    return found
-
-
-def value(word, key):
-    match = re.fullmatch(rf"{key}=({NUMBER})([un]?)", word)
-    if not match:
-        return None
-    return float(match.group(1)) * SCALE[match.group(2)]
-
-
-def device(text, stage):
-    """Size of a stage's XMP device, checked to have its source and bulk on vss."""
-    circuits = subcircuits(text)
-    if "lna" not in circuits:
-        raise CgdError("no lna subcircuit")
-    _, body = circuits["lna"]
-    lines = [words for words in body if words[0].upper() == stage]
-    if len(lines) != 1:
-        raise CgdError(f"{len(lines)} {stage} instances in lna")
-    instance = lines[0]
-    if instance[-1] not in circuits:
-        raise CgdError(f"{stage} uses {instance[-1]}, which is not in the netlist")
-    pins, inner = circuits[instance[-1]]
-    if len(instance) - 2 != len(pins):
-        raise CgdError(f"{stage} has {len(instance) - 2} pins for {len(pins)} ports")
-    nodes = dict(zip(pins, instance[1:-1]))
-
-    lines = [words for words in inner if words[0].upper() == "XMP"]
-    if len(lines) != 1:
-        raise CgdError(f"{len(lines)} XMP devices in {instance[-1]}")
-    words = lines[0]
-    if len(words) < 6 or words[5] != MODEL:
-        raise CgdError(f"XMP of {instance[-1]} is not an {MODEL}: '{' '.join(words)}'")
-    source, bulk = (nodes.get(pin, pin) for pin in words[3:5])
-    if source != "vss" or bulk != "vss":
-        raise CgdError(f"{stage}: source on {source} and bulk on {bulk}, not on vss")
-
-    sizes = {}
-    for key in ("w", "l", "ng"):
-        values = [value(word, key) for word in words[6:] if word.startswith(f"{key}=")]
-        if len(values) != 1 or values[0] is None:
-            raise CgdError(f"XMP of {instance[-1]} has no single {key}: '{' '.join(words)}'")
-        sizes[key] = values[0]
-    if sizes["ng"] != int(sizes["ng"]) or sizes["ng"] < 1:
-        raise CgdError(f"XMP of {instance[-1]} has ng={sizes['ng']}")
-    return Device(stage, sizes["w"] * 1e6, sizes["l"] * 1e6, int(sizes["ng"]))
+def devices(form):
+    """Input device of each stage, as design.toml sizes its pair. The run
+    checks the copy's current against the block's, so a netlist that is
+    not written from these sizes fails there."""
+    try:
+        sizes = design.load()[form]
+        pairs = [DiffPair(w=sizes[key]["w"], nf=sizes[key]["nf"], rows=sizes[key]["rows"])
+                 for key in ("stage1", "stage2")]
+    except (OSError, ValueError, KeyError, RuleError) as error:
+        raise CgdError(f"design.toml: {error!r}") from None
+    return [Device(stage, pair.w, pair.l, pair.nf) for stage, pair in zip(STAGES, pairs)]
 
 
 # ----------------------------------------------------------------------
@@ -385,10 +340,9 @@ def run(corner_name, form=None, folder=None):
     if corner_name not in CORNERS:
         raise CgdError(f"no corner {corner_name}")
     form, files = netlists(form)
-    text = files[0].read_text()
-    devices = [device(text, stage) for stage in STAGES]
+    items = devices(form)
     try:
-        source = deck(corner_name, files, devices)
+        source = deck(corner_name, files, items)
     except kit.KitError as error:
         raise CgdError(str(error)) from None
 
@@ -397,16 +351,16 @@ def run(corner_name, form=None, folder=None):
     spice.run(source, folder, corner_name, CgdError, outputs)
 
     try:
-        shown = [name for item in devices for name in names(item.stage)[:2]]
+        shown = [name for item in items for name in names(item.stage)[:2]]
         ops = parse_show((folder / "ops.txt").read_text(), shown)
         vectors = ["frequency"]
-        for item in devices:
+        for item in items:
             _, _, gate, _ = names(item.stage)
             vectors += [f"i({gate})", f"v(drain{item.stage[-1]})"]
         sweeps = {tag: parse_print((folder / f"ac_{tag}.txt").read_text(), vectors)
                   for tag in FREQUENCIES}
         rows = {}
-        for item in devices:
+        for item in items:
             block, copy, gate, _ = names(item.stage)
             currents = {}
             for tag, frequency in FREQUENCIES.items():
@@ -417,7 +371,7 @@ def run(corner_name, form=None, folder=None):
             rows[item.stage] = figures(item, ops[block], ops[copy], currents)
     except CgdError as error:
         raise CgdError(f"{corner_name}: {error}") from None
-    return form, devices, rows
+    return form, items, rows
 
 
 # ----------------------------------------------------------------------
@@ -477,11 +431,11 @@ def main(argv=None):
         results = {}
         form = arguments.form
         for name in CORNERS:
-            form, devices, results[name] = run(name, form)
+            form, items, results[name] = run(name, form)
     except CgdError as error:
         print(f"cgd: {error}", file=sys.stderr)
         return 1
-    print("\n".join(report(form, devices, results)))
+    print("\n".join(report(form, items, results)))
     return 0
 
 
