@@ -22,8 +22,12 @@ class Parts:
     def __init__(self):
         self.texts = {}
 
-    def pair(self, sizes):
+    def pair(self, sizes, fingers=False):
         pair = DiffPair(w=sizes["w"], nf=sizes["nf"], rows=sizes["rows"])
+        if fingers:
+            name = f"{pair.name}_fingers"
+            self.texts.setdefault(name, finger_pair(pair, name))
+            return name
         self.texts.setdefault(pair.name, diffpair.subcircuit(pair))
         return pair.name
 
@@ -43,29 +47,68 @@ def cmim(name, top, bottom, side):
     return f"{name} {top} {bottom} cap_cmim {size}", farads
 
 
-def plain_lines(sizes, parts):
-    stage1, stage2 = sizes["stage1"], sizes["stage2"]
-    replica, coupling = sizes["replica"], sizes["coupling"]
-    couple_p, cc = cmim("XK1", "o1p", "g2p", coupling["side"])
-    couple_n, _ = cmim("XK2", "o1n", "g2n", coupling["side"])
+def finger_pair(pair, name):
+    """The pair with every finger a device of its own at pre_layout=0, as
+    the extraction writes it. The model gives each lone finger its own
+    outer fringe, so Cgd comes out higher than with ng set (design
+    review N2)."""
+    pair.check()
+    lines = [
+        f"* {name}: written by farpaircells.blocks.lna, {pair.name} finger by finger",
+        f".subckt {name} {' '.join(diffpair.PORTS)}",
+    ]
+    size = f"w={pair.finger:g}u l={pair.l:g}u ng=1 pre_layout=0"
+    for half, drain, gate in (("P", "dp", "gp"), ("N", "dn", "gn")):
+        lines += [f"XM{half}{index} {drain} {gate} tail vss {pair.model} {size}"
+                  for index in range(1, pair.nf + 1)]
+    lines += [f"XMD{index} tail vss tail vss {pair.model} {size}"
+              for index in range(1, 2 * pair.rows + 1)]
+    lines.append(f".ends {name}")
+    return "\n".join(lines) + "\n"
+
+
+def replica_lines(sizes, parts):
+    replica = sizes["replica"]
     return [
         "* gate-bias replica: an nmos cascmirror 1:2 at the pairs' length, its",
         "* output tied to its input, so that all three units are one diode on ibn",
         f"XM ibn ibn vcn vss {parts.mirror(replica['finger'], replica['l'], 2, 'sg13_lv_nmos')}",
-        "",
+    ]
+
+
+def stage1_lines(sizes, parts, fingers=False):
+    stage1 = sizes["stage1"]
+    return [
         "* stage 1, grounded sources",
-        f"XS1 o1p o1n inp inn vss vss {parts.pair(stage1)}",
+        f"XS1 o1p o1n inp inn vss vss {parts.pair(stage1, fingers)}",
         f"XL1 vdd o1p vdd o1n vss {parts.resistors(stage1['load'])}",
         f"XB1 ibn inp ibn inn vss {parts.resistors(stage1['bias'])}",
+    ]
+
+
+def stage2_lines(sizes, parts, fingers=False):
+    stage2 = sizes["stage2"]
+    return [
+        "* stage 2, grounded sources",
+        f"XB2 ibn g2p ibn g2n vss {parts.resistors(stage2['bias'])}",
+        f"XS2 outp outn g2p g2n vss vss {parts.pair(stage2, fingers)}",
+        f"XL2 vdd outp vdd outn vss {parts.resistors(stage2['load'])}",
+    ]
+
+
+def plain_lines(sizes, parts, fingers=False):
+    couple_p, cc = cmim("XK1", "o1p", "g2p", sizes["coupling"]["side"])
+    couple_n, _ = cmim("XK2", "o1n", "g2n", sizes["coupling"]["side"])
+    return [
+        *replica_lines(sizes, parts),
+        "",
+        *stage1_lines(sizes, parts, fingers),
         "",
         f"* coupling, {cc:.0f} fF each side",
         couple_p,
         couple_n,
         "",
-        "* stage 2, grounded sources",
-        f"XB2 ibn g2p ibn g2n vss {parts.resistors(stage2['bias'])}",
-        f"XS2 outp outn g2p g2n vss vss {parts.pair(stage2)}",
-        f"XL2 vdd outp vdd outn vss {parts.resistors(stage2['load'])}",
+        *stage2_lines(sizes, parts, fingers),
     ]
 
 
@@ -112,6 +155,125 @@ def subcircuit(design_data, form):
     return "\n".join(lines) + "\n"
 
 
+# ----------------------------------------------------------------------
+# Study netlists
+# ----------------------------------------------------------------------
+# Ideal capacitors stand in for the finger capacitors here, so these
+# netlists go to build/ and never to cells/.
+
+ROOT = Path(__file__).resolve().parents[3]
+STUDY_ROOT = ROOT / "build"
+
+
+def neutralization(design_data, form):
+    """Cn of each stage in fF, as design.toml gives it."""
+    try:
+        chosen = design_data[form]["neutralization"]
+        return float(chosen["cn1"]), float(chosen["cn2"])
+    except (KeyError, TypeError, ValueError) as error:
+        raise RuleError(f"design: no neutralization of the {form} form ({error!r})") from None
+
+
+def capacitor_lines(cn):
+    cn1, cn2 = cn
+    for value in cn:
+        if not value >= 0:
+            raise RuleError(f"lna: Cn of {value} fF is not a capacitance")
+    return [
+        f"* neutralization, {cn1:.3f} and {cn2:.3f} fF, drain to the opposite gate",
+        f"CN1P o1p inn {cn1:.4f}f",
+        f"CN1N o1n inp {cn1:.4f}f",
+        f"CN2P outp g2n {cn2:.4f}f",
+        f"CN2N outn g2p {cn2:.4f}f",
+    ]
+
+
+def study_subcircuit(design_data, form, cn, fingers=True):
+    """The block with explicit cross-coupled capacitors of cn = (Cn1, Cn2)
+    in fF, and with its pairs finger by finger unless fingers is False."""
+    sizes = design_data[form]
+    parts = Parts()
+    body = plain_lines(sizes, parts, fingers)
+    if form == "ncap":
+        body += ncap_lines(sizes, parts)
+    body += ["", *capacitor_lines(cn)]
+    devices = "pairs finger by finger" if fingers else "pairs as in the schematic"
+    lines = [
+        f"* {NAME}: study netlist written by farpaircells.blocks.lna, {form} form,",
+        f"* {devices}. Never a signed-off view.",
+        "",
+        *(text.rstrip("\n") + "\n" for text in parts.texts.values()),
+        f".subckt {NAME} {' '.join(PORTS)}",
+        *body,
+        f".ends {NAME}",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+STAGE_PORTS = {1: ["inp", "inn", "o1p", "o1n"], 2: ["g2p", "g2n", "outp", "outn"]}
+
+
+def stage_name(index):
+    return f"{NAME}_stage{index}"
+
+
+def stage_subcircuit(design_data, form, index, fingers=True):
+    """One stage of the block with its loads, its gate bias and the
+    replica, on the ports gate+, gate-, drain+, drain-, ibn, vcn, vdd,
+    vss. The capacitors are left to the deck."""
+    sizes = design_data[form]
+    parts = Parts()
+    body = replica_lines(sizes, parts) + [""]
+    if index == 1:
+        body += stage1_lines(sizes, parts, fingers)
+        if form == "ncap":
+            body += ncap_lines(sizes, parts)
+    elif index == 2:
+        body += stage2_lines(sizes, parts, fingers)
+    else:
+        raise RuleError(f"lna: no stage {index}")
+    name = stage_name(index)
+    lines = [
+        f"* {name}: study netlist written by farpaircells.blocks.lna, {form} form.",
+        "* Never a signed-off view.",
+        "",
+        *(text.rstrip("\n") + "\n" for text in parts.texts.values()),
+        f".subckt {name} {' '.join(STAGE_PORTS[index])} ibn vcn vdd vss",
+        *body,
+        f".ends {name}",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def study_folder(folder):
+    """folder, refused where it lies in the repository outside build/."""
+    folder = Path(folder).resolve()
+    inside = folder == ROOT or ROOT in folder.parents
+    if inside and not (folder == STUDY_ROOT or STUDY_ROOT in folder.parents):
+        raise RuleError(f"lna: study netlists go to build/, not to {folder}")
+    return folder
+
+
+def write_study(folder, cn=None, scale=1.0, form=None, fingers=True, path=design.DESIGN):
+    """folder/lna.spice with Cn at scale times cn, design.toml's by
+    default, and folder/cgm_bias.spice of the same form."""
+    folder = study_folder(folder)
+    data = design.load(path)
+    form = form or data["form"]
+    if form not in design.FORMS:
+        raise RuleError(f"lna: form '{form}' is none of {', '.join(design.FORMS)}")
+    cn = neutralization(data, form) if cn is None else tuple(float(value) for value in cn)
+    if len(cn) != 2:
+        raise RuleError(f"lna: {len(cn)} capacitances given, not one for each stage")
+    cn = tuple(value * scale for value in cn)
+    folder.mkdir(parents=True, exist_ok=True)
+    block = folder / f"{NAME}.spice"
+    block.write_text(study_subcircuit(data, form, cn, fingers))
+    bias = folder / f"{cgm_bias.NAME}.spice"
+    bias.write_text(cgm_bias.subcircuit(data, form))
+    return [block, bias]
+
+
 def write(spice_folder, path=design.DESIGN):
     """cells/lna.spice and cells/cgm_bias.spice of the selected form, and
     cells/lna_FORM.spice and cells/cgm_bias_FORM.spice of the other."""
@@ -131,11 +293,24 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="farpaircells.blocks.lna")
     parser.add_argument("--spice", default="cells")
     parser.add_argument("--design", default=str(design.DESIGN))
+    parser.add_argument("--study", metavar="FOLDER",
+                        help="write a study netlist with explicit Cn into FOLDER under build/")
+    parser.add_argument("--cn", nargs=2, type=float, metavar=("CN1", "CN2"),
+                        help="Cn of each stage in fF, design.toml's by default")
+    parser.add_argument("--scale", type=float, default=1.0, help="factor on both Cn")
+    parser.add_argument("--form", choices=design.FORMS)
+    parser.add_argument("--schematic-devices", action="store_true",
+                        help="pairs as in the schematic, not finger by finger")
     options = parser.parse_args(argv)
     try:
-        for target in write(options.spice, options.design):
+        if options.study:
+            targets = write_study(options.study, options.cn, options.scale, options.form,
+                                  not options.schematic_devices, options.design)
+        else:
+            targets = write(options.spice, options.design)
+        for target in targets:
             print(f"lna: {target}")
-    except (RuleError, KitError, KeyError) as error:
+    except (RuleError, KitError, KeyError, OSError) as error:
         print(f"lna: {error}", file=sys.stderr)
         return 1
     return 0

@@ -1,0 +1,243 @@
+# ----------------------------------------------------------------------
+# stages.py   Two-port decks of one stage of the block
+# ----------------------------------------------------------------------
+
+import math
+import re
+from collections import namedtuple
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+import skrf
+
+from farpaircells import kit, rf
+from farpaircells.kit import RuleError
+from farpaircells.blocks import design, lna
+from farpaircells.cells.diffpair import DiffPair
+from farpaircells.study import cgd, spice
+
+STAGES = (1, 2)
+SIZES = {1: "stage1", 2: "stage2"}
+MODEL = "sg13_lv_nmos"
+Z0 = 100.0                      # ohm, both ports
+START, CENTRE, STOP = 10e6, 1e9, 20e9
+GRID = "dec 50 10meg 20.5g"     # 50 points a decade, 1 GHz on a point
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+VALUE_LINE = re.compile(rf"^(\w+)\s*=\s*({NUMBER})$")
+
+
+class StageError(Exception):
+    pass
+
+
+# ----------------------------------------------------------------------
+# Netlists
+# ----------------------------------------------------------------------
+
+def pair(form, index):
+    try:
+        sizes = design.load()[form][SIZES[index]]
+        return DiffPair(w=sizes["w"], nf=sizes["nf"], rows=sizes["rows"])
+    except (OSError, ValueError, KeyError, RuleError) as error:
+        raise StageError(f"design.toml: {error!r}") from None
+
+
+def write_stage(folder, form, index):
+    """The stage's netlist, its pair finger by finger, into the run folder."""
+    try:
+        text = lna.stage_subcircuit(design.load(), form, index)
+    except (OSError, ValueError, KeyError, RuleError) as error:
+        raise StageError(f"stage {index}: {error!r}") from None
+    path = Path(folder).resolve() / "stage.spice"
+    path.write_text(text)
+    return path
+
+
+def bias_netlist(form):
+    try:
+        return cgd.netlists(form)[1][1]
+    except cgd.CgdError as error:
+        raise StageError(str(error)) from None
+
+
+def header(corner_name, includes, title):
+    corner = cgd.CORNERS[corner_name]
+    models = kit.pdk_root() / "libs.tech" / "ngspice" / "models"
+    return [
+        f"* {title}",
+        f".lib {models / 'cornerMOSlv.lib'} {corner.mos}",
+        f".lib {models / 'cornerRES.lib'} {corner.res}",
+        f".lib {models / 'cornerCAP.lib'} {corner.cap}",
+        *(f".include {path}" for path in includes),
+        f".temp {corner.temperature}",
+        f".param vdd={corner.supply}",
+    ]
+
+
+def circuit(form, index, capacitor="{cn}"):
+    """Supply, reference, stage, capacitors, the lone copy and the ports.
+
+    The copy is the stage's + device in the schematic's form, on the
+    stage's gate and drain voltages through unit followers, so it takes
+    its bias without loading the stage.
+    """
+    device = pair(form, index)
+    return [
+        "VDD   vdd 0 {vdd}",
+        "XBIAS ibn vcn vdd 0 cgm_bias",
+        f"XST   gp gn dp dn ibn vcn vdd 0 {lna.stage_name(index)}",
+        f"CNP   dp gn {capacitor}",
+        f"CNN   dn gp {capacitor}",
+        "",
+        "EGATE  cg 0 gp 0 1",
+        "EDRAIN cd 0 dp 0 1",
+        f"XCOPY  cd cg 0 0 {MODEL} w={device.w:g}u l={device.l:g}u ng={device.nf}",
+        "",
+        f"VP1   gp gn dc 0 ac 1 portnum 1 z0 {Z0:g}",
+        f"VP2   dp dn dc 0 ac 0 portnum 2 z0 {Z0:g}",
+    ]
+
+
+def finger(index, number):
+    return f"@n.xst.xs{index}.xmp{number}.n{MODEL}"
+
+
+def operating_lines(form, index, name="op.txt"):
+    """Cgd and ids of the + device, finger by finger and as the copy."""
+    device = pair(form, index)
+    lines = ["let cgd_fingers = 0", "let ids_fingers = 0"]
+    for number in range(1, device.nf + 1):
+        lines += [f"let cgd_fingers = cgd_fingers + {finger(index, number)}[cgd] "
+                  f"+ {finger(index, number)}[cgdol]",
+                  f"let ids_fingers = ids_fingers + {finger(index, number)}[ids]"]
+    copy = f"@n.xcopy.n{MODEL}"
+    lines += [
+        f"let cgd_copy = {copy}[cgd] + {copy}[cgdol]",
+        f"let ids_copy = {copy}[ids]",
+        "let vgs = v(gp)",
+        "let vds = v(dp)",
+        f"print cgd_fingers ids_fingers cgd_copy ids_copy vgs vds > {name}",
+    ]
+    return lines
+
+
+OPERATING = ("cgd_fingers", "ids_fingers", "cgd_copy", "ids_copy", "vgs", "vds")
+
+
+# ----------------------------------------------------------------------
+# Readers
+# ----------------------------------------------------------------------
+
+def values(path, names):
+    """name = value lines of `print`, every name once."""
+    path = Path(path)
+    if not path.is_file():
+        raise StageError(f"{path} is missing")
+    found = {}
+    for line in path.read_text().splitlines():
+        if not line.strip():
+            continue
+        match = VALUE_LINE.match(line.strip())
+        if not match:
+            raise StageError(f"{path.name}: unparsed line '{line.strip()}'")
+        key = match.group(1)
+        if key not in names:
+            raise StageError(f"{path.name}: unexpected value {key}")
+        if key in found:
+            raise StageError(f"{path.name}: {key} is printed twice")
+        number = float(match.group(2))
+        if not math.isfinite(number):
+            raise StageError(f"{path.name}: {key} is {number}")
+        found[key] = number
+    missing = [key for key in names if key not in found]
+    if missing:
+        raise StageError(f"{path.name}: no {', '.join(missing)}")
+    return found
+
+
+def two_port(path, points):
+    try:
+        port = rf.read_touchstone(path, points)
+    except rf.RFError as error:
+        raise StageError(str(error)) from None
+    if not math.isclose(port.z0, Z0):
+        raise StageError(f"{Path(path).name} is referred to {port.z0:g} ohm, not {Z0:g}")
+    return port
+
+
+def noise_rows(path):
+    """(f, NF dB, NFmin dB) of `wrdata ... NF NFmin Rn SOpt`."""
+    path = Path(path)
+    if not path.is_file():
+        raise StageError(f"{path} is missing")
+    rows = []
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if len(words) != 12:
+            raise StageError(f"{path.name}: unparsed line '{line.strip()}'")
+        try:
+            numbers = [rf.finite(word, path.name) for word in words]
+        except rf.RFError as error:
+            raise StageError(str(error)) from None
+        if len({numbers[0], numbers[3], numbers[6], numbers[9]}) != 1:
+            raise StageError(f"{path.name}: the vectors disagree on the frequency")
+        rows.append((numbers[0], numbers[1], numbers[4], complex(numbers[10], numbers[11])))
+    if not rows:
+        raise StageError(f"{path.name} holds no point")
+    return rows
+
+
+def index_of(f, frequency):
+    """Index of the point at exactly frequency (to 1e-6)."""
+    hits = np.flatnonzero(np.isclose(f, frequency, rtol=1e-6))
+    if hits.size != 1:
+        raise StageError(f"the sweep has {hits.size} points at {frequency:g} Hz")
+    return int(hits[0])
+
+
+def inside(port):
+    """Points from 10 MHz to 20 GHz; the sweep must span them."""
+    if port.f[0] > START * (1 + 1e-6) or port.f[-1] < STOP * 0.99:
+        raise StageError(f"the sweep spans {port.f[0]:g} to {port.f[-1]:g} Hz")
+    return (port.f >= START * (1 - 1e-6)) & (port.f <= STOP * (1 + 1e-9))
+
+
+def network(port):
+    """The two-port as a scikit-rf Network."""
+    return skrf.Network(frequency=skrf.Frequency.from_f(port.f, unit="hz"),
+                        s=port.s, z0=port.z0)
+
+
+def band_figures(port):
+    """Least mu and K over 10 MHz to 20 GHz, with their frequencies."""
+    band = inside(port)
+    f, s = port.f[band], port.s[band]
+    mu_min, mu_at = rf.least(f, rf.mu(s))
+    k_min, k_at = rf.least(f, np.minimum(rf.rollett(s), 1e9))
+    return mu_min, mu_at, k_min, k_at
+
+
+# ----------------------------------------------------------------------
+# Runs
+# ----------------------------------------------------------------------
+
+def run_all(jobs, work):
+    """work is a list of (function, arguments); results in order. Each
+    run has its own folder and one ngspice thread, so jobs is the count
+    of runs at once."""
+    if jobs < 1:
+        raise StageError(f"{jobs} jobs")
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        futures = [pool.submit(function, *arguments) for function, arguments in work]
+        return [future.result() for future in futures]
+
+
+def run_deck(text, folder, label, outputs):
+    return spice.run(text, folder, label, StageError, outputs)
+
+
+Point = namedtuple("Point", "f s nf nfmin sopt")
