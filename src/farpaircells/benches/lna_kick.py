@@ -60,6 +60,8 @@ def inductance(path):
         match = VALUE_LINE.match(line.strip())
         if not match:
             raise BenchError(f"{path.name}: unparsed line '{line.strip()}'")
+        if match.group(1) in found:
+            raise BenchError(f"{path.name}: {match.group(1)} is printed twice")
         found[match.group(1)] = number(match.group(2), path.name)
     if set(found) != {"ltin", "ltout"} or not math.isclose(found["ltin"], found["ltout"]):
         raise BenchError(f"{path.name}: the two centre taps are {found}")
@@ -81,7 +83,7 @@ def ring(t, v):
     if not (early.any() and late.any() and final.any()):
         raise BenchError("a window holds no point")
     peak = float(np.max(abs(v[early] - level)))
-    if peak == 0:
+    if peak == 0 or np.ptp(v[early]) == 0:
         raise BenchError("the kick does not reach the pins")
     settled = float(np.mean(v[final]))
     away = np.flatnonzero((t > KICK) & (abs(v - settled) > SETTLED * peak))
