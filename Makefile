@@ -4,6 +4,8 @@
 
 VENV    := build/venv
 PYTHON  := $(VENV)/bin/python
+# python3 may be another version than the 3.11 that the project pins
+BASE    ?= $(shell command -v python3.11 || command -v python3)
 # The sources are read from src/ so that a patched copy of the tree runs
 # its own code and not the one the venv was installed from.
 RUN     := PYTHONPATH=src $(PYTHON)
@@ -18,7 +20,10 @@ all: signoff
 # ----------------------------------------------------------------------
 
 $(VENV)/installed: pyproject.toml
-	python3 -m venv --system-site-packages $(VENV)
+	@$(BASE) -c 'import sys; sys.exit(sys.version_info[:2] != (3, 11))' || { \
+	    echo "make: $(BASE) is Python $$($(BASE) -c 'import platform; print(platform.python_version())'), and the project needs 3.11"; \
+	    exit 1; }
+	$(BASE) -m venv --system-site-packages $(VENV)
 	$(VENV)/bin/pip install --quiet --disable-pip-version-check -e '.[test]'
 	touch $@
 

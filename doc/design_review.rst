@@ -14,7 +14,10 @@ capacitor screen, and section 6 what the mirror's and the resistor
 array's build found. The fourth review followed those landings, and its
 findings P3, P4, R18 to R22 and K1 are in section 7. Section 8 holds
 what the build of the core block's schematics found, and section 9 what
-its S-parameter bench found. Each row names the
+its S-parameter bench found. The review of the schematic landings, with
+its findings R23, R24 and L1 to L5, is in section 10, and section 11
+holds what the neutralization and bias sweeps and the port benches found.
+Each row names the
 test or run that covers it, or says that the part is not built yet. Every
 part that is not built yet has a row in signoff/pending.
 
@@ -145,7 +148,13 @@ is built.
        with inductive and capacitive common-mode source and load
        terminations, and a transient with a small common-mode kick at the
        worst of them.
-     - Not built yet (pending row ``review:common_mode``).
+     - The ports bench gives the least common-mode mu with the
+       differential mode terminated (row CM_MU), and the kick bench a
+       10 mV kick through centre taps of 0.5 to 20 nH (row CM_KICK). Both
+       hold on the schematic and on the study netlist with Cn at +20 % at
+       every corner (lna datasheet, section 8.2, and Neutralization of the
+       core block, section 6). On the extracted LNA not built yet (pending
+       row ``review:common_mode``).
    * - C2
      - The finger capacitor has no process corner, so every corner and
        mismatch sample sees the same Cn, and B5 is judged at one value
@@ -153,7 +162,10 @@ is built.
      - A stated Cn tolerance covering metal thickness, spacing and the
        extraction error, and B5 and B6 at both ends of it at every corner,
        in the sizing constraints and again on the extracted LNA.
-     - Not built yet (pending row ``review:neutcap_spread``).
+     - The tolerance is +-20 %. B3, B5 and B6 hold at 0.8 and 1.2 times
+       the chosen Cn at every corner on the study netlist (Neutralization of
+       the core block, section 4). On the extracted LNA not built yet (pending row
+       ``review:neutcap_spread``).
    * - C3
      - ss at -40 C and 1.14 V has the highest thresholds and the lowest
        supply, but no corner covers it, the headroom report covers only the
@@ -175,8 +187,10 @@ is built.
        with 50 ohm per side to ground through such blocks.
      - The lna datasheet, section 2, gives each pin's bias at tt and over
        the corners and states the blocks. The dc bench runs through them.
-       The symbol and the S-parameter bench through blocks are not built
-       yet (pending rows ``view:symbol`` and ``review:dc_blocks``).
+       The ports bench runs through them (rows DCB_S21, DCB_NF and
+       DCB_MU), and the lna datasheet, section 8.3, shows stage 1
+       switched off without them. The symbol is not built yet (pending
+       row ``view:symbol``).
 
 3 Review of the changed plan
 ============================
@@ -223,8 +237,8 @@ C1 to C4 of this review are the cases of section 2.
        CM_VMIN_* in the locked signoff/primitives.limits.toml bound the least output
        voltage within 1 % at every corner (0.28 to 0.40 V measured, see
        M4 in section 6). Both stages of the block have grounded sources
-       and HEAD holds at every corner. The common-mode bench is not built
-       yet (pending row ``review:common_mode``).
+       and HEAD holds at every corner. The ports and kick benches judge
+       the common mode (rows CM_MU and CM_KICK, section 11).
    * - R12
      - On the first numbers the -3 dB edge falls near 1.6 to 1.7 GHz and
        B2 is short at ff_cold_rhigh, so a least-current study may find no
@@ -244,8 +258,10 @@ C1 to C4 of this review are the cases of section 2.
        down until the doubled-capacitor fault no longer fails B5.
      - high
      - The neutralization sweep sets Cn/Cgd and the study keeps the ratio.
-     - Not built yet (pending rows ``study:neutralization`` and
-       ``fault:neutcap_doubled``).
+     - The neutralization sweep set Cn/Cgd at 0.80 in design.toml, and at
+       twice that Cn B5 fails on the block at every corner (-1.862 at
+       ss_hot_rlow, Neutralization of the core block, section 5). The fault is not
+       built yet (pending row ``fault:neutcap_doubled``).
    * - R14
      - Every ring instance carries its generator's vss label, so a ring
        whose strap to the block's ground is cut still read vss.
@@ -397,8 +413,9 @@ note on the capacitor screen.
        the same form.
      - ``test_known_capacitors_read_back`` in
        tests/test_neutcap_bench.py (3.0 fF of own coupling read back),
-       and the netlist sums of the datasheet, section 3.7. The sweep is
-       not built yet (pending row ``study:neutralization``).
+       and the netlist sums of the datasheet, section 3.7. The
+       neutralization sweep writes the pairs finger by finger and takes
+       Cgd in that form (Neutralization of the core block, section 1).
 
 6 Cascode mirror and resistor array
 ===================================
@@ -560,8 +577,10 @@ locked signoff/primitives.limits.toml.
        so the bench, not the block, set mu at the low end of B5.
      - medium
      - The DC-blocked bench uses 10 nF blocks and states their value.
-     - The dc bench runs through 10 nF blocks to 50 ohm per side. The
-       S-parameter bench through them is not built yet (pending row
+     - The dc and ports benches run through 10 nF blocks to 50 ohm per
+       side, and the least differential mu through them reads within
+       0.002 of the floating ports' at 10 MHz (lna datasheet, section
+       8.2). On the extracted LNA not built yet (pending row
        ``review:dc_blocks``).
    * - K1
      - The kit's rppd mismatch model draws its deviations with a mean of
@@ -681,3 +700,138 @@ lna datasheet, section 7, at commit f2e9642.
      - The ``plain`` form stays selected. The sizing study judges the
        ``ncap`` form with the same bench.
      - The ``ncap`` table in the lna datasheet, section 7.4.
+
+10 Review of the schematic landings
+===================================
+
+This review read the schematic landings, ran .ci/run on a clean clone
+with an empty HOME on two cores, and simulated the ``plain`` form with a
+bench of its own, which agreed with the project's S21 and band at all
+eight corners within 0.01 dB and 0.01 GHz. A second reviewer read the
+plan of the core block's layout with hand calculations.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 32 8 26 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R23
+     - cells/lna.spice holds no Cn, so its B2 to B6 items judge a block
+       without the capacitors that the layout will carry. At a higher
+       stage-1 gain, Cn at Cgd cost 0.26 dB and 0.19 GHz.
+     - high
+     - Every study figure is taken with Cn in the netlist, the datasheet
+       says that its schematic tables hold no Cn and gives the figures
+       with Cn, and the extracted band over the study band feeds the
+       sizing study as a margin.
+     - ``python -m farpaircells.blocks.lna --study`` writes the block
+       with Cn and its pairs finger by finger into build/, and
+       tests/test_neutralization.py holds its capacitors. With the chosen
+       Cn the ``plain`` form loses 0.16 to 0.25 dB of S21 and 0.61 to
+       0.86 GHz of band (Neutralization of the core block, section 4). The lna
+       datasheet, sections 1.1 and 8.2, says that the schematic holds no
+       Cn. The band ratio of the first extraction is not built yet
+       (pending row ``review:band_ratio``).
+   * - R24
+     - With /usr/local/bin:/usr/bin:/bin as PATH, python3 is 3.13 and
+       ``make test`` stops, because the project pins 3.11.
+     - medium
+     - The Makefile builds the venv with python3.11 where one is found
+       and stops with a message naming both versions where the Python
+       is another, and .ci/run installs Python 3.11 where none is.
+     - .ci/run on a clean clone with that PATH, given in the README,
+       section 4.
+   * - L1
+     - With Cn at Cgd and the extraction's added load on the stage-1
+       drains, the band falls near 1.52 to 1.58 GHz at the higher
+       stage-1 gain, and buying 2 GHz back costs about 2.2 dB of S21.
+     - high
+     - The load study is repeated with Cn and an extraction allowance
+       on the stage-1 node, as the first recorded attempt on B2.
+     - Not built yet (pending rows ``study:sizing`` and
+       ``review:recorded_attempts``).
+   * - L2
+     - A band ratio against the schematic, which holds no Cn, counts
+       Cn's cost twice.
+     - medium
+     - The ratio is taken against the study netlist with Cn at its
+       extracted value.
+     - Not built yet (pending row ``review:band_ratio``).
+   * - L3
+     - Cn at +20 % costs band too, and only B5 and B6 were held at the
+       tolerance ends.
+     - medium
+     - B3 is held at both ends as well.
+     - B3, B5 and B6 at 0.8 and 1.2 Cn on the study netlist at every
+       corner, in Neutralization of the core block, section 4 (3.01 GHz at
+       worst, at ss_cold with Cn at +20 %). On the extracted block not
+       built yet (pending row ``review:neutcap_spread``).
+   * - L4
+     - Track widths, contact rows and via arrays were not sized from the
+       branch currents, and a single cut on a 2 mA branch runs at 3.4 to
+       5 times its limit.
+     - high
+     - The study writes each branch's largest current into design.toml,
+       the generator sizes the wiring from it, and a test compares those
+       currents with the dc bench.
+     - Not built yet (pending row ``review:branch_currents``).
+   * - L5
+     - A 4 mA stage-2 return on 2 um of Metal2 drops about 10.6 mV,
+       which comes off the pair's Vgs against the replica.
+     - medium
+     - The replica's source is tied to each pair's common source by a
+       track that carries no current, and the return is sized for under
+       1 mV.
+     - Not built yet (pending row ``review:replica_sense``).
+
+11 Neutralization, bias and port benches
+========================================
+
+The neutralization and gate-bias sweeps and the ports and kick benches
+found the cases below. The figures come from the runs named in
+Neutralization of the core block and in the lna datasheet, section 8.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 32 8 26 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - S8
+     - A stage on its own between 100 ohm ports is unconditionally stable
+       only between about 0.92 and 1.07 Cgd, a window narrower than the
+       +-20 % tolerance of Cn. The rule of the plan, the largest Gmax
+       whose +20 % point keeps mu above 1, chooses 0.80 Cgd, where the
+       lone stage's least mu is 0.711 (stage 1) and 0.603 (stage 2).
+     - medium
+     - No change. The rule is kept, and the block is judged on its own
+       terminations by B5, DCB_MU and CM_MU, which hold at 0.8, 1.0 and
+       1.2 times the chosen Cn at every corner on the study netlist.
+     - Neutralization of the core block, sections 2.4 and 4, and
+       ``test_the_stage_without_cn_is_not_unconditionally_stable`` in
+       tests/test_neutralization.py.
+   * - S9
+     - On the study netlist, whose pairs are written finger by finger,
+       the kick bench's transient took 0.1 ps steps at ss_cold with the
+       trapezoidal rule (3 min for each tap), and with either method
+       stopped with a time step too small on the rppd models' flow nodes
+       at other corners.
+     - medium
+     - The kick bench sets abstol to 100 pA, against the default 1 pA.
+     - The kick bench on the study netlists at every corner, in
+       Neutralization of the core block, section 6.
+   * - S10
+     - The kick post script divided by the first window's swing, so a
+       waveform that stepped at the kick and stayed flat crashed it.
+     - low
+     - Such a run fails as broken input.
+     - ``test_a_step_without_swing_in_the_first_window_exits_1`` in
+       tests/test_lna_kick_bench.py.
+

@@ -28,7 +28,10 @@ section 3 for a 1.14 V supply.
 
 The neutralization capacitors are coupling capacitance of the layout and
 have no element in the schematic, so the schematic runs un-neutralized
-until the layout exists.
+until the layout exists, and every table of this datasheet is taken
+without Cn. Neutralization of the core block gives the chosen Cn of each
+stage and the figures of the block with it, from study netlists that hold
+the capacitors as ideal elements.
 
 1.2 Forms
 ---------
@@ -1236,3 +1239,234 @@ a hand value or a second simulation in pytest:
 
 In the runs of section 7.2, the two-tone bench's fundamental gain at tt,
 10.73 dB, lies within 0.01 dB of S21 from the S-parameter bench.
+
+8 Ports through DC blocks and the common mode
+=============================================
+
+8.1 Benches
+-----------
+
+The ports bench (benches/lna_ports.sp with the post script
+farpaircells.benches.lna_ports) connects every signal pin through a
+10 nF block to a 50 ohm port to ground, as a balun with a grounded centre
+tap would load the block. A four-port S-parameter run over the grid of
+section 7.1, and again at exactly 1 GHz, gives the single-ended S-matrix.
+The post script turns it into mixed-mode S with the differential block
+referred to 100 ohm and the common-mode block to 25 ohm. mu of each
+block is taken with the other mode terminated by the ports. ngspice
+counts the port resistors noiseless in a ``.noise`` run, so the output
+noise at 1 GHz is the block's own, and the noise figure at 290 K is that
+noise over the share that the two input port resistors would give at
+290 K through their transfers (S31 - S41)/2 and (S32 - S42)/2. Each block
+has 1 Tohm across it, and the last runs short those to show the block
+with no blocks at all.
+
+The kick bench (benches/lna_kick.sp with farpaircells.benches.lna_kick)
+returns the two pins of each side through their 10 nF blocks and 50 ohm
+to a centre tap, and both taps to ground through an inductance of 0.5, 1,
+2, 5, 10 or 20 nH. A 10 mV, 100 ps pulse at 1 ns in the input tap's
+return kicks the common mode. The post script measures the mean of each
+pin pair: its peak-to-peak swing in the 10 ns after the kick and in the
+last 10 ns of the 41 ns run, and the time after the kick until it stays
+within 1 % of its first swing of its settled level. At the default abstol
+of 1 pA the flow nodes of the rppd models stopped some runs with a time
+step too small, so the bench sets abstol to 100 pA.
+
+The project rows on these benches are given below. DCB_S21, DCB_NF and
+DCB_MU hold B2, B4 and B5 through the blocks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 26 12 48
+
+   * - row
+     - figure
+     - limit
+     - meaning
+   * - DCB_S21
+     - ports.s21_1g_db
+     - 14 dB min
+     - differential S21 at 1 GHz through the blocks
+   * - DCB_NF
+     - ports.nf_1g_db
+     - 6 dB max
+     - noise figure at 1 GHz at 290 K through the blocks
+   * - DCB_MU
+     - ports.mu_min
+     - 1 min
+     - least differential mu from 10 MHz to 20 GHz, common mode in 25 ohm
+   * - CM_MU
+     - ports.cm_mu_min
+     - 1 min
+     - least common-mode mu from 10 MHz to 20 GHz, differential mode in
+       100 ohm
+   * - CM_KICK
+     - kick.kick_ratio
+     - 0.1 max
+     - swing of the last 10 ns over that of the first 10 ns, the greatest
+       over the six taps and both pin pairs
+
+8.2 Figures of the plain form
+-----------------------------
+
+The figures below come from ``signoff sim signoff/lna.toml ports kick
+--schematic`` at commit 3e6b905, on the schematic, which holds no Cn.
+Neutralization of the core block, sections 4 and 6, gives them on the study
+netlist with Cn. DCB_S21 and DCB_NF miss at the same corners as B2 and
+B4, and the other rows hold at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - S21 at 1 GHz (dB)
+     - NF at 1 GHz (dB)
+     - differential mu
+     - common-mode mu
+     - common-mode gain (dB)
+     - kick swing ratio
+     - ring-down (ns)
+   * - tt
+     - 10.734
+     - 5.017
+     - 2.218
+     - 2.219
+     - 10.73
+     - 0.00055
+     - 1.48
+   * - ss_hot
+     - 9.522
+     - 6.048
+     - 2.061
+     - 2.060
+     - 9.52
+     - 0.00060
+     - 1.43
+   * - ff_cold
+     - 11.821
+     - 3.882
+     - 2.402
+     - 2.404
+     - 11.82
+     - 0.00044
+     - 3.01
+   * - ss_hot_rlow
+     - 9.998
+     - 5.657
+     - 2.410
+     - 2.410
+     - 10.00
+     - 0.00052
+     - 1.55
+   * - ff_cold_rhigh
+     - 11.218
+     - 4.249
+     - 2.054
+     - 2.055
+     - 11.22
+     - 0.00056
+     - 1.52
+   * - sf
+     - 10.822
+     - 5.001
+     - 2.211
+     - 2.212
+     - 10.82
+     - 0.00055
+     - 1.48
+   * - fs
+     - 10.717
+     - 5.013
+     - 2.218
+     - 2.219
+     - 10.71
+     - 0.00055
+     - 1.49
+   * - ss_cold
+     - 10.670
+     - 4.394
+     - 2.046
+     - 2.045
+     - 10.67
+     - 0.00062
+     - 1.48
+
+Through the blocks S21 and NF at 1 GHz equal those of the floating ports
+of section 7.3 to the printed digits at every corner. The noise figure
+is worked out in another way here, from a ``.noise`` run and the
+four-port transfers, so the agreement (5.0169 dB at tt in both) also
+checks the sp bench's noise figure. The least differential mu reads
+0.002 lower at 10 MHz, where the blocks' 1.6 ohm counts. With grounded
+sources the common-mode gain equals the differential gain to 0.003 dB,
+and the common-mode two-port is as stable as the differential one.
+
+8.3 Without DC blocks
+---------------------
+
+With the four blocks shorted, the 50 ohm to ground pulls each input from
+its bias of about 0.6 V to 4 to 5 mV through the 5 kohm bias resistors,
+so stage 1 is switched off and its drains sit at vdd. The outputs fall
+from about 0.9 V to 0.26 to 0.33 V, the supply current rises to 10.9 to
+14.0 mA, and S21 at 1 GHz falls to -42.5 to -64.4 dB. The table below
+gives these figures from the same runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - v(inp) (mV)
+     - v(o1p) (V)
+     - v(outp) (V)
+     - supply current (mA)
+     - S21 at 1 GHz (dB)
+   * - tt
+     - 4.4
+     - 1.20
+     - 0.295
+     - 12.36
+     - -43.8
+   * - ss_hot
+     - 4.1
+     - 1.14
+     - 0.261
+     - 10.90
+     - -44.7
+   * - ff_cold
+     - 4.8
+     - 1.26
+     - 0.335
+     - 14.00
+     - -43.3
+   * - ss_hot_rlow
+     - 5.3
+     - 1.14
+     - 0.299
+     - 12.64
+     - -43.4
+   * - ff_cold_rhigh
+     - 3.8
+     - 1.26
+     - 0.292
+     - 12.11
+     - -44.8
+   * - sf
+     - 4.6
+     - 1.20
+     - 0.297
+     - 12.34
+     - -45.7
+   * - fs
+     - 4.2
+     - 1.20
+     - 0.294
+     - 12.37
+     - -42.5
+   * - ss_cold
+     - 3.9
+     - 1.14
+     - 0.268
+     - 10.92
+     - -64.4
+
+Every signal pin therefore needs an external DC block, as section 2
+states.

@@ -75,3 +75,11 @@ def test_a_point_off_1_ghz_fails(tmp_path):
     (tmp_path / "p.s2p").write_text("# Hz S RI R 100\n2e9 0 0 0 0 0 0 0 0\n")
     with pytest.raises(StageError, match="exactly 1 GHz"):
         bias.read_point(tmp_path, "p", 56.0, 27)
+
+
+def test_a_crashed_run_fails_the_study(tmp_path, monkeypatch, capsys):
+    from cases import ngspice
+    ngspice.fake(tmp_path, monkeypatch, "echo 'fatal error'\nexit 1\n")
+    monkeypatch.setattr(bias, "RUNS", tmp_path / "runs")
+    assert bias.main(["--jobs", "1"]) == 1
+    assert "bias: ngspice at" in capsys.readouterr().err

@@ -334,3 +334,31 @@ def test_nfmin_against_a_noise_run_from_the_optimum_source(stage_tt, tmp_path):
     assert result.returncode == 0, result.stdout + result.stderr
     factor = values["inoise_spectrum"] ** 2 / (4 * BOLTZMANN * (27 + rf.KELVIN) * impedance.real)
     assert rf.nf_290(10 * math.log10(factor), 27) == pytest.approx(rf.nf_290(nfmin, 27), abs=0.02)
+
+
+# ----------------------------------------------------------------------
+# Failed runs
+# ----------------------------------------------------------------------
+
+def test_a_crashed_run_fails_the_study(tmp_path, monkeypatch, capsys):
+    from cases import ngspice
+    ngspice.fake(tmp_path, monkeypatch, "echo 'fatal error'\nexit 1\n")
+    with pytest.raises(StageError, match="exited with 1"):
+        neutralization.study(FORM, 1, tmp_path / "runs", ["tt"])
+    monkeypatch.setattr(neutralization, "RUNS", tmp_path / "runs")
+    assert neutralization.main(["--jobs", "1"]) == 1
+    assert "neutralization: ngspice at" in capsys.readouterr().err
+
+
+def test_a_run_that_writes_no_sweep_fails_the_study(tmp_path, monkeypatch):
+    """The operating point is written, the sweep files are not."""
+    from cases import ngspice
+    values = "".join(f"echo '{name} = 1e-14' >> op.txt\n" for name in stages.OPERATING)
+    ngspice.fake(tmp_path, monkeypatch, values + "exit 0\n")
+    with pytest.raises(StageError, match="wrote no cn_"):
+        neutralization.study(FORM, 1, tmp_path / "runs", ["tt"])
+
+
+def test_no_jobs_fail():
+    with pytest.raises(StageError, match="0 jobs"):
+        stages.run_all(0, [])

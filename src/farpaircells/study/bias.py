@@ -96,14 +96,14 @@ def best(points, key, sense):
 # Study
 # ----------------------------------------------------------------------
 
-def study(form, jobs, runs=RUNS, corners=None):
+def study(form, jobs, runs=None, corners=None):
     corners = corners or list(cgd.CORNERS)
     data = design.load()
     try:
         chosen = lna.neutralization(data, form)
     except RuleError as error:
         raise StageError(str(error)) from None
-    runs = Path(runs) / form
+    runs = Path(runs or RUNS) / form
     work, places = [], []
     for index in stages.STAGES:
         for corner in corners:
@@ -207,7 +207,11 @@ def main(argv=None):
         return 1
     print("\n".join(report(form, results)))
     if arguments.plot:
-        plot(form, results, arguments.plot)
+        try:
+            plot(form, results, arguments.plot)
+        except ImportError as error:
+            print(f"bias: no plot, {error}; install the study extra", file=sys.stderr)
+            return 1
     return 0
 
 

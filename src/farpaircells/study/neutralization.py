@@ -138,9 +138,9 @@ def doubled(table, ratio):
 # Study
 # ----------------------------------------------------------------------
 
-def study(form, jobs, runs=RUNS, corners=None):
+def study(form, jobs, runs=None, corners=None):
     corners = corners or list(cgd.CORNERS)
-    runs = Path(runs) / form
+    runs = Path(runs or RUNS) / form
     results = {}
     for index in stages.STAGES:
         folder = runs / f"stage{index}" / "op"
@@ -285,7 +285,11 @@ def main(argv=None):
         return 1
     print("\n".join(report(form, results)))
     if arguments.plot:
-        plot(form, results, arguments.plot)
+        try:
+            plot(form, results, arguments.plot)
+        except ImportError as error:
+            print(f"neutralization: no plot, {error}; install the study extra", file=sys.stderr)
+            return 1
     return 0
 
 

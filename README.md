@@ -13,9 +13,11 @@ capacitor, the low-voltage cascode mirror (nmos and pmos) and the rppd
 resistor array. The LNA and its bias reference exist as schematics
 written from src/farpaircells/design.toml, in two forms. Their dc,
 start-up, S-parameter and two-tone benches run on the schematic at every
-corner (doc/lna.rst). Their layouts and the studies are not built yet;
-signoff/pending lists every row, cell, fault, study and view that is
-still open.
+corner (doc/lna.rst), as do the ports bench through DC blocks and the
+common-mode kick bench. The neutralization and gate-bias sweeps of each
+stage are built (doc/neutralization.rst, doc/bias.rst). The layouts, the
+sizing study and the other studies are not built yet; signoff/pending
+lists every row, cell, fault, study and view that is still open.
 
 ## 1 Use
 
@@ -28,6 +30,22 @@ virtual environment in build/venv on first use.
 `make` signs off the form of the core block that design.toml selects. The
 other form is run on the same benches with, for example,
 `signoff sim signoff/lna.toml dc su sp iip3 --schematic -D form=_ncap`.
+
+The studies run outside CI, each ngspice run in its own folder under
+build/ with one thread, `--jobs` runs at once:
+
+    python -m farpaircells.study.neutralization --jobs 8 --plot doc/figures/neutralization.png
+    python -m farpaircells.study.bias --jobs 8 --plot doc/figures/bias.png
+    python -m farpaircells.blocks.lna --study build/study/cn_1p2 --scale 1.2
+    signoff sim signoff/lna.toml sp ports kick --schematic -D cells=build/study/cn_1p2
+
+The third line writes a study netlist, the block with its neutralization
+capacitors as ideal elements at 1.2 times design.toml's value and its
+pairs finger by finger, which the fourth runs on the benches. A study
+netlist goes to build/ only and is never a signed-off view. The plots in
+doc/figures/ are written by the first two lines and committed with them.
+Run the modules with `PYTHONPATH=src build/venv/bin/python`, after
+`pip install -e '.[study]'` into the venv for the plots.
 
 ## 2 Required tools
 
@@ -60,14 +78,14 @@ The repository is laid out as follows.
 | src/farpaircells/blocks/   | the schematics of lna and cgm_bias             |
 | src/farpaircells/design.toml | sizes of both blocks, and the form selected  |
 | src/farpaircells/rf.py     | mu, K, Gmax, the -3 dB band and NF at 290 K    |
-| src/farpaircells/study/    | the hand budget of the core block, Cgd of its stage devices |
+| src/farpaircells/study/    | the hand budget of the core block, Cgd of its stage devices, the neutralization and gate-bias sweeps |
 | src/farpaircells/checks/   | the guard-ring check                           |
-| src/farpaircells/benches/  | the pair's coupling balance bench, the writers of the capacitor, mirror and resistor decks, the post scripts of the lna dc, start-up, S-parameter and two-tone benches |
+| src/farpaircells/benches/  | the pair's coupling balance bench, the writers of the capacitor, mirror and resistor decks, the post scripts of the lna dc, start-up, S-parameter, two-tone, ports and kick benches |
 | cells/                     | subcircuits written by the generators; lna and cgm_bias in the selected form, lna_FORM and cgm_bias_FORM in the other |
 | benches/                   | ngspice decks that signoff runs; neutcap.sp, cascmirror.sp and rppdarray.sp are written by `make benches` |
 | signoff/                   | sign-off configurations, locked limits, pending |
 | tests/                     | pytest, own inputs and their builders in tests/cases/, planted faults in tests/faults/ |
-| doc/                       | primitives datasheet, lna datasheet and the design review |
+| doc/                       | primitives datasheet, lna datasheet, neutralization and bias reports, the design review; doc/figures/ holds the study plots |
 
 ## 4 Build times
 
