@@ -328,7 +328,7 @@ del NODES["v(xlna.o1p)"]
     (write("noise_1g.txt", ports_bench.noise().replace("2.50000000e-08", "nan")), "is nan"),
     (write("nb_nodes.txt", ports_bench.printed(NODES)), "nb_nodes.txt: no v\\(xlna.o1p\\)"),
     (write("nb_nodes.txt", ports_bench.printed(ports_bench.NODES) + "v(inp) = 0.5\n"),
-     "unparsed line 'v\\(inp\\) = 0.5'"),
+     "v\\(inp\\) is printed twice"),
     (write("nb_nodes.txt", ports_bench.printed(ports_bench.NODES) + "v(outn) = 0.5\n"),
      "unparsed line"),
     (write("nb_nodes.txt", "v(inp) = 4.4e-03 V\nv(xlna.o1p) = 1.2\nv(outp) = 0.3\n"),

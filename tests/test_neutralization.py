@@ -117,9 +117,9 @@ def test_y12_of_a_series_capacitor_by_hand():
 @pytest.mark.parametrize("text, message", [
     ("cgd_fingers = 1e-14\n", "no ids_fingers"),
     ("cgd_fingers = 1e-14\ncgd_fingers = 1e-14\n", "printed twice"),
-    ("cgd_fingers = abc\n", "unparsed"),
-    ("cgd_fingers = nan\n", "unparsed"),
-    ("gm = 1e-3\n", "unexpected"),
+    ("cgd_fingers = abc\n", "not a number"),
+    ("cgd_fingers = nan\n", "is nan"),
+    ("gm = 1e-3\n", "unparsed"),
 ])
 def test_broken_operating_points_fail(tmp_path, text, message):
     path = tmp_path / "op.txt"

@@ -3,13 +3,12 @@
 # ----------------------------------------------------------------------
 
 import math
-import re
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from farpaircells.benches.values import BenchError, number, report
+from farpaircells.benches.values import BenchError, number, printed, report
 
 INDUCTANCES = (0.5e-9, 1e-9, 2e-9, 5e-9, 10e-9, 20e-9)    # H, as the deck sweeps them
 KICK = 1e-9                 # s, start of the pulse
@@ -19,7 +18,7 @@ FINAL = 40e-9               # s, the settled level is the mean from here on
 SETTLED = 0.01              # of the first window's peak
 SIDES = ("out", "in")       # column pairs of kick_N.txt: cm_out, cm_in
 
-VALUE_LINE = re.compile(r"^@(\w+)\[inductance\]\s*=\s*(\S+)$")
+TAPS = ("@ltin[inductance]", "@ltout[inductance]")
 
 
 def waveforms(path):
@@ -50,22 +49,10 @@ def waveforms(path):
 
 def inductance(path):
     """The inductance of both centre taps in one run, which must agree."""
-    path = Path(path)
-    if not path.is_file():
-        raise BenchError(f"{path.name} is missing")
-    found = {}
-    for line in path.read_text().splitlines():
-        if not line.strip():
-            continue
-        match = VALUE_LINE.match(line.strip())
-        if not match:
-            raise BenchError(f"{path.name}: unparsed line '{line.strip()}'")
-        if match.group(1) in found:
-            raise BenchError(f"{path.name}: {match.group(1)} is printed twice")
-        found[match.group(1)] = number(match.group(2), path.name)
-    if set(found) != {"ltin", "ltout"} or not math.isclose(found["ltin"], found["ltout"]):
-        raise BenchError(f"{path.name}: the two centre taps are {found}")
-    return found["ltin"]
+    found = printed(path, TAPS)
+    if not math.isclose(*found.values()):
+        raise BenchError(f"{Path(path).name}: the two centre taps are {found}")
+    return found[TAPS[0]]
 
 
 def ring(t, v):

@@ -3,15 +3,13 @@
 # ----------------------------------------------------------------------
 
 import math
-import os
-import re
 import sys
 from pathlib import Path
 
 import numpy as np
 
 from farpaircells import rf
-from farpaircells.benches.values import BenchError, number, report
+from farpaircells.benches.values import BenchError, number, printed, report
 from farpaircells.rf import RFError
 
 Z0 = 50.0                   # ohm, each single-ended port
@@ -25,9 +23,6 @@ MODES = np.array([[1, -1, 0, 0],
                   [0, 0, 1, -1],
                   [1, 1, 0, 0],
                   [0, 0, 1, 1]]) / math.sqrt(2)
-
-VALUE_LINE = re.compile(r"^(\S+)\s*=\s*(\S+)$")
-
 
 # ----------------------------------------------------------------------
 # Readers
@@ -71,24 +66,6 @@ def spectrum(path):
     if density < 0:
         raise BenchError(f"{path.name}: negative noise density {density:g}")
     return frequency, density
-
-
-def printed(path, names):
-    """name = value lines of `print`, every name once."""
-    path = Path(path)
-    if not path.is_file():
-        raise BenchError(f"{path.name} is missing")
-    found = {}
-    for line in path.read_text().splitlines():
-        if not line.strip():
-            continue
-        match = VALUE_LINE.match(line.strip())
-        if not match or match.group(1) not in names or match.group(1) in found:
-            raise BenchError(f"{path.name}: unparsed line '{line.strip()}'")
-        found[match.group(1)] = number(match.group(2), path.name)
-    if set(found) != set(names):
-        raise BenchError(f"{path.name}: no {', '.join(sorted(set(names) - set(found)))}")
-    return found
 
 
 # ----------------------------------------------------------------------

@@ -23,7 +23,7 @@ SPAN = 1e-5                 # relative slack on a dense sweep's ends
 
 
 def noise(path, what):
-    """NF and NFmin in dB, by frequency, from `wrdata ... NF NFmin Rn SOpt`."""
+    """(f, NF dB, NFmin dB, SOpt) by frequency, from `wrdata ... NF NFmin Rn SOpt`."""
     if not path.is_file():
         raise BenchError(f"{path} is missing")
     rows = []
@@ -36,7 +36,7 @@ def noise(path, what):
         values = [number(word, what) for word in words]
         if len({values[0], values[3], values[6], values[9]}) != 1:
             raise BenchError(f"{what}: the vectors disagree on the frequency at {values[0]:g}")
-        rows.append((values[0], values[1], values[4]))
+        rows.append((values[0], values[1], values[4], complex(values[10], values[11])))
     if not rows:
         raise BenchError(f"{what} holds no point")
     return rows

@@ -4,7 +4,9 @@
 
 import math
 import os
+import re
 import sys
+from pathlib import Path
 
 
 class BenchError(Exception):
@@ -19,6 +21,29 @@ def number(word, what):
     if not math.isfinite(value):
         raise BenchError(f"{what} is {word}")
     return value
+
+
+VALUE_LINE = re.compile(r"^(\S+)\s*=\s*(\S+)$")
+
+
+def printed(path, names):
+    """name = value lines of `print`, every name once."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path.name} is missing")
+    found = {}
+    for line in path.read_text().splitlines():
+        if not line.strip():
+            continue
+        match = VALUE_LINE.match(line.strip())
+        if not match or match.group(1) not in names:
+            raise BenchError(f"{path.name}: unparsed line '{line.strip()}'")
+        if match.group(1) in found:
+            raise BenchError(f"{path.name}: {match.group(1)} is printed twice")
+        found[match.group(1)] = number(match.group(2), path.name)
+    if set(found) != set(names):
+        raise BenchError(f"{path.name}: no {', '.join(sorted(set(names) - set(found)))}")
+    return found
 
 
 def report(tag, figures, argv=None):

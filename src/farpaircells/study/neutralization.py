@@ -2,7 +2,6 @@
 # neutralization.py   Cn sweep of each stage against K, mu and Gmax
 # ----------------------------------------------------------------------
 
-import argparse
 import math
 import sys
 from collections import namedtuple
@@ -11,7 +10,6 @@ from pathlib import Path
 import numpy as np
 
 from farpaircells import rf
-from farpaircells.blocks import design
 from farpaircells.study import cgd
 from farpaircells.study.stages import StageError
 from farpaircells.study import stages
@@ -272,25 +270,8 @@ def plot(form, results, path):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m farpaircells.study.neutralization")
-    parser.add_argument("--form", choices=design.FORMS)
-    parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at once")
-    parser.add_argument("--plot", metavar="PNG")
-    arguments = parser.parse_args(sys.argv[1:] if argv is None else argv)
-    try:
-        form = arguments.form or design.load()["form"]
-        results = study(form, arguments.jobs)
-    except (StageError, cgd.CgdError, rf.RFError, OSError) as error:
-        print(f"neutralization: {error}", file=sys.stderr)
-        return 1
-    print("\n".join(report(form, results)))
-    if arguments.plot:
-        try:
-            plot(form, results, arguments.plot)
-        except ImportError as error:
-            print(f"neutralization: no plot, {error}; install the study extra", file=sys.stderr)
-            return 1
-    return 0
+    return stages.command("python -m farpaircells.study.neutralization", "neutralization",
+                          study, report, plot, argv)
 
 
 if __name__ == "__main__":

@@ -2,9 +2,9 @@
 # stages.py   Two-port decks of one stage of the block
 # ----------------------------------------------------------------------
 
+import argparse
 import math
-import re
-from collections import namedtuple
+import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -13,6 +13,8 @@ import skrf
 
 from farpaircells import kit, rf
 from farpaircells.kit import RuleError
+from farpaircells.benches import lna_sp
+from farpaircells.benches.values import BenchError, printed
 from farpaircells.blocks import design, lna
 from farpaircells.cells.diffpair import DiffPair
 from farpaircells.study import cgd, spice
@@ -23,10 +25,6 @@ MODEL = "sg13_lv_nmos"
 Z0 = 100.0                      # ohm, both ports
 START, CENTRE, STOP = 10e6, 1e9, 20e9
 GRID = "dec 50 10meg 20.5g"     # 50 points a decade, 1 GHz on a point
-
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-VALUE_LINE = re.compile(rf"^(\w+)\s*=\s*({NUMBER})$")
-
 
 class StageError(Exception):
     pass
@@ -132,29 +130,10 @@ OPERATING = ("cgd_fingers", "ids_fingers", "cgd_copy", "ids_copy", "vgs", "vds")
 
 def values(path, names):
     """name = value lines of `print`, every name once."""
-    path = Path(path)
-    if not path.is_file():
-        raise StageError(f"{path} is missing")
-    found = {}
-    for line in path.read_text().splitlines():
-        if not line.strip():
-            continue
-        match = VALUE_LINE.match(line.strip())
-        if not match:
-            raise StageError(f"{path.name}: unparsed line '{line.strip()}'")
-        key = match.group(1)
-        if key not in names:
-            raise StageError(f"{path.name}: unexpected value {key}")
-        if key in found:
-            raise StageError(f"{path.name}: {key} is printed twice")
-        number = float(match.group(2))
-        if not math.isfinite(number):
-            raise StageError(f"{path.name}: {key} is {number}")
-        found[key] = number
-    missing = [key for key in names if key not in found]
-    if missing:
-        raise StageError(f"{path.name}: no {', '.join(missing)}")
-    return found
+    try:
+        return printed(path, names)
+    except BenchError as error:
+        raise StageError(str(error)) from None
 
 
 def two_port(path, points):
@@ -168,27 +147,11 @@ def two_port(path, points):
 
 
 def noise_rows(path):
-    """(f, NF dB, NFmin dB) of `wrdata ... NF NFmin Rn SOpt`."""
-    path = Path(path)
-    if not path.is_file():
-        raise StageError(f"{path} is missing")
-    rows = []
-    for line in path.read_text().splitlines():
-        words = line.split()
-        if not words:
-            continue
-        if len(words) != 12:
-            raise StageError(f"{path.name}: unparsed line '{line.strip()}'")
-        try:
-            numbers = [rf.finite(word, path.name) for word in words]
-        except rf.RFError as error:
-            raise StageError(str(error)) from None
-        if len({numbers[0], numbers[3], numbers[6], numbers[9]}) != 1:
-            raise StageError(f"{path.name}: the vectors disagree on the frequency")
-        rows.append((numbers[0], numbers[1], numbers[4], complex(numbers[10], numbers[11])))
-    if not rows:
-        raise StageError(f"{path.name} holds no point")
-    return rows
+    """(f, NF dB, NFmin dB, SOpt) of `wrdata ... NF NFmin Rn SOpt`."""
+    try:
+        return lna_sp.noise(Path(path), Path(path).name)
+    except BenchError as error:
+        raise StageError(str(error)) from None
 
 
 def index_of(f, frequency):
@@ -240,4 +203,32 @@ def run_deck(text, folder, label, outputs):
     return spice.run(text, folder, label, StageError, outputs)
 
 
-Point = namedtuple("Point", "f s nf nfmin sopt")
+
+# ----------------------------------------------------------------------
+# Command line
+# ----------------------------------------------------------------------
+
+def command(prog, tag, study, report, plot, argv=None):
+    """The command line of a stage study: study(form, jobs) gives the
+    results, report(form, results) their lines, plot(form, results, path)
+    the figure."""
+    parser = argparse.ArgumentParser(prog=prog)
+    parser.add_argument("--form", choices=design.FORMS)
+    parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at once")
+    parser.add_argument("--plot", metavar="PNG")
+    arguments = parser.parse_args(sys.argv[1:] if argv is None else argv)
+    try:
+        form = arguments.form or design.load()["form"]
+        results = study(form, arguments.jobs)
+    except (StageError, cgd.CgdError, rf.RFError, OSError) as error:
+        print(f"{tag}: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(report(form, results)))
+    if arguments.plot:
+        try:
+            plot(form, results, arguments.plot)
+        except ImportError as error:
+            print(f"{tag}: no plot, {error}; install the study extra", file=sys.stderr)
+            return 1
+    return 0
+
