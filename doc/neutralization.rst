@@ -516,5 +516,7 @@ of its settled level, at the worst of the six centre taps and both pairs.
 
 At twice the chosen Cn the common-mode mu still reads 1.727 at worst
 (ss_hot) and the kick settles within 3.5 ns, so the common mode does not
-fail where the differential mode does. The late swing of about 6e-4 of
+fail where the differential mode does. With no tail there is no
+capacitive source node to give a negative common-mode input resistance,
+and the grounded-source topology of both stages stands. The late swing of about 6e-4 of
 the first one is the slow recovery of the 10 nF blocks, not ringing.
