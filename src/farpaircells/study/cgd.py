@@ -138,7 +138,6 @@ def bench_lines(bench=BENCH):
 
 def deck(corner_name, files, devices, bench=BENCH):
     corner = CORNERS[corner_name]
-    models = kit.pdk_root() / "libs.tech" / "ngspice" / "models"
     lna, bias = files
 
     copies = []
@@ -169,14 +168,7 @@ def deck(corner_name, files, devices, bench=BENCH):
                    f"print frequency {' '.join(prints)} > ac_{tag}.txt"]
 
     lines = [
-        f"* cgd of the stage devices at {corner_name}",
-        f".lib {models / 'cornerMOSlv.lib'} {corner.mos}",
-        f".lib {models / 'cornerRES.lib'} {corner.res}",
-        f".lib {models / 'cornerCAP.lib'} {corner.cap}",
-        f".include {lna}",
-        f".include {bias}",
-        f".temp {corner.temperature}",
-        f".param vdd={corner.supply}",
+        *spice.header(corner, [lna, bias], f"cgd of the stage devices at {corner_name}"),
         "",
         "* block as in the dc bench",
         *bench_lines(bench),

@@ -78,8 +78,6 @@ def point_figures(port, noise, temp_c):
     mu_min, mu_at, k_min, k_at = stages.band_figures(port)
     centre = stages.index_of(port.f, stages.CENTRE)
     network = stages.network(port)
-    k_min, k_at = rf.least(network.f[stages.inside(port)],
-                           np.minimum(network.stability[stages.inside(port)], 1e9))
     rows = [row for row in noise if math.isclose(row[0], stages.CENTRE, rel_tol=1e-6)]
     if len(rows) != 1:
         raise StageError(f"the noise data has {len(rows)} points at 1 GHz")

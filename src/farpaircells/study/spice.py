@@ -51,3 +51,18 @@ def run(text, folder, label, error, outputs=()):
         if not (folder / name).is_file():
             raise error(f"ngspice at {label} wrote no {name}")
     return log
+
+
+def header(corner, includes, title):
+    """Title, the kit's model sections of a corner, the includes, the
+    temperature and vdd; corner is a cgd.Corner."""
+    models = kit.pdk_root() / "libs.tech" / "ngspice" / "models"
+    return [
+        f"* {title}",
+        f".lib {models / 'cornerMOSlv.lib'} {corner.mos}",
+        f".lib {models / 'cornerRES.lib'} {corner.res}",
+        f".lib {models / 'cornerCAP.lib'} {corner.cap}",
+        *(f".include {path}" for path in includes),
+        f".temp {corner.temperature}",
+        f".param vdd={corner.supply}",
+    ]

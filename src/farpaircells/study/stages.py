@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 import skrf
 
-from farpaircells import kit, rf
+from farpaircells import rf
 from farpaircells.kit import RuleError
 from farpaircells.benches import lna_sp
 from farpaircells.benches.values import BenchError, printed
@@ -25,6 +25,7 @@ MODEL = "sg13_lv_nmos"
 Z0 = 100.0                      # ohm, both ports
 START, CENTRE, STOP = 10e6, 1e9, 20e9
 GRID = "dec 50 10meg 20.5g"     # 50 points a decade, 1 GHz on a point
+
 
 class StageError(Exception):
     pass
@@ -61,17 +62,7 @@ def bias_netlist(form):
 
 
 def header(corner_name, includes, title):
-    corner = cgd.CORNERS[corner_name]
-    models = kit.pdk_root() / "libs.tech" / "ngspice" / "models"
-    return [
-        f"* {title}",
-        f".lib {models / 'cornerMOSlv.lib'} {corner.mos}",
-        f".lib {models / 'cornerRES.lib'} {corner.res}",
-        f".lib {models / 'cornerCAP.lib'} {corner.cap}",
-        *(f".include {path}" for path in includes),
-        f".temp {corner.temperature}",
-        f".param vdd={corner.supply}",
-    ]
+    return spice.header(cgd.CORNERS[corner_name], includes, title)
 
 
 def circuit(form, index, capacitor="{cn}"):
@@ -176,11 +167,12 @@ def network(port):
 
 
 def band_figures(port):
-    """Least mu and K over 10 MHz to 20 GHz, with their frequencies."""
+    """Least mu and K over 10 MHz to 20 GHz, with their frequencies; K
+    from scikit-rf."""
     band = inside(port)
     f, s = port.f[band], port.s[band]
     mu_min, mu_at = rf.least(f, rf.mu(s))
-    k_min, k_at = rf.least(f, np.minimum(rf.rollett(s), 1e9))
+    k_min, k_at = rf.least(f, np.minimum(network(port).stability[band], 1e9))
     return mu_min, mu_at, k_min, k_at
 
 
@@ -201,7 +193,6 @@ def run_all(jobs, work):
 
 def run_deck(text, folder, label, outputs):
     return spice.run(text, folder, label, StageError, outputs)
-
 
 
 # ----------------------------------------------------------------------
