@@ -733,8 +733,10 @@ plan of the core block's layout with hand calculations.
        tests/test_neutralization.py holds its capacitors. With the chosen
        Cn the ``plain`` form loses 0.16 to 0.25 dB of S21 and 0.61 to
        0.86 GHz of band (Neutralization of the core block, section 4). The lna
-       datasheet, sections 1.1 and 8.2, says that the schematic holds no
-       Cn. The band ratio of the first extraction is not built yet
+       datasheet, sections 1.1, 7.2 and 8.2, says that the schematic holds
+       no Cn, and its section 7.8 sets the schematic figures beside those
+       with Cn at every corner; each pending row of a schematic item says
+       so too. The band ratio of the first extraction is not built yet
        (pending row ``review:band_ratio``).
    * - R24
      - With /usr/local/bin:/usr/bin:/bin as PATH, python3 is 3.13 and
@@ -743,8 +745,9 @@ plan of the core block's layout with hand calculations.
      - The Makefile builds the venv with python3.11 where one is found
        and stops with a message naming both versions where the Python
        is another, and .ci/run installs Python 3.11 where none is.
-     - .ci/run on a clean clone with that PATH, given in the README,
-       section 4.
+     - .ci/run puts /usr/local/bin, /usr/bin and /bin first on its PATH
+       before it builds the venv, and ran green on a clean clone with
+       that PATH (README, sections 2 and 4).
    * - L1
      - With Cn at Cgd and the extraction's added load on the stage-1
        drains, the band falls near 1.52 to 1.58 GHz at the higher

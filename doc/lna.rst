@@ -839,6 +839,12 @@ figures of both forms below come from ``signoff sim signoff/lna.toml sp
 iip3 --schematic`` at commit f2e9642, with ``-D form=_ncap`` for the
 ``ncap`` form. S11 is the largest over 0.3 to 2 GHz.
 
+cells/lna.spice holds no neutralization capacitor, because Cn is the
+coupling capacitance of the layout's fingers, so the schematic tables of
+sections 7.3 to 7.5 judge a block without Cn (design review R23). Section
+7.8 gives the plain form's figures with Cn at the chosen ratio beside
+them.
+
 7.3 Plain form
 --------------
 
@@ -1239,6 +1245,113 @@ a hand value or a second simulation in pytest:
 
 In the runs of section 7.2, the two-tone bench's fundamental gain at tt,
 10.73 dB, lies within 0.01 dB of S21 from the S-parameter bench.
+
+7.8 Plain form with Cn
+----------------------
+
+The table below sets the plain form's schematic figures of section 7.3
+beside those of the study netlist with both stages' Cn at the chosen
+ratio, 0.80 of Cgd (21.18 and 26.93 fF), and the pairs drawn finger by
+finger, from ``signoff sim signoff/lna.toml sp --schematic -D
+cells=build/study/cn_1p0`` at commit 3e6b905 (Neutralization of the core
+block, sections 1 and 4). Each cell reads schematic / with Cn.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - S21 at 1 GHz (dB)
+     - band (GHz)
+     - NF at 1 GHz (dB)
+     - least mu
+     - S12 at 2 GHz (dB)
+   * - tt
+     - 10.73 / 10.53
+     - 4.18 / 3.44
+     - 5.02 / 5.04
+     - 2.22 / 1.84
+     - -56.6 / -82.1
+   * - ss_hot
+     - 9.52 / 9.27
+     - 4.00 / 3.18
+     - 6.05 / 6.08
+     - 2.06 / 1.73
+     - -56.1 / -82.7
+   * - ff_cold
+     - 11.82 / 11.66
+     - 4.31 / 3.70
+     - 3.88 / 3.90
+     - 2.40 / 1.96
+     - -57.2 / -81.7
+   * - ss_hot_rlow
+     - 10.00 / 9.81
+     - 4.61 / 3.75
+     - 5.66 / 5.68
+     - 2.41 / 1.92
+     - -57.8 / -84.0
+   * - ff_cold_rhigh
+     - 11.22 / 11.00
+     - 3.74 / 3.13
+     - 4.25 / 4.27
+     - 2.06 / 1.76
+     - -55.5 / -80.4
+   * - sf
+     - 10.82 / 10.61
+     - 4.18 / 3.43
+     - 5.00 / 5.03
+     - 2.21 / 1.83
+     - -56.8 / -82.7
+   * - fs
+     - 10.72 / 10.52
+     - 4.15 / 3.44
+     - 5.01 / 5.04
+     - 2.22 / 1.84
+     - -56.5 / -81.6
+   * - ss_cold
+     - 10.67 / 10.44
+     - 3.76 / 3.07
+     - 4.39 / 4.42
+     - 2.05 / 1.73
+     - -55.7 / -81.5
+
+With Cn the block keeps B3, B5 and B6 at every corner and loses 0.16 to
+0.25 dB of S21 and 0.61 to 0.86 GHz of band; B2 misses by 0.25 dB more
+and B4 moves by no more than 0.03 dB. S12 falls by 25 to 27 dB, which is
+the neutralization's purpose. The sizing study takes every figure on
+such a netlist (design review R23).
+
+7.9 The resistor model's warning
+--------------------------------
+
+Some runs print ``OSDI(debug) ...nr1: WARNING: V(i1,c) voltage is
+greater than specified by vmax``, and the same for ``i2``. In the
+``signoff run signoff/lna.toml`` of commit 700ca24, 6 of its 96 bench
+runs print it: the sp bench at tt and in mismatch samples 4 and 17, the
+ports and start-up benches at tt and the two-tone bench at
+ff_cold_rhigh. The instances are the rppd units of the gate-bias arrays
+``XB1`` and ``XB2`` in every one of those runs, of the loads ``XL1`` and
+``XL2`` in some, and of ``cgm_bias``'s ``XRS`` and ``XR3`` in some; the
+1b landing named the loads only.
+
+The kit's rppd model card, subcircuit ``rppd`` of the kit's ngspice
+resistor models, sets no ``vmax``, so the r3_cmc default of 9.9e9 V
+applies (r3_cmc Verilog-A source, parameter list), and the model warns
+when the voltage from a resistor end to its control node passes it. No
+converged bias comes near that: the nodes of the block lie between 0 and
+1.2 V. In every run that warns, each group of warnings comes before
+ngspice's ``Starting dynamic gmin stepping`` note of the same analysis,
+so they are raised by trial voltages of the first Newton iterations from
+all nodes at zero, which fail and are thrown away, and never after an
+operating point is found. A second run of the sp bench's tt deck with
+``.option noopiter``, which skips those iterations, printed no warning
+and the same operating point to seven digits (0.5963 V on ``ibn``,
+0.8189 V on stage 1's drains). With ``vmax`` set to 0.5 V on a lone
+r3_cmc resistor with 1.2 V across it the warning prints, and with 1.5 V
+it does not, so the check reads the voltage as described.
+
+The kit states no voltage range for rppd in its model card beyond this
+default, and no figure of the block rests on a solution at which the
+warning fires. No pending row follows from it.
 
 8 Ports through DC blocks and the common mode
 =============================================

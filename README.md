@@ -62,6 +62,15 @@ The tools below must be on the PATH, with the ihp-sg13g2 kit under
 | OpenVAF    | reloaded | Verilog-A hand-over view (not built yet)   |
 | Python     | 3.11    | generators, checks and tests                |
 
+The generators, checks and tests run in build/venv, which `make` builds
+on first use from python3.11, found on the PATH, or from python3 where no
+python3.11 is found; the Makefile stops with a message naming both
+versions if that one is not 3.11. .ci/run puts /usr/local/bin, /usr/bin
+and /bin first on the PATH, as a new user's shell has them, so the venv
+is built from the system's python3.11 where there is one, and installs
+python3.11 and python3.11-venv through apt where there is none (design
+review R24).
+
 `signoff` is the project's sign-off. Its last line is the verdict, and only
 a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every
 failing item stands in signoff/pending.
