@@ -99,21 +99,22 @@ The repository is laid out as follows.
 ## 4 Build times
 
 The budget for `.ci/run` is 60 minutes on 2 cores, installs included. The
-times below were taken on 2026-12-22 from a clean clone of commit 4489cd3
-with an empty HOME and PATH set to /usr/local/bin:/usr/bin:/bin, where
-python3 is 3.13 and the venv is built with python3.11 (design review
-R24). The 2-core column is `.ci/run` pinned to two cores of the
-development machine with `taskset -c 0,1`; the 8-core column is each step
-run alone on the whole machine in the same clone.
+2-core column was taken on 2026-12-22 from a clean clone of commit
+2c02ae1, with an empty HOME and PATH set to /usr/local/bin:/usr/bin:/bin,
+where python3 is 3.13 and the venv is built with python3.11 (design
+review R24), as `.ci/run` pinned to two cores of the development machine
+with `taskset -c 0,1`. The 8-core column is each step run alone on the
+whole machine, in a clean clone of commit 4489cd3, whose steps were the
+same.
 
 | step                                  | 2 cores | 8 cores |
 |---------------------------------------|---------|---------|
-| install and `make test`               | 49 s    | 49 s    |
+| install and `make test`               | 60 s    | 49 s    |
 | `make gds`                            |         | 0.6 s   |
 | `signoff run signoff/primitives.toml` |         | 38 s    |
 | `signoff run signoff/lna.toml`        |         | 29 s    |
-| `make` (the three steps above)        | 218 s   |         |
-| whole `.ci/run`                       | 267 s   |         |
+| `make` (the three steps above)        | 226 s   |         |
+| whole `.ci/run`                       | 286 s   |         |
 
 The studies run outside CI. On 8 cores the neutralization sweep takes
 60 s and the bias sweep 9 s, and the sp, ports and kick benches on one
