@@ -174,29 +174,36 @@ def neutralization(design_data, form):
         raise RuleError(f"design: no neutralization of the {form} form ({error!r})") from None
 
 
-def capacitor_lines(cn):
+def capacitor_lines(cn, scale=None):
+    """The cross-coupled capacitors; scale names a deck parameter that
+    multiplies both, so that one deck can step the Cn tolerance."""
     cn1, cn2 = cn
     for value in cn:
         if not value >= 0:
             raise RuleError(f"lna: Cn of {value} fF is not a capacitance")
+
+    def value(farads):
+        return f"{farads:.4f}f" if scale is None else f"{{{farads:.4f}e-15*{scale}}}"
+
     return [
         f"* neutralization, {cn1:.3f} and {cn2:.3f} fF, drain to the opposite gate",
-        f"CN1P o1p inn {cn1:.4f}f",
-        f"CN1N o1n inp {cn1:.4f}f",
-        f"CN2P outp g2n {cn2:.4f}f",
-        f"CN2N outn g2p {cn2:.4f}f",
+        f"CN1P o1p inn {value(cn1)}",
+        f"CN1N o1n inp {value(cn1)}",
+        f"CN2P outp g2n {value(cn2)}",
+        f"CN2N outn g2p {value(cn2)}",
     ]
 
 
-def study_subcircuit(design_data, form, cn, fingers=True):
+def study_subcircuit(design_data, form, cn, fingers=True, scale=None, extra=()):
     """The block with explicit cross-coupled capacitors of cn = (Cn1, Cn2)
-    in fF, and with its pairs finger by finger unless fingers is False."""
+    in fF, and with its pairs finger by finger unless fingers is False.
+    scale goes to capacitor_lines, and extra lines end the body."""
     sizes = design_data[form]
     parts = Parts()
     body = plain_lines(sizes, parts, fingers)
     if form == "ncap":
         body += ncap_lines(sizes, parts)
-    body += ["", *capacitor_lines(cn)]
+    body += ["", *capacitor_lines(cn, scale), *extra]
     devices = "pairs finger by finger" if fingers else "pairs as in the schematic"
     lines = [
         f"* {NAME}: study netlist written by farpaircells.blocks.lna, {form} form,",
