@@ -67,31 +67,82 @@ def finger_pair(pair, name):
     return "\n".join(lines) + "\n"
 
 
+REPLICA_UNITS = 3          # the 1:2 replica's input and output units
+
+
+def replica_node(sizes):
+    """The replica's diode node: ibn itself, or the foot of the shift
+    resistor where stage 2 is degenerated."""
+    return "ibr" if "degeneration" in sizes else "ibn"
+
+
+def shift(sizes):
+    """Resistor from ibn down to the replica, in ohm. The feed through it
+    drops what a stage-2 side's current drops on its degeneration, so
+    that both carry one density: Rs W2 over the replica's width."""
+    replica = CascMirror(finger=sizes["replica"]["finger"], l=sizes["replica"]["l"], ratio=2)
+    width = REPLICA_UNITS * replica.unit_w
+    return sizes["degeneration"]["rs"] * sizes["stage2"]["w"] / width
+
+
 def replica_lines(sizes, parts):
     replica = sizes["replica"]
-    return [
+    node = replica_node(sizes)
+    lines = [
         "* gate-bias replica: an nmos cascmirror 1:2 at the pairs' length, its",
-        "* output tied to its input, so that all three units are one diode on ibn",
-        f"XM ibn ibn vcn vss {parts.mirror(replica['finger'], replica['l'], 2, 'sg13_lv_nmos')}",
+        f"* output tied to its input, so that all three units are one diode on {node}",
+        f"XM {node} {node} vcn vss {parts.mirror(replica['finger'], replica['l'], 2, 'sg13_lv_nmos')}",
     ]
+    if node != "ibn":
+        lines += [
+            "* stage 2's gates sit on ibn, one degeneration drop over the replica;",
+            "* both resistors of the pair in parallel",
+            f"XRSH ibn ibr ibn ibr vss {parts.resistors(2 * shift(sizes))}",
+        ]
+    return lines
 
 
 def stage1_lines(sizes, parts, fingers=False):
     stage1 = sizes["stage1"]
+    node = replica_node(sizes)
     return [
         "* stage 1, grounded sources",
         f"XS1 o1p o1n inp inn vss vss {parts.pair(stage1, fingers)}",
         f"XL1 vdd o1p vdd o1n vss {parts.resistors(stage1['load'])}",
-        f"XB1 ibn inp ibn inn vss {parts.resistors(stage1['bias'])}",
+        f"XB1 {node} inp {node} inn vss {parts.resistors(stage1['bias'])}",
     ]
 
 
 def stage2_lines(sizes, parts, fingers=False):
     stage2 = sizes["stage2"]
+    if "degeneration" in sizes:
+        return degenerated_lines(sizes, parts, fingers)
     return [
         "* stage 2, grounded sources",
         f"XB2 ibn g2p ibn g2n vss {parts.resistors(stage2['bias'])}",
         f"XS2 outp outn g2p g2n vss vss {parts.pair(stage2, fingers)}",
+        f"XL2 vdd outp vdd outn vss {parts.resistors(stage2['load'])}",
+    ]
+
+
+def degenerated_pair(stage2):
+    """Each side of a degenerated stage 2: one diffpair with both halves
+    in parallel, so half the side's width and fingers, in two rows."""
+    return {"w": stage2["w"] / 2, "nf": stage2["nf"] // 2, "rows": 2}
+
+
+def degenerated_lines(sizes, parts, fingers=False):
+    stage2, degeneration = sizes["stage2"], sizes["degeneration"]
+    side = parts.pair(degenerated_pair(stage2), fingers)
+    joined, farads = cmim("XCD", "s2p", "s2n", degeneration["side"])
+    return [
+        "* stage 2, sources apart on rppd to vss, joined by a cap_cmim",
+        f"XB2 ibn g2p ibn g2n vss {parts.resistors(stage2['bias'])}",
+        f"XS2P outp outp g2p g2p s2p vss {side}",
+        f"XS2N outn outn g2n g2n s2n vss {side}",
+        f"XR2 s2p vss s2n vss vss {parts.resistors(degeneration['rs'])}",
+        f"* {farads:.0f} fF between the sources",
+        joined,
         f"XL2 vdd outp vdd outn vss {parts.resistors(stage2['load'])}",
     ]
 

@@ -107,6 +107,14 @@ SPACE = {
         Variable("side", 12, 40, 0.5),
     ),
 }
+# The third lever: the plain form with stage 2's sources apart on rppd
+# and joined by a cap_cmim
+SPACE["cdeg"] = SPACE["plain"] + (
+    Variable("rs2", 30, 200, 5),            # each source to vss
+    Variable("dside", 10, 40, 0.5),         # cap_cmim between the sources
+)
+FORM_OF = {"plain": "plain", "ncap": "ncap", "cdeg": "plain"}
+DEGENERATION = {"rs": 60.0, "side": 20.0}   # a point to start from where design.toml has none
 INTEGERS = ("nf1", "nf2", "feed")
 
 
@@ -114,24 +122,28 @@ def finger(sizes):
     return sizes["w"] / sizes["nf"]
 
 
-def point_of(data, form):
+def point_of(data, variant):
     """The study's variables of design.toml's sizes."""
-    sizes = data[form]
-    return {"nf1": sizes["stage1"]["nf"], "nf2": sizes["stage2"]["nf"],
-            "load1": sizes["stage1"]["load"], "load2": sizes["stage2"]["load"],
-            "feed": sizes["reference"]["feed"], "rs": sizes["reference"]["rs"],
-            "side": sizes["coupling"]["side"]}
+    sizes = data[FORM_OF[variant]]
+    point = {"nf1": sizes["stage1"]["nf"], "nf2": sizes["stage2"]["nf"],
+             "load1": sizes["stage1"]["load"], "load2": sizes["stage2"]["load"],
+             "feed": sizes["reference"]["feed"], "rs": sizes["reference"]["rs"],
+             "side": sizes["coupling"]["side"]}
+    if variant == "cdeg":
+        degeneration = sizes.get("degeneration", DEGENERATION)
+        point.update({"rs2": degeneration["rs"], "dside": degeneration["side"]})
+    return point
 
 
-def apply(data, form, point):
-    """design.toml's data with the point's sizes in the form, each
-    checked by the generator that will draw it. Finger widths and rows
-    stay as design.toml has them."""
-    missing = {variable.name for variable in SPACE[form]} - set(point)
+def apply(data, variant, point):
+    """design.toml's data with the point's sizes in the variant's form,
+    each checked by the generator that will draw it. Finger widths and
+    rows stay as design.toml has them."""
+    missing = {variable.name for variable in SPACE[variant]} - set(point)
     if missing:
         raise SizingError(f"the point lacks {', '.join(sorted(missing))}")
     result = copy.deepcopy(data)
-    sizes = result[form]
+    sizes = result[FORM_OF[variant]]
     for stage, count in (("stage1", "nf1"), ("stage2", "nf2")):
         width = finger(sizes[stage]) * int(point[count])
         sizes[stage]["w"] = round(width, 3)
@@ -141,6 +153,9 @@ def apply(data, form, point):
     sizes["reference"]["feed"] = int(point["feed"])
     sizes["reference"]["rs"] = float(point["rs"])
     sizes["coupling"]["side"] = float(point["side"])
+    sizes.pop("degeneration", None)
+    if variant == "cdeg":
+        sizes["degeneration"] = {"rs": float(point["rs2"]), "side": float(point["dside"])}
     try:
         for stage in ("stage1", "stage2"):
             DiffPair(w=sizes[stage]["w"], nf=sizes[stage]["nf"], rows=sizes[stage]["rows"]).check()
@@ -148,6 +163,12 @@ def apply(data, form, point):
             design.resistor_pair(sizes[stage]["bias"])
         design.rppd(sizes["reference"]["rs"])
         design.cmim(sizes["coupling"]["side"])
+        if variant == "cdeg":
+            side = lna.degenerated_pair(sizes["stage2"])
+            DiffPair(w=side["w"], nf=side["nf"], rows=side["rows"]).check()
+            design.resistor_pair(sizes["degeneration"]["rs"])
+            design.resistor_pair(2 * lna.shift(sizes))
+            design.cmim(sizes["degeneration"]["side"])
     except RuleError as error:
         raise SizingError(f"{point}: {error}") from None
     return result
@@ -176,13 +197,23 @@ def cgd_deck(sizes, includes):
         "set num_threads=1",
         "op",
     ]
-    for stage, key in ((1, "stage1"), (2, "stage2")):
+    for stage in (1, 2):
         lines.append(f"let cgd{stage} = 0")
-        for number in range(1, sizes[key]["nf"] + 1):
-            device = f"@n.xlna.xs{stage}.xmp{number}.n{MODEL}"
+        for device in plus_fingers(sizes, stage):
             lines.append(f"let cgd{stage} = cgd{stage} + {device}[cgd] + {device}[cgdol]")
     lines += ["print cgd1 cgd2 > cgd.txt", ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def plus_fingers(sizes, stage):
+    """The devices of a stage's + side, finger by finger. A degenerated
+    stage 2 has both halves of XS2P on its + side."""
+    if stage == 2 and "degeneration" in sizes:
+        count = lna.degenerated_pair(sizes["stage2"])["nf"]
+        return [f"@n.xlna.xs2p.xm{half}{number}.n{MODEL}"
+                for half in ("p", "n") for number in range(1, count + 1)]
+    count = sizes[f"stage{stage}"]["nf"]
+    return [f"@n.xlna.xs{stage}.xmp{number}.n{MODEL}" for number in range(1, count + 1)]
 
 
 def corner_deck(name, includes):
@@ -315,10 +346,11 @@ def run_deck(text, folder, label, outputs):
     return spice.run(text, folder, label, SizingError, outputs)
 
 
-def evaluate(data, form, point, folder, table):
+def evaluate(data, variant, point, folder, table):
     """Every corner of the point; (per-corner figures, worst figures,
     constraint values, Cn and Cgd in fF)."""
-    sized = apply(data, form, point)
+    sized = apply(data, variant, point)
+    form = FORM_OF[variant]
     sizes = sized[form]
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
@@ -622,13 +654,15 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="farpaircells.study.sizing")
     commands = parser.add_subparsers(dest="command", required=True)
     run = commands.add_parser("run", help="run or join a study")
-    run.add_argument("--form", choices=design.FORMS, required=True)
+    run.add_argument("--form", choices=list(SPACE), required=True,
+                     help="plain, ncap, or cdeg: plain with stage 2 degenerated")
     run.add_argument("--sampler", choices=("tpe", "random"), default="tpe")
     run.add_argument("--trials", type=int, required=True, help="trials of the whole study")
     run.add_argument("--jobs", type=int, default=2, help="trials at once in this worker")
     run.add_argument("--journal", help="journal file, build/sizing/NAME.journal by default")
     run.add_argument("--name", help="study name, FORM_SAMPLER by default")
     run.add_argument("--worker", type=int, default=0, help="worker index, added to the seed")
+    run.add_argument("--folder", help="run folders, build/sizing/NAME by default")
     run.add_argument("--design", default=str(design.DESIGN))
     report = commands.add_parser("report", help="report studies from their journals")
     report.add_argument("studies", nargs="+", metavar="JOURNAL:NAME")
@@ -641,7 +675,7 @@ def main(argv=None):
         if options.command == "run":
             name = options.name or f"{options.form}_{options.sampler}"
             journal = Path(options.journal or RUNS / f"{name}.journal")
-            folder = lna.study_folder(RUNS / name / f"worker_{options.worker}")
+            folder = lna.study_folder(Path(options.folder or RUNS / name) / f"worker_{options.worker}")
             if options.trials < 1 or options.jobs < 1:
                 raise SizingError("trials and jobs must be at least 1")
             data = design.load(options.design)
