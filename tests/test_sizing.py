@@ -22,7 +22,7 @@ TABLE = sizing.limits()
 
 def record(number, s21, idd, feasible=True, **point):
     constraints = {row: (-1.0 if feasible else 1.0) for row in sizing.CONSTRAINTS}
-    return Record(number, point, s21, idd, constraints, {}, {}, 0, 1.0)
+    return Record(number, point, s21, idd, constraints, {}, {}, 0, 1.0, {})
 
 
 # ----------------------------------------------------------------------

@@ -472,6 +472,7 @@ class Record:
     capacitors: dict
     worker: int
     seconds: float
+    corners: dict
 
     @property
     def feasible(self):
@@ -488,7 +489,8 @@ def records(study):
         seconds = (trial.datetime_complete - trial.datetime_start).total_seconds()
         result.append(Record(trial.number, dict(trial.params), trial.values[0], trial.values[1],
                              trial.user_attrs["constraints"], trial.user_attrs["figures"],
-                             trial.user_attrs["capacitors"], trial.user_attrs["worker"], seconds))
+                             trial.user_attrs["capacitors"], trial.user_attrs["worker"], seconds,
+                             trial.user_attrs["corners"]))
     return result
 
 
@@ -600,6 +602,11 @@ def study_lines(name, study, items, table):
         lines += [f"    Cn {capacitors['cn1']:.2f} and {capacitors['cn2']:.2f} fF against Cgd "
                   f"{capacitors['cgd1']:.2f} and {capacitors['cgd2']:.2f} fF at tt, allowance "
                   f"{capacitors['allowance']:.2f} fF"]
+        lines += ["    corner          S21    band   NF     mu     S12     supply  headroom"]
+        lines += [f"    {name:14s} {values['s21_nominal']:6.2f} {values['band_nominal']:6.3f} "
+                  f"{values['nf']:5.2f} {values['mu_nominal']:6.3f} {values['s12_nominal']:7.1f} "
+                  f"{values['idd_ma']:6.2f} {values['head_mv']:7.1f}"
+                  for name, values in picked.corners.items()]
     lines.append("  front (S21 dB, supply mA, trial):")
     lines += [f"    {item.s21:7.2f} {item.idd:7.2f} {item.number:5d}" for item in front(feasible)]
     return lines
