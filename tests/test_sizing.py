@@ -267,7 +267,7 @@ def test_two_trials_of_the_study_run(tmp_path):
          "--folder", str(tmp_path / "runs")],
         capture_output=True, text=True, timeout=300)
     assert result.returncode == 0, result.stderr
-    assert "study two: 2 complete" in result.stdout
+    assert "study two: 2 complete\n" in result.stdout
     study = sizing.load(journal, "two")
     assert len(sizing.records(study)) == 2
 

@@ -109,9 +109,17 @@ SPACE = {
 }
 # The third lever: the plain form with stage 2's sources apart on rppd
 # and joined by a cap_cmim
-SPACE["cdeg"] = SPACE["plain"] + (
-    Variable("rs2", 30, 200, 5),            # each source to vss
-    Variable("dside", 10, 40, 0.5),         # cap_cmim between the sources
+# with the ranges widened where the first run's best points sat at a bound
+SPACE["cdeg"] = (
+    Variable("nf1", 12, 96, 4),
+    Variable("nf2", 16, 72, 8),
+    Variable("load1", 200, 900, 5),
+    Variable("load2", 80, 600, 5),
+    Variable("feed", 6, 16, 1),
+    Variable("rs", 4000, 7000, 250),
+    Variable("side", 12, 50, 0.5),
+    Variable("rs2", 30, 400, 5),            # each source to vss
+    Variable("dside", 10, 60, 0.5),         # cap_cmim between the sources
 )
 FORM_OF = {"plain": "plain", "ncap": "ncap", "cdeg": "plain"}
 DEGENERATION = {"rs": 60.0, "side": 20.0}   # a point to start from where design.toml has none
@@ -581,10 +589,10 @@ def study_lines(name, study, items, table):
     feasible = [item for item in items if item.feasible]
     picked, rule = choose(items, table)
     seconds = sorted(item.seconds for item in items)
+    others = [f"{count} {state.lower()}" for state, count in sorted(counts.items())
+              if state != "COMPLETE"]
     lines = [
-        f"study {name}: {len(items)} complete, "
-        + ", ".join(f"{count} {state.lower()}" for state, count in sorted(counts.items())
-                    if state != "COMPLETE"),
+        f"study {name}: " + ", ".join([f"{len(items)} complete", *others]),
         f"  wall {wall_seconds(study) / 60:.1f} min, median trial {seconds[len(seconds) // 2]:.1f} s"
         if seconds else "  no trial completed",
         f"  feasible {len(feasible)}; first feasible at trial count "
