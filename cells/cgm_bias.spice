@@ -1,5 +1,5 @@
-* cgm_bias: written by farpaircells.blocks.cgm_bias from design.toml, plain form
-* rs 5250 ohm, k = 4
+* cgm_bias: written by farpaircells.blocks.cgm_bias from design.toml, cdeg form
+* rs 5500 ohm, k = 4
 .subckt cgm_bias ibn vcn vdd vss
 * core: XN1 diode through its cascode, XN2 k times wider over rs
 XP1 n1 pg vdd vdd sg13_lv_pmos w=80u l=1u ng=32
@@ -8,7 +8,7 @@ XC1 n1 vcn x1 vss sg13_lv_nmos w=2.5u l=0.13u ng=1
 XN1 x1 n1 vss vss sg13_lv_nmos w=1.25u l=0.13u ng=1
 XC2 pg vcn x2 vss sg13_lv_nmos w=10u l=0.13u ng=4
 XN2 x2 n1 s2 vss sg13_lv_nmos w=5u l=0.13u ng=2
-XRS s2 vss vss rppd w=1u l=20.045u b=0
+XRS s2 vss vss rppd w=1u l=21.01u b=0
 
 * nmos cascode gate: one diode over a resistor drop
 XP3 vcn pg vdd vdd sg13_lv_pmos w=80u l=1u ng=32
@@ -16,7 +16,7 @@ XN3 vcn vcn r3 vss sg13_lv_nmos w=2.5u l=0.13u ng=1
 XR3 r3 vss vss rppd w=1u l=63.57u b=0
 
 * feed of the block's replica and sink mirrors
-XP4 ibn pg vdd vdd sg13_lv_pmos w=800u l=1u ng=320
+XP4 ibn pg vdd vdd sg13_lv_pmos w=720u l=1u ng=288
 
 * start-up: XS1 pulls pg down until XS3 sees vcn rise
 * XS1 sinks to vss and not into n1, because with the cascodes off

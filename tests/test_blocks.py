@@ -49,7 +49,8 @@ def instances(body):
 def test_every_written_netlist_is_the_committed_one(tmp_path):
     written = lna.write(tmp_path)
     assert {path.name for path in written} == {
-        "lna.spice", "cgm_bias.spice", "lna_ncap.spice", "cgm_bias_ncap.spice"}
+        "lna.spice", "cgm_bias.spice", "lna_plain.spice", "cgm_bias_plain.spice",
+        "lna_ncap.spice", "cgm_bias_ncap.spice"}
     for path in written:
         assert path.read_text() == (ROOT / "cells" / path.name).read_text(), path.name
 
@@ -74,7 +75,7 @@ def test_both_forms_have_the_same_ports(form):
 
 def test_only_the_ncap_form_has_the_pair():
     data = design.load()
-    plain, ncap = (subcircuits(lna.subcircuit(data, form))["lna"] for form in design.FORMS)
+    plain, ncap = (subcircuits(lna.subcircuit(data, form))["lna"] for form in ("plain", "ncap"))
     names = lambda body: {words[0] for words in body[1:]}
     assert names(ncap) - names(plain) == {"XX1", "XX2", "XG1", "XG2", "XBX", "XCX",
                                           "XMX1", "XMX2"}
@@ -141,7 +142,7 @@ def copy_design(tmp_path, edit, count=1):
 
 
 def test_an_unknown_form_fails(tmp_path):
-    path = copy_design(tmp_path, ('form = "plain"', 'form = "tail"'))
+    path = copy_design(tmp_path, ('form = "cdeg"', 'form = "tail"'))
     with pytest.raises(RuleError, match="form 'tail'"):
         design.load(path)
 
@@ -158,6 +159,28 @@ def test_a_garbled_design_file_fails(tmp_path):
         design.load(path)
 
 
+def test_the_cdeg_form_degenerates_stage_2_only():
+    data = design.load()
+    plain, cdeg = (subcircuits(lna.subcircuit(data, form))["lna"] for form in ("plain", "cdeg"))
+    names = lambda body: {words[0] for words in body[1:]}
+    assert names(cdeg) - names(plain) == {"XS2P", "XS2N", "XR2", "XCD", "XRSH"}
+    assert names(plain) - names(cdeg) == {"XS2"}
+    lines = {words[0]: words for words in cdeg[1:]}
+    assert lines["XS2P"][1:6] == ["outp", "outp", "g2p", "g2p", "s2p"]
+    assert lines["XS2N"][1:6] == ["outn", "outn", "g2n", "g2n", "s2n"]
+    assert lines["XR2"][1:5] == ["s2p", "vss", "s2n", "vss"]
+    assert lines["XCD"][1:3] == ["s2p", "s2n"]
+    assert lines["XRSH"][1:5] == ["ibn", "ibr", "ibn", "ibr"]
+    assert lines["XM"][1:3] == ["ibr", "ibr"]
+    assert lines["XB1"][1] == "ibr" and lines["XB2"][1] == "ibn"
+
+
+def test_the_shift_resistor_by_hand():
+    # Rs W2 over the replica's three units of 2 x 2.1 um: 190 x 144 / 12.6
+    sizes = design.load()["cdeg"]
+    assert lna.shift(sizes) == pytest.approx(190.0 * 144.0 / 12.6)
+
+
 def test_a_missing_size_fails_and_writes_nothing(tmp_path):
     path = copy_design(tmp_path, ("load   = 300.0", "lode   = 300.0"))
     assert lna.main(["--spice", str(tmp_path / "cells"), "--design", str(path)]) == 1
@@ -165,7 +188,8 @@ def test_a_missing_size_fails_and_writes_nothing(tmp_path):
 
 
 def test_the_selected_form_is_written_without_a_suffix(tmp_path):
-    path = copy_design(tmp_path, ('form = "plain"', 'form = "ncap"'))
+    path = copy_design(tmp_path, ('form = "cdeg"', 'form = "ncap"'))
     written = {target.name for target in lna.write(tmp_path / "cells", path)}
-    assert written == {"lna.spice", "cgm_bias.spice", "lna_plain.spice", "cgm_bias_plain.spice"}
+    assert written == {"lna.spice", "cgm_bias.spice", "lna_plain.spice", "cgm_bias_plain.spice",
+                       "lna_cdeg.spice", "cgm_bias_cdeg.spice"}
     assert "ncap form" in (tmp_path / "cells" / "lna.spice").read_text()

@@ -63,7 +63,12 @@ v(drain2) = 1.0000000000e+00,0.0000000000e+00
 # Capacitances are compared in fF with abs=0, because the default
 # absolute tolerance of approx (1e-12) would pass any two of them.
 
-@pytest.mark.parametrize("form", design.FORMS)
+def test_a_form_with_stage_2_degenerated_fails():
+    with pytest.raises(CgdError, match="sources apart"):
+        cgd.devices("cdeg")
+
+
+@pytest.mark.parametrize("form", ["plain", "ncap"])
 def test_cgd_at_tt(tmp_path, form):
     chosen, devices, rows = cgd.run("tt", form, tmp_path)
     assert chosen == form
@@ -78,8 +83,8 @@ def test_cgd_at_tt(tmp_path, form):
     assert (tmp_path / "deck.sp").is_file() and (tmp_path / "ops.txt").is_file()
 
 
-def test_default_form_is_the_selected_one(tmp_path):
-    chosen, _, _ = cgd.run("tt", None, tmp_path)
+def test_default_form_is_the_selected_one():
+    chosen, _ = cgd.netlists()
     assert chosen == design.load()["form"]
 
 
@@ -330,25 +335,25 @@ def test_fake_run_of_good_tables(tmp_path, monkeypatch):
 def test_missing_ngspice(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(CgdError, match="not on the PATH"):
-        cgd.run("tt", None, tmp_path)
+        cgd.run("tt", "plain", tmp_path)
 
 
 def test_wrong_kit(tmp_path, monkeypatch):
     monkeypatch.setattr(kit, "KIT", "nokit")
     with pytest.raises(CgdError, match="nokit"):
-        cgd.run("tt", None, tmp_path)
+        cgd.run("tt", "plain", tmp_path)
 
 
 def test_unknown_corner(tmp_path):
     with pytest.raises(CgdError, match="no corner"):
-        cgd.run("tf", None, tmp_path)
+        cgd.run("tf", "plain", tmp_path)
 
 
 def test_crashed_run(tmp_path, monkeypatch, capsys):
     ngspice.fake(tmp_path, monkeypatch, "echo 'fatal error'\nexit 1\n")
     with pytest.raises(CgdError, match="exited with 1"):
-        cgd.run("tt", None, tmp_path / "run")
-    assert cgd.main([]) == 1
+        cgd.run("tt", "plain", tmp_path / "run")
+    assert cgd.main(["--form", "plain"]) == 1
     assert "cgd: ngspice at" in capsys.readouterr().err
 
 
@@ -356,7 +361,7 @@ def test_error_in_the_control_block(tmp_path, monkeypatch):
     ngspice.fake(tmp_path, monkeypatch,
                  tables() + "echo 'Error: no such vector vgs1'\nexit 0\n")
     with pytest.raises(CgdError, match="no such vector"):
-        cgd.run("tt", None, tmp_path / "run")
+        cgd.run("tt", "plain", tmp_path / "run")
 
 
 def test_stale_tables_are_not_read(tmp_path, monkeypatch):
@@ -367,7 +372,7 @@ def test_stale_tables_are_not_read(tmp_path, monkeypatch):
     (run / "ac_100meg.txt").write_text(PRINTED.replace("1.0000000000e+09", "1.0000000000e+08"))
     ngspice.fake(tmp_path, monkeypatch, "exit 0\n")
     with pytest.raises(CgdError, match="wrote no ops.txt"):
-        cgd.run("tt", None, run)
+        cgd.run("tt", "plain", run)
 
 
 @pytest.mark.parametrize("script, message", [
@@ -383,7 +388,7 @@ def test_bad_tables_of_a_run(tmp_path, monkeypatch, script, message):
     assert script != tables()
     ngspice.fake(tmp_path, monkeypatch, script)
     with pytest.raises(CgdError, match=f"^tt: .*{message}"):
-        cgd.run("tt", None, tmp_path / "run")
+        cgd.run("tt", "plain", tmp_path / "run")
 
 
 def test_report_lines():

@@ -8,6 +8,7 @@ import pytest
 
 from cases import ngspice, op_tables
 from cases.op_tables import device
+from farpaircells.blocks import design
 from farpaircells.benches import lna_dc
 from farpaircells.benches.lna_dc import BenchError
 
@@ -150,9 +151,19 @@ def test_a_pair_with_one_half_fails():
         lna_dc.gain(devices, VOLTS)
 
 
+def test_gm_rl_of_the_degenerated_stage_by_hand():
+    """Both halves of XS2P carry 0.8 mA at 10 mS: 0.24 V / 1.6 mA = 150 ohm."""
+    devices = {key: value for key, value in PLAIN.items() if key != "xlna.xs2.xmp"}
+    devices.update({"xlna.xs2p.xmp": device(0.8e-3, 0.2, 0.15, gm=10e-3),
+                    "xlna.xs2p.xmn": device(0.8e-3, 0.2, 0.15, gm=10e-3)})
+    figures = lna_dc.gain(devices, VOLTS)
+    assert figures["rl2_ohm"] == pytest.approx(150.0)
+    assert figures["gmrl2"] == pytest.approx(20e-3 * 150)
+
+
 def test_a_missing_stage_fails():
     devices = {key: value for key, value in PLAIN.items() if key != "xlna.xs2.xmp"}
-    with pytest.raises(BenchError, match="xlna.xs2.xmp"):
+    with pytest.raises(BenchError, match="xlna.xs2p.xmp"):
         lna_dc.gain(devices, VOLTS)
 
 
@@ -194,7 +205,10 @@ def test_a_missing_node_fails(tmp_path, node):
 # ----------------------------------------------------------------------
 
 def cells():
-    return "".join((ROOT / "cells" / name).read_text() for name in ("lna.spice", "cgm_bias.spice"))
+    """The plain form's netlists, whose figures the tests below hold."""
+    suffix = "" if design.load()["form"] == "plain" else "_plain"
+    return "".join((ROOT / "cells" / f"{name}{suffix}.spice").read_text()
+                   for name in ("lna", "cgm_bias"))
 
 
 AC_BODY = """

@@ -10,6 +10,7 @@ import pytest
 
 from cases import ngspice, sp_bench
 from cases.sp_bench import GRID, one_pole, one_zero, resonance, response
+from farpaircells.blocks import design
 from farpaircells import rf
 from farpaircells.benches import lna_sp
 from farpaircells.benches.lna_sp import BenchError
@@ -356,7 +357,10 @@ def test_a_series_resistor_at_85_c_reads_3_49_db(tmp_path):
 # ----------------------------------------------------------------------
 
 def cells():
-    return "".join((ROOT / "cells" / name).read_text() for name in ("lna.spice", "cgm_bias.spice"))
+    """The plain form's netlists, whose figures the tests below hold."""
+    suffix = "" if design.load()["form"] == "plain" else "_plain"
+    return "".join((ROOT / "cells" / f"{name}{suffix}.spice").read_text()
+                   for name in ("lna", "cgm_bias"))
 
 
 @pytest.fixture(scope="module")

@@ -52,14 +52,14 @@ def test_a_garbled_limits_file_fails(tmp_path):
         sizing.limits(tmp_path / "limits.toml")
 
 
-@pytest.mark.parametrize("variant", list(sizing.SPACE))
-def test_every_size_of_the_space_is_one_the_generators_accept(variant):
+@pytest.mark.parametrize("form", design.FORMS)
+def test_every_size_of_the_space_is_one_the_generators_accept(form):
     data = design.load()
-    base = sizing.point_of(data, variant)
-    for variable in sizing.SPACE[variant]:
+    base = sizing.point_of(data, form)
+    for variable in sizing.SPACE[form]:
         for value in variable.values():
-            sized = sizing.apply(data, variant, {**base, variable.name: value})
-            stage = sized[sizing.FORM_OF[variant]]["stage1"]
+            sized = sizing.apply(data, form, {**base, variable.name: value})
+            stage = sized[form]["stage1"]
             assert abs(round(stage["w"] / stage["nf"] / 0.005) * 0.005 - stage["w"] / stage["nf"]) < 1e-9
 
 

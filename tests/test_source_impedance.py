@@ -311,7 +311,8 @@ def test_the_design_file_is_passed_through(tmp_path, monkeypatch):
     changed.write_text(text.replace("cn1    = 21.18", "cn1    = 11.5"))
     ngspice.fake(tmp_path, monkeypatch, "exit 0\n")
     monkeypatch.setattr(si, "RUNS", tmp_path / "runs")
-    assert si.main(["--corners", "tt", "--jobs", "1", "--design", str(changed)]) == 1
+    assert si.main(["--form", "plain", "--corners", "tt", "--jobs", "1",
+                    "--design", str(changed)]) == 1
     netlist = (tmp_path / "runs" / "plain" / "tt" / "lna.spice").read_text()
     assert "CN1P o1p inn 11.5000f" in netlist
 

@@ -17,6 +17,7 @@ NODE = re.compile(rf"^\s*(v\([\w.]+\))\s*=\s*({NUMBER})\s*$")
 # Devices read for gm RL, as instance paths in the schematic
 STAGE1 = "xlna.xs1.xmp"
 STAGE2 = "xlna.xs2.xmp"
+DEGENERATED = ("xlna.xs2p.xmp", "xlna.xs2p.xmn")    # both halves of the + side
 PAIR = ("xlna.xx1.xmp", "xlna.xx1.xmn")
 
 
@@ -119,7 +120,12 @@ def need(table, key):
 def gain(table, volts):
     """gm RL of stage 1, stage 2 and, where present, the pair on the stage-1 loads."""
     vdd = volts["v(vdd)"]
-    stage1, stage2 = need(table, STAGE1), need(table, STAGE2)
+    stage1 = need(table, STAGE1)
+    if STAGE2 in table:
+        stage2 = need(table, STAGE2)
+    else:
+        halves = [need(table, key) for key in DEGENERATED]
+        stage2 = {"ids": sum(half["ids"] for half in halves), "gm": sum(half["gm"] for half in halves)}
     pair = [table[key] for key in PAIR if key in table]
     load1 = (vdd - volts["v(xlna.o1p)"]) / (stage1["ids"] + sum(half["ids"] for half in pair))
     load2 = (vdd - volts["v(outp)"]) / stage2["ids"]

@@ -10,7 +10,7 @@ from ..cells import rppdarray
 from ..kit import RULES, RuleError
 
 DESIGN = Path(__file__).resolve().parents[1] / "design.toml"
-FORMS = ("plain", "ncap")
+FORMS = ("plain", "ncap", "cdeg")
 
 RPPD_WIDTH = 2.0            # um, as the primitive's test cells
 CMIM_AREA = 1.5             # fF/um2, cap_carea of the kit at typ
@@ -30,8 +30,8 @@ def load(path=DESIGN):
     return design
 
 
-def other(form):
-    return FORMS[1 - FORMS.index(form)]
+def others(form):
+    return [name for name in FORMS if name != form]
 
 
 def rppd_length(ohms, w=RPPD_WIDTH, series=1, parallel=1):

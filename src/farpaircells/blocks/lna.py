@@ -334,16 +334,20 @@ def write_study(folder, cn=None, scale=1.0, form=None, fingers=True, path=design
 
 def write(spice_folder, path=design.DESIGN):
     """cells/lna.spice and cells/cgm_bias.spice of the selected form, and
-    cells/lna_FORM.spice and cells/cgm_bias_FORM.spice of the other."""
+    cells/lna_FORM.spice and cells/cgm_bias_FORM.spice of each other form."""
     data = design.load(path)
     folder = Path(spice_folder)
     folder.mkdir(parents=True, exist_ok=True)
     written = []
-    for form, suffix in ((data["form"], ""), (design.other(data["form"]), "_" + design.other(data["form"]))):
-        for name, text in ((NAME, subcircuit(data, form)), (cgm_bias.NAME, cgm_bias.subcircuit(data, form))):
-            target = folder / f"{name}{suffix}.spice"
-            target.write_text(text)
-            written.append(target)
+    forms = [(data["form"], "")] + [(form, f"_{form}") for form in design.others(data["form"])]
+    texts = {}
+    for form, suffix in forms:
+        texts[f"{NAME}{suffix}.spice"] = subcircuit(data, form)
+        texts[f"{cgm_bias.NAME}{suffix}.spice"] = cgm_bias.subcircuit(data, form)
+    for name, text in texts.items():
+        target = folder / name
+        target.write_text(text)
+        written.append(target)
     return written
 
 

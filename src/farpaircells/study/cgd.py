@@ -100,6 +100,9 @@ def devices(form):
                  for key in ("stage1", "stage2")]
     except (OSError, ValueError, KeyError, RuleError) as error:
         raise CgdError(f"design.toml: {error!r}") from None
+    if "degeneration" in sizes:
+        raise CgdError(f"stage 2 of the {form} form has its sources apart, where a grounded "
+                       f"copy cannot take its bias; the sizing study sums its Cgd finger by finger")
     return [Device(stage, pair.w, pair.l, pair.nf) for stage, pair in zip(STAGES, pairs)]
 
 

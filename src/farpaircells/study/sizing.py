@@ -108,8 +108,8 @@ SPACE = {
     ),
 }
 # The third lever: the plain form with stage 2's sources apart on rppd
-# and joined by a cap_cmim
-# with the ranges widened where the first run's best points sat at a bound
+# and joined by a cap_cmim, with the ranges widened where the first run's
+# best points sat at a bound
 SPACE["cdeg"] = (
     Variable("nf1", 12, 96, 4),
     Variable("nf2", 16, 72, 8),
@@ -121,8 +121,6 @@ SPACE["cdeg"] = (
     Variable("rs2", 30, 400, 5),            # each source to vss
     Variable("dside", 10, 60, 0.5),         # cap_cmim between the sources
 )
-FORM_OF = {"plain": "plain", "ncap": "ncap", "cdeg": "plain"}
-DEGENERATION = {"rs": 60.0, "side": 20.0}   # a point to start from where design.toml has none
 INTEGERS = ("nf1", "nf2", "feed")
 
 
@@ -130,28 +128,27 @@ def finger(sizes):
     return sizes["w"] / sizes["nf"]
 
 
-def point_of(data, variant):
+def point_of(data, form):
     """The study's variables of design.toml's sizes."""
-    sizes = data[FORM_OF[variant]]
+    sizes = data[form]
     point = {"nf1": sizes["stage1"]["nf"], "nf2": sizes["stage2"]["nf"],
              "load1": sizes["stage1"]["load"], "load2": sizes["stage2"]["load"],
              "feed": sizes["reference"]["feed"], "rs": sizes["reference"]["rs"],
              "side": sizes["coupling"]["side"]}
-    if variant == "cdeg":
-        degeneration = sizes.get("degeneration", DEGENERATION)
-        point.update({"rs2": degeneration["rs"], "dside": degeneration["side"]})
+    if "degeneration" in sizes:
+        point.update({"rs2": sizes["degeneration"]["rs"], "dside": sizes["degeneration"]["side"]})
     return point
 
 
-def apply(data, variant, point):
-    """design.toml's data with the point's sizes in the variant's form,
-    each checked by the generator that will draw it. Finger widths and
-    rows stay as design.toml has them."""
-    missing = {variable.name for variable in SPACE[variant]} - set(point)
+def apply(data, form, point):
+    """design.toml's data with the point's sizes in the form, each
+    checked by the generator that will draw it. Finger widths and rows
+    stay as design.toml has them."""
+    missing = {variable.name for variable in SPACE[form]} - set(point)
     if missing:
         raise SizingError(f"the point lacks {', '.join(sorted(missing))}")
     result = copy.deepcopy(data)
-    sizes = result[FORM_OF[variant]]
+    sizes = result[form]
     for stage, count in (("stage1", "nf1"), ("stage2", "nf2")):
         width = finger(sizes[stage]) * int(point[count])
         sizes[stage]["w"] = round(width, 3)
@@ -161,8 +158,7 @@ def apply(data, variant, point):
     sizes["reference"]["feed"] = int(point["feed"])
     sizes["reference"]["rs"] = float(point["rs"])
     sizes["coupling"]["side"] = float(point["side"])
-    sizes.pop("degeneration", None)
-    if variant == "cdeg":
+    if "degeneration" in sizes:
         sizes["degeneration"] = {"rs": float(point["rs2"]), "side": float(point["dside"])}
     try:
         for stage in ("stage1", "stage2"):
@@ -171,7 +167,7 @@ def apply(data, variant, point):
             design.resistor_pair(sizes[stage]["bias"])
         design.rppd(sizes["reference"]["rs"])
         design.cmim(sizes["coupling"]["side"])
-        if variant == "cdeg":
+        if "degeneration" in sizes:
             side = lna.degenerated_pair(sizes["stage2"])
             DiffPair(w=side["w"], nf=side["nf"], rows=side["rows"]).check()
             design.resistor_pair(sizes["degeneration"]["rs"])
@@ -354,11 +350,10 @@ def run_deck(text, folder, label, outputs):
     return spice.run(text, folder, label, SizingError, outputs)
 
 
-def evaluate(data, variant, point, folder, table):
+def evaluate(data, form, point, folder, table):
     """Every corner of the point; (per-corner figures, worst figures,
     constraint values, Cn and Cgd in fF)."""
-    sized = apply(data, variant, point)
-    form = FORM_OF[variant]
+    sized = apply(data, form, point)
     sizes = sized[form]
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
@@ -632,7 +627,7 @@ def plot(results, table, path):
         axes.scatter([item.idd for item in feasible], [item.s21 for item in feasible],
                      s=8, color=colour, alpha=0.3)
         edge = front(feasible)
-        axes.step([item.idd for item in edge], [item.s21 for item in edge], where="post",
+        axes.step([item.idd for item in edge], [item.s21 for item in edge], where="post", marker="o", markersize=3,
                   color=colour, label=f"{name} ({len(feasible)} feasible)")
     axes.axvline(table["B1"][1], color="black", linestyle="--", linewidth=1)
     axes.axhline(table["B2"][1], color="black", linestyle=":", linewidth=1)
@@ -647,16 +642,16 @@ def plot(results, table, path):
 
 
 def write_csv(results, path):
+    """The fronts, one row a point; a variable that a study lacks is left empty."""
+    rows = [{"study": name, "trial": item.number, "s21_db": round(item.s21, 3),
+             "idd_ma": round(item.idd, 3), **item.point}
+            for name, items in results.items() for item in front([item for item in items
+                                                                 if item.feasible])]
+    fields = list(dict.fromkeys(key for row in rows for key in row))
     with open(path, "w", newline="") as handle:
-        writer = None
-        for name, items in results.items():
-            for item in front([item for item in items if item.feasible]):
-                row = {"study": name, "trial": item.number, "s21_db": round(item.s21, 3),
-                       "idd_ma": round(item.idd, 3), **item.point}
-                if writer is None:
-                    writer = csv.DictWriter(handle, fieldnames=list(row))
-                    writer.writeheader()
-                writer.writerow(row)
+        writer = csv.DictWriter(handle, fieldnames=fields)
+        writer.writeheader()
+        writer.writerows(rows)
 
 
 
@@ -669,8 +664,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="farpaircells.study.sizing")
     commands = parser.add_subparsers(dest="command", required=True)
     run = commands.add_parser("run", help="run or join a study")
-    run.add_argument("--form", choices=list(SPACE), required=True,
-                     help="plain, ncap, or cdeg: plain with stage 2 degenerated")
+    run.add_argument("--form", choices=design.FORMS, required=True)
     run.add_argument("--sampler", choices=("tpe", "random"), default="tpe")
     run.add_argument("--trials", type=int, required=True, help="trials of the whole study")
     run.add_argument("--jobs", type=int, default=2, help="trials at once in this worker")

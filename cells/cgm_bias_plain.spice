@@ -1,0 +1,28 @@
+* cgm_bias: written by farpaircells.blocks.cgm_bias from design.toml, plain form
+* rs 5250 ohm, k = 4
+.subckt cgm_bias ibn vcn vdd vss
+* core: XN1 diode through its cascode, XN2 k times wider over rs
+XP1 n1 pg vdd vdd sg13_lv_pmos w=80u l=1u ng=32
+XP2 pg pg vdd vdd sg13_lv_pmos w=80u l=1u ng=32
+XC1 n1 vcn x1 vss sg13_lv_nmos w=2.5u l=0.13u ng=1
+XN1 x1 n1 vss vss sg13_lv_nmos w=1.25u l=0.13u ng=1
+XC2 pg vcn x2 vss sg13_lv_nmos w=10u l=0.13u ng=4
+XN2 x2 n1 s2 vss sg13_lv_nmos w=5u l=0.13u ng=2
+XRS s2 vss vss rppd w=1u l=20.045u b=0
+
+* nmos cascode gate: one diode over a resistor drop
+XP3 vcn pg vdd vdd sg13_lv_pmos w=80u l=1u ng=32
+XN3 vcn vcn r3 vss sg13_lv_nmos w=2.5u l=0.13u ng=1
+XR3 r3 vss vss rppd w=1u l=63.57u b=0
+
+* feed of the block's replica and sink mirrors
+XP4 ibn pg vdd vdd sg13_lv_pmos w=800u l=1u ng=320
+
+* start-up: XS1 pulls pg down until XS3 sees vcn rise
+* XS1 sinks to vss and not into n1, because with the cascodes off
+* n1 takes no current. XS3 senses vcn, not n1, because n1 drifts up
+* to 0.4 V during a ramp and would release the start-up too early.
+XS1 pg st vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+XS2 st vss vdd vdd sg13_lv_pmos w=0.15u l=40u ng=1
+XS3 st vcn vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+.ends cgm_bias
