@@ -17,6 +17,7 @@ what the build of the core block's schematics found, and section 9 what
 its S-parameter bench found. The review of the schematic landings, with
 its findings R23, R24 and L1 to L5, is in section 10, and section 11
 holds what the neutralization and bias sweeps and the port benches found.
+Section 12 holds what the sizing and source-impedance studies found.
 Each row names the
 test or run that covers it, or says that the part is not built yet. Every
 part that is not built yet has a row in signoff/pending.
@@ -51,8 +52,10 @@ The findings of the first review are listed below, most severe first.
        5.5 mA, and sizing constraints at all seven corners.
      - B1 of ``signoff run signoff/lna.toml`` runs the dc bench on both
        cells at all eight corners, on the schematic until the layout
-       exists (7.55 mA at ss_hot_rlow, 1.16 times tt, lna datasheet
-       section 5). The sizing study is not built yet.
+       exists. The sizing study holds B1 to B6 and the headroom at all
+       eight corners with the reference counted, and its chosen ``cdeg``
+       point reads 7.59 mA at ss_hot_rlow at 1.2 V (Sizing study of the core block,
+       section 5, and lna and cgm_bias datasheet, section 7.10).
    * - R3
      - A direct coupling from stage 1 to stage 2 leaves no headroom for a
        tail at ss_hot_rlow.
@@ -108,7 +111,11 @@ The findings of the first review are listed below, most severe first.
      - medium
      - Trial count from the measured cost of one trial on 2 cores, 30
        minutes at most; an Optuna journal file instead of a server.
-     - Not built yet (trial count and wall time in the study report).
+     - Sizing study of the core block, section 2.3: trial counts of 180, 140 and
+       170 from the measured cost on two cores, with the wall time of each
+       run (24.9 to 33.2 minutes, two runs over the 30 minutes), and
+       section 2.4: two workers on one journal file, with
+       ``test_two_workers_on_one_journal_share_the_trials``.
    * - R9
      - With both capacitors doubled, mu goes negative while S12 still
        passes, so the fault must name B5 alone.
@@ -260,7 +267,9 @@ C1 to C4 of this review are the cases of section 2.
      - The neutralization sweep sets Cn/Cgd and the study keeps the ratio.
      - The neutralization sweep set Cn/Cgd at 0.80 in design.toml, and at
        twice that Cn B5 fails on the block at every corner (-1.862 at
-       ss_hot_rlow, Neutralization of the core block, section 5). The fault is not
+       ss_hot_rlow, Neutralization of the core block, section 5). The
+       sizing study sets Cn of every trial to 0.80 of its Cgd at tt and has
+       no Cn variable (Sizing study of the core block, section 1). The fault is not
        built yet (pending row ``fault:neutcap_doubled``).
    * - R14
      - Every ring instance carries its generator's vss label, so a ring
@@ -288,9 +297,11 @@ C1 to C4 of this review are the cases of section 2.
      - The study maximises worst-corner S21 against worst-corner current,
        B2 stays unmet with its best figure unless a topology lever closes
        it, and the negative-capacitance pair is the first lever.
-     - Not built yet (pending rows ``study:sizing`` and ``lna:spec:B2``).
-       The gm floor of the pair was derived from the 200 ohm figure, and
-       the primitives datasheet, section 2.6, says so.
+     - The sizing study's fronts against B1 and B2 and its three recorded
+       attempts (Sizing study of the core block, section 4): 8.83, 9.27 and 12.44 dB
+       within B1, so B2 stays in signoff/pending with 12.44 dB. The gm
+       floor of the pair was derived from the 200 ohm figure, and the
+       primitives datasheet, section 2.6, says so.
    * - R17
      - With the negative-capacitance lever and a first-cut reference, no
        sample met B2 and B3 at every corner, because the reference let
@@ -755,8 +766,9 @@ plan of the core block's layout with hand calculations.
      - high
      - The load study is repeated with Cn and an extraction allowance
        on the stage-1 node, as the first recorded attempt on B2.
-     - Not built yet (pending rows ``study:sizing`` and
-       ``review:recorded_attempts``).
+     - Every trial of the sizing study carries the allowance (40.97 fF at
+       the chosen point), and the ``plain`` run is the first recorded
+       attempt, 8.83 dB within B1 (Sizing study of the core block, sections 1 and 4).
    * - L2
      - A band ratio against the schematic, which holds no Cn, counts
        Cn's cost twice.
@@ -771,8 +783,10 @@ plan of the core block's layout with hand calculations.
      - B3 is held at both ends as well.
      - B3, B5 and B6 at 0.8 and 1.2 Cn on the study netlist at every
        corner, in Neutralization of the core block, section 4 (3.01 GHz at
-       worst, at ss_cold with Cn at +20 %). On the extracted block not
-       built yet (pending row ``review:neutcap_spread``).
+       worst, at ss_cold with Cn at +20 %), and B3 as a constraint of the
+       sizing study at both ends, 2.17 GHz at worst for the chosen point
+       (Sizing study of the core block, section 5). On the extracted block not built yet
+       (pending row ``review:neutcap_spread``).
    * - L4
      - Track widths, contact rows and via arrays were not sized from the
        branch currents, and a single cut on a 2 mA branch runs at 3.4 to
@@ -838,3 +852,58 @@ Neutralization of the core block and in the lna datasheet, section 8.
      - ``test_a_step_without_swing_in_the_first_window_exits_1`` in
        tests/test_lna_kick_bench.py.
 
+12 Sizing study
+===============
+
+The sizing study and the source-impedance study found the cases below.
+The figures come from the runs named in Sizing study of the core block
+and in Source impedance of the core block.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 32 8 26 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - S11
+     - No point of the ``plain`` or ``ncap`` form met B2 within B1 with Cn
+       and the extraction allowance, and the third lever reached 12.44 dB
+       at 7.59 mA, 1.56 dB short at ss_hot.
+     - high
+     - The ``cdeg`` form comes closest and is selected. B2 stays unmet
+       with its best figure and the three attempts.
+     - Sizing study of the core block, section 4, and the pending rows
+       ``lna:spec:B2`` and ``lna:spec:B2/schematic``.
+   * - S12
+     - The Cgd study places a grounded copy beside each stage's device,
+       which cannot take the bias of stage 2 in the ``cdeg`` form, whose
+       sources sit above ground.
+     - low
+     - The Cgd study refuses such a form with a clear error, and the
+       sizing study sums the degenerated stage's Cgd finger by finger.
+     - ``test_a_form_with_stage_2_degenerated_fails`` in
+       tests/test_cgd.py, and the Cn and Cgd of every trial in the
+       journals.
+   * - S13
+     - The lone-stage neutralization sweep was made for grounded-source
+       stages, so the ratio of the degenerated stage 2 is taken over from
+       the ``plain`` form without a sweep of its own.
+     - medium
+     - B5 and B6 hold at 0.8 and 1.2 Cn at every corner in the study.
+       The sweep of the degenerated stage stays open.
+     - Sizing study of the core block, section 5, and the pending row
+       ``study:neutralization_cdeg``.
+   * - S14
+     - ``rf.max_gain``, like scikit-rf's ``max_gain``, gives the maximum
+       available gain wherever K > 1, without asking for \|Delta\| < 1,
+       where the two-port is not unconditionally stable and no
+       simultaneous match exists.
+     - low
+     - No change to the figure, which gates nothing. The source-impedance
+       study takes Gamma_MS only where K > 1 and \|Delta\| < 1. The
+       block's Gmax in the lna datasheet is of a two-port with mu above 1
+       at every corner.
+     - The K > 1, \|Delta\| > 1 case of tests/test_source_impedance.py.

@@ -10,7 +10,8 @@ lna and cgm_bias datasheet
 
 ``lna`` is a two-stage differential common-source amplifier of
 ``sg13_lv_nmos`` at L = 0.13 um for a 1.2 V supply. Each stage is one
-``diffpair`` with grounded sources and ``rppdarray`` loads to vdd. Stage 1
+``diffpair`` with grounded sources and ``rppdarray`` loads to vdd, except
+stage 2 of the ``cdeg`` form (section 1.2). Stage 1
 drives the stage-2 gates through ``cap_cmim`` coupling capacitors, and the
 stage-2 gates have their own rppd bias, so the two stages keep separate
 operating points. The stage-2 drains are the outputs.
@@ -36,25 +37,44 @@ the capacitors as ideal elements.
 1.2 Forms
 ---------
 
-design.toml selects one of two forms, and ``make gds`` writes both.
+design.toml selects one of three forms, and ``make gds`` writes all
+three.
 
 .. list-table::
    :header-rows: 1
    :widths: 12 44 44
 
    * - form
-     - stage-1 load
+     - difference
      - files
    * - ``plain``
      - rppd only
      - cells/lna.spice and cells/cgm_bias.spice while selected, else
        cells/lna_plain.spice and cells/cgm_bias_plain.spice
    * - ``ncap``
-     - rppd and a negative-capacitance pair
+     - rppd and a negative-capacitance pair on the stage-1 loads
      - cells/lna.spice and cells/cgm_bias.spice while selected, else
        cells/lna_ncap.spice and cells/cgm_bias_ncap.spice
+   * - ``cdeg``
+     - stage 2's sources apart, on rppd to vss and joined by a
+       ``cap_cmim``
+     - cells/lna.spice and cells/cgm_bias.spice while selected, else
+       cells/lna_cdeg.spice and cells/cgm_bias_cdeg.spice
 
-The ``plain`` form is selected. In the ``ncap`` form each stage-1 load node
+The ``cdeg`` form is selected, as the sizing study chose it (Sizing study
+of the core block, sections 4 and 5). Each side of its stage 2 is one
+``diffpair`` with both halves in parallel, its source on an rppd
+resistor Rs to vss, and a ``cap_cmim`` joins the two sources, so that the
+stage is degenerated at low frequency and not above the zero of Rs and
+that capacitor. The replica's diode sits on an internal node ``ibr``
+under a shift resistor from ``ibn`` of Rs W2 / 12.6 um, W2 being the
+width of a side and 12.6 um the replica's three units, so that the feed
+drops across it what a side's current drops across Rs. The stage-2 gates
+are biased from ``ibn`` and the stage-1 gates from ``ibr``, and both
+stages run at the replica's current density. Stage 1 is that of the
+``plain`` form.
+
+In the ``ncap`` form each stage-1 load node
 carries one device of a cross-coupled pair. Each device is one
 ``diffpair`` with both halves in parallel, so that the two devices have
 separate sources, and each source is fed by an nmos ``cascmirror`` sink
@@ -848,7 +868,8 @@ them.
 7.3 Plain form
 --------------
 
-The figures of the ``plain`` form, which design.toml selects, are listed
+The figures of the ``plain`` form, which design.toml selected until the
+sizing study, are listed
 below.
 
 .. list-table::
@@ -1352,6 +1373,103 @@ it does not, so the check reads the voltage as described.
 The kit states no voltage range for rppd in its model card beyond this
 default, and no figure of the block rests on a solution at which the
 warning fires. No pending row follows from it.
+
+7.10 Degenerated form
+---------------------
+
+The figures of the ``cdeg`` form, which design.toml selects, are listed
+below. The supply current, the headroom and the first figure of each
+other cell come from ``signoff run signoff/lna.toml`` at commit 35ab53e
+on cells/lna.spice, which holds no Cn. The second figure of each cell
+comes from ``signoff sim signoff/lna.toml sp --schematic -D
+cells=build/study/cdeg_cn`` at the same commit, on the study netlist
+with Cn at design.toml's 43.81 and 37.75 fF, 0.80 of the finger-by-finger
+Cgd at tt, and the pairs finger by finger. Each cell reads schematic /
+with Cn.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - supply at 1.2 V (mA)
+     - headroom (mV)
+     - S21 at 1 GHz (dB)
+     - band (GHz)
+     - NF at 1 GHz (dB)
+     - least mu
+     - S12 at 2 GHz (dB)
+   * - tt
+     - 6.55
+     - 62.5
+     - 14.39 / 14.01
+     - 3.10 / 2.79
+     - 3.23 / 3.25
+     - 1.30 / 1.23
+     - -46.2 / -72.3
+   * - ss_hot
+     - 6.06
+     - 61.8
+     - 13.20 / 12.72
+     - 2.93 / 2.54
+     - 4.02 / 4.06
+     - 1.28 / 1.21
+     - -46.1 / -73.8
+   * - ff_cold
+     - 7.04
+     - 66.5
+     - 15.64 / 15.34
+     - 3.20 / 3.00
+     - 2.39 / 2.40
+     - 1.31 / 1.25
+     - -46.1 / -70.8
+   * - ss_hot_rlow
+     - 7.59
+     - 66.1
+     - 13.77 / 13.42
+     - 3.35 / 2.97
+     - 3.72 / 3.74
+     - 1.35 / 1.26
+     - -47.3 / -74.2
+   * - ff_cold_rhigh
+     - 5.62
+     - 62.1
+     - 14.92 / 14.49
+     - 2.82 / 2.58
+     - 2.66 / 2.68
+     - 1.26 / 1.21
+     - -45.0 / -70.2
+   * - sf
+     - 6.53
+     - 66.4
+     - 14.63 / 14.23
+     - 3.08 / 2.77
+     - 3.20 / 3.23
+     - 1.29 / 1.23
+     - -46.3 / -73.0
+   * - fs
+     - 6.51
+     - 59.0
+     - 14.35 / 13.97
+     - 3.08 / 2.78
+     - 3.23 / 3.25
+     - 1.30 / 1.23
+     - -46.0 / -71.6
+   * - ss_cold
+     - 5.47
+     - 55.8
+     - 15.11 / 14.62
+     - 2.68 / 2.39
+     - 2.72 / 2.74
+     - 1.25 / 1.19
+     - -45.5 / -72.6
+
+B1, B3 to B6 and HEAD are met at every corner, with and without Cn. B2
+is missed at ss_hot and ss_hot_rlow without Cn, and at fs as well with
+Cn, with 13.20 and 12.72 dB at ss_hot. S12 falls by 25 to 28 dB with Cn,
+and with Cn the least mu lies at 20 GHz at every corner. In the
+same run the reference's rows, B6_mc (-45.9 dB at worst), DCB_NF, DCB_MU,
+CM_MU and CM_KICK are met and DCB_S21 misses with B2, and IIP3 reads
+-16.9 dBm at worst, at ss_cold.
 
 8 Ports through DC blocks and the common mode
 =============================================

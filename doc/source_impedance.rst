@@ -6,17 +6,21 @@ Source impedance of the core block
 ========
 
 The inputs of ``lna`` are the stage-1 gates with their 5 kohm bias
-resistors, and the block has no input match. At 1 GHz \|S11\| reads 0.975
-to 0.980, so the 100 ohm source of the sign-off benches lies far from the
-source of least noise and from that of most gain. Both sources are given
-below for the block as a differential two-port, with the noise figure and
-the available gain that a lossless source network reaches at each of
-them, at their midpoint in the reflection plane, and at 100 ohm.
+resistors, and the block has no input match, so the 100 ohm source of the
+sign-off benches lies far from the source of least noise and from that of
+most gain. Both sources are given below for the block as a differential
+two-port, with the noise figure and the available gain that a lossless
+source network reaches at each of them, at their midpoint in the
+reflection plane, and at 100 ohm.
 
-The block is the study netlist of the plain form (Neutralization of the
-core block, section 1), with both neutralization capacitors at the chosen
-value of design.toml (21.18 and 26.93 fF) and its pairs finger by finger.
-Port 1 lies between ``inp`` and ``inn`` and port 2 between ``outp`` and
+The block is the study netlist (Neutralization of the core block,
+section 1) of the ``cdeg`` form, which design.toml selects as the sizing
+study chose it (Sizing study of the core block, section 5). This form is
+the plain form with stage 2's sources apart, each on a 40 ohm rppd to vss
+and joined by a 53.5 um ``cap_cmim`` (lna and cgm_bias datasheet,
+section 1.2). Its neutralization capacitors are at design.toml's 43.81
+and 37.75 fF, 0.80 of the finger-by-finger Cgd at tt, and its pairs are
+finger by finger. Port 1 lies between ``inp`` and ``inn`` and port 2 between ``outp`` and
 ``outn``, both floating at 100 ohm, as on the S-parameter bench (lna and
 cgm_bias datasheet, section 7.1). Every reflection coefficient below is
 referred to 100 ohm differential, and every noise figure and Rn to 290 K.
@@ -24,9 +28,9 @@ referred to 100 ohm differential, and every noise figure and Rn to 290 K.
 Every figure of sections 3 and 4 comes from ``python -m
 farpaircells.study.source_impedance --jobs 4 --plot
 doc/figures/source_impedance.png --csv build/source_impedance.csv`` at
-commit f7f1648, with the work tree's uncommitted study code, on the
-design.toml of that commit. Its printed report is kept in
-build/source_impedance.txt. The eight corners ran in 3.9 s.
+commit 35ab53e, on the design.toml of that commit. Its printed report is
+kept in build/source_impedance.txt and its table in
+build/source_impedance.csv.
 
 2 Method
 ========
@@ -113,74 +117,73 @@ the three sources at every corner.
      - Gamma_MS (mag, deg)
      - midpoint (mag, deg)
    * - tt
-     - 244.3
-     - 0.441
-     - 1.288
-     - 213.7
-     - 0.868, 3.29
-     - 0.977, 3.87
-     - 0.923, 3.59
+     - 36.73
+     - 0.720
+     - 0.922
+     - 107.7
+     - 0.820, 6.59
+     - 0.965, 8.30
+     - 0.893, 7.51
    * - ss_hot
-     - 258.4
-     - 0.477
-     - 1.538
-     - 298.5
-     - 0.883, 3.22
-     - 0.979, 3.72
-     - 0.931, 3.48
+     - 42.79
+     - 0.731
+     - 1.107
+     - 150.1
+     - 0.840, 6.42
+     - 0.969, 7.82
+     - 0.905, 7.17
    * - ff_cold
-     - 238.3
-     - 0.404
-     - 1.006
-     - 141.3
-     - 0.850, 3.38
-     - 0.975, 4.05
-     - 0.913, 3.73
+     - 31.20
+     - 0.711
+     - 0.713
+     - 71.0
+     - 0.796, 6.81
+     - 0.960, 8.95
+     - 0.878, 7.98
    * - ss_hot_rlow
-     - 369.4
-     - 0.405
-     - 1.589
-     - 262.7
-     - 0.864, 3.25
-     - 0.976, 3.75
-     - 0.920, 3.52
+     - 52.92
+     - 0.689
+     - 1.143
+     - 131.9
+     - 0.815, 6.51
+     - 0.967, 7.97
+     - 0.891, 7.30
    * - ff_cold_rhigh
-     - 171.0
-     - 0.476
-     - 0.981
-     - 163.4
-     - 0.873, 3.35
-     - 0.978, 4.01
-     - 0.925, 3.70
+     - 26.08
+     - 0.745
+     - 0.698
+     - 82.6
+     - 0.826, 6.73
+     - 0.962, 8.74
+     - 0.894, 7.81
    * - sf
-     - 256.6
-     - 0.443
-     - 1.285
-     - 212.6
-     - 0.868, 3.27
-     - 0.977, 3.83
-     - 0.923, 3.57
+     - 38.04
+     - 0.723
+     - 0.917
+     - 106.6
+     - 0.819, 6.54
+     - 0.966, 8.21
+     - 0.892, 7.44
    * - fs
-     - 231.7
-     - 0.441
-     - 1.287
-     - 213.4
-     - 0.868, 3.31
-     - 0.977, 3.90
-     - 0.923, 3.62
+     - 34.70
+     - 0.720
+     - 0.922
+     - 107.7
+     - 0.820, 6.63
+     - 0.965, 8.41
+     - 0.892, 7.59
    * - ss_cold
-     - 202.9
-     - 0.480
-     - 1.007
-     - 172.3
-     - 0.876, 3.28
-     - 0.979, 3.86
-     - 0.927, 3.58
+     - 31.09
+     - 0.749
+     - 0.709
+     - 85.3
+     - 0.829, 6.54
+     - 0.965, 8.23
+     - 0.897, 7.45
 
-K lies above 170 and \|Delta\| under 0.49 at every corner, because S12
-reads -91.4 to -95.3 dB with Cn at the chosen value, so the gain point is
-Gamma_MS at every corner and the circle branch was not taken in this run.
-With S12 this small Gamma_MS lies within 6e-5 of S11*.
+K lies between 26.1 and 52.9 and \|Delta\| between 0.69 and 0.75 at
+every corner, so the gain point is Gamma_MS at every corner and the
+circle branch was not taken in this run.
 
 The impedances of the three sources are given below.
 
@@ -192,37 +195,37 @@ The impedances of the three sources are given below.
      - Z at Gamma_MS (ohm)
      - Z at the midpoint (ohm)
    * - tt
-     - 1218 + j493
-     - 903 + j2657
-     - 1548 + j1206
+     - 758.4 + j436.0
+     - 316.9 + j1301.3
+     - 756.6 + j870.0
    * - ss_hot
-     - 1340 + j606
-     - 894 + j2795
-     - 1627 + j1390
+     - 814.9 + j521.0
+     - 319.2 + j1390.8
+     - 781.5 + j971.9
    * - ff_cold
-     - 1093 + j396
-     - 905 + j2506
-     - 1452 + j1033
+     - 694.2 + j358.4
+     - 311.2 + j1197.3
+     - 718.5 + j766.0
    * - ss_hot_rlow
-     - 1193 + j461
-     - 997 + j2684
-     - 1558 + j1145
+     - 749.6 + j411.4
+     - 328.9 + j1355.7
+     - 782.9 + j857.5
    * - ff_cold_rhigh
-     - 1241 + j531
-     - 817 + j2601
-     - 1525 + j1268
+     - 762.5 + j464.4
+     - 312.2 + j1229.1
+     - 721.4 + j872.4
    * - sf
-     - 1217 + j488
-     - 915 + j2678
-     - 1556 + j1202
+     - 759.1 + j431.1
+     - 320.9 + j1315.5
+     - 764.9 + j869.2
    * - fs
-     - 1215 + j494
-     - 890 + j2635
-     - 1538 + j1207
+     - 755.7 + j437.5
+     - 314.2 + j1283.5
+     - 747.7 + j866.2
    * - ss_cold
-     - 1272 + j546
-     - 864 + j2693
-     - 1571 + j1297
+     - 780.6 + j469.7
+     - 326.7 + j1309.3
+     - 759.7 + j900.7
 
 NF and GA at the four sources are given below.
 
@@ -235,66 +238,65 @@ NF and GA at the four sources are given below.
      - Gamma_MS, NF / GA (dB)
      - midpoint, NF / GA (dB)
    * - tt
-     - 5.042 / 11.52
-     - 1.288 / 21.81
-     - 3.014 / 25.01
-     - 1.445 / 23.39
+     - 3.252 / 17.52
+     - 0.922 / 26.24
+     - 2.190 / 29.21
+     - 1.043 / 27.76
    * - ss_hot
-     - 6.079 / 10.45
-     - 1.538 / 21.26
-     - 3.415 / 24.36
-     - 1.715 / 22.80
+     - 4.058 / 16.37
+     - 1.107 / 25.62
+     - 2.538 / 28.55
+     - 1.246 / 27.12
    * - ff_cold
-     - 3.901 / 12.48
-     - 1.006 / 22.23
-     - 2.501 / 25.52
-     - 1.137 / 23.85
+     - 2.403 / 18.77
+     - 0.713 / 26.89
+     - 1.751 / 29.87
+     - 0.812 / 28.43
    * - ss_hot_rlow
-     - 5.684 / 10.63
-     - 1.589 / 20.76
-     - 3.511 / 23.87
-     - 1.772 / 22.31
+     - 3.743 / 16.49
+     - 1.143 / 25.17
+     - 2.758 / 28.36
+     - 1.294 / 26.77
    * - ff_cold_rhigh
-     - 4.271 / 12.17
-     - 0.981 / 22.62
-     - 2.415 / 25.84
-     - 1.106 / 24.21
+     - 2.677 / 18.46
+     - 0.698 / 27.13
+     - 1.571 / 29.74
+     - 0.786 / 28.52
    * - sf
-     - 5.026 / 11.61
-     - 1.285 / 21.90
-     - 3.018 / 25.11
-     - 1.442 / 23.48
+     - 3.228 / 17.79
+     - 0.917 / 26.50
+     - 2.200 / 29.51
+     - 1.039 / 28.04
    * - fs
-     - 5.038 / 11.50
-     - 1.287 / 21.79
-     - 3.006 / 24.98
-     - 1.444 / 23.37
+     - 3.252 / 17.50
+     - 0.922 / 26.19
+     - 2.165 / 29.10
+     - 1.043 / 27.69
    * - ss_cold
-     - 4.417 / 11.63
-     - 1.007 / 22.18
-     - 2.450 / 25.38
-     - 1.134 / 23.76
+     - 2.742 / 18.62
+     - 0.709 / 27.46
+     - 1.655 / 30.24
+     - 0.801 / 28.91
 
-The 100 ohm source costs 2.9 to 4.5 dB of NF over NFmin. At Gamma_opt GA
-lies 3.1 to 3.3 dB under the maximum available gain, and at Gamma_MS NF
-lies 1.4 to 1.9 dB over NFmin. The midpoint keeps NF within 0.13 to
-0.18 dB of NFmin and GA within 1.56 to 1.67 dB of the maximum. Against
-the 100 ohm source it lowers NF by 2.8 to 4.4 dB and raises GA by 11.4 to
-12.4 dB. At the midpoint the greatest NF is 1.772 dB and the least GA
-22.31 dB, both at ss_hot_rlow.
+The 100 ohm source costs 1.7 to 3.0 dB of NF over NFmin. At Gamma_opt GA
+lies 2.6 to 3.2 dB under the maximum available gain, and at Gamma_MS NF
+lies 0.9 to 1.6 dB over NFmin. The midpoint keeps NF within 0.09 to
+0.15 dB of NFmin and GA within 1.2 to 1.6 dB of the maximum. Against the
+100 ohm source it lowers NF by 1.6 to 2.8 dB and raises GA by 9.7 to
+10.8 dB. At the midpoint the greatest NF is 1.294 dB and the least GA
+26.77 dB, both at ss_hot_rlow.
 
 NF at 100 ohm agrees at every corner, to the printed 0.01 dB, with the NF
-that the sign-off bench gives on the same study netlist (Neutralization
-of the core block, section 4).
+at 1 GHz that the sign-off bench gives with Cn on the study netlist of
+the ``cdeg`` form (lna and cgm_bias datasheet, section 7.10).
 
-All three sources lie at \|Gamma\| of 0.85 to 0.98, near the open
-circuit, with 820 to 1630 ohm of resistance and up to 2.8 kohm of
-reactance. A network that presents them has a high loaded Q, so its own
-loss and spread, which this study leaves out, decide how much of the
-table a real source keeps. GA also assumes the output conjugately
-matched. With the block's 100 ohm load \|Gout\| reads 0.45 at tt at all
-four sources, so the transducer gain lies 0.98 to 0.99 dB under GA there
-(from the run of section 5.2).
+All three sources lie at \|Gamma\| of 0.80 to 0.97, on the inductive side
+of the chart near the open circuit, with 310 to 820 ohm of resistance and
+up to 1.4 kohm of reactance. A network that presents them has a high
+loaded Q, so its own loss and spread, which this study leaves out, decide
+how much of the table a real source keeps. GA also assumes the output
+conjugately matched, and the run does not give the transducer gain with
+the block's own 100 ohm load.
 
 4 Circles
 =========
@@ -366,9 +368,12 @@ next level up has no usable centre. The branch for K > 1 with
 
 The figures of the study were compared with ngspice's own at tt, in the
 same test file, and in a run of the test's decks made for this table at
-commit f7f1648. The noise runs drive the block from a source of the
-point's impedance, a resistor and a noiseless inductor, with a noiseless
-100 ohm load, and F = inoise^2 / (4 k T Rs) is referred to 290 K.
+commit f7f1648. Every figure of this section is of the plain form at that
+commit, before the sizing study, with its Cn of 21.18 and 26.93 fF, and
+none of them is of the ``cdeg`` form of section 3. The noise runs drive
+the block from a source of the point's impedance, a resistor and a
+noiseless inductor, with a noiseless 100 ohm load, and F = inoise^2 /
+(4 k T Rs) is referred to 290 K.
 
 .. list-table::
    :header-rows: 1
@@ -413,12 +418,14 @@ the test, as a trial run of the file showed.
 
 The study leaves the following out:
 
-- The ncap form. design.toml holds no neutralization for it, and the
-  study stops with "design: no neutralization of the ncap form".
+- The ncap form. design.toml holds no neutralization for it, and
+  ``--form ncap --corners tt`` stops with "tt: design: no neutralization
+  of the ncap form (KeyError('neutralization'))".
 - The extracted block and the finger capacitors of the layout. Cn is an
   ideal capacitor of the study netlist.
 - Frequencies other than 1 GHz. The sweep holds 0.9 to 1.1 GHz, and only
   its middle point is read.
 - The source network itself, with its loss and spread.
-- The sizes that the sizing study will choose. The study is repeated on
-  them with ``--design``.
+- The comparison of section 5.2 on the ``cdeg`` form. The study itself
+  has been repeated on the sizes that the sizing study chose, with the
+  selected ``cdeg`` form, for sections 3 and 4.

@@ -176,9 +176,9 @@ def test_the_cdeg_form_degenerates_stage_2_only():
 
 
 def test_the_shift_resistor_by_hand():
-    # Rs W2 over the replica's three units of 2 x 2.1 um: 190 x 144 / 12.6
+    # Rs W2 over the replica's three units of 2 x 2.1 um: 40 x 96 / 12.6
     sizes = design.load()["cdeg"]
-    assert lna.shift(sizes) == pytest.approx(190.0 * 144.0 / 12.6)
+    assert lna.shift(sizes) == pytest.approx(304.762, abs=1e-3)
 
 
 def test_a_missing_size_fails_and_writes_nothing(tmp_path):

@@ -27,9 +27,10 @@ virtual environment in build/venv on first use.
     make test       # pytest
     make            # every layout and netlist, then every signoff run
 
-`make` signs off the form of the core block that design.toml selects. The
-other form is run on the same benches with, for example,
-`signoff sim signoff/lna.toml dc su sp iip3 --schematic -D form=_ncap`.
+`make` signs off the form of the core block that design.toml selects,
+`cdeg` since the sizing study. The other forms are run on the same
+benches with, for example,
+`signoff sim signoff/lna.toml dc su sp iip3 --schematic -D form=_plain`.
 
 The studies run outside CI, each ngspice run in its own folder under
 build/ with one thread, `--jobs` runs at once:
@@ -39,7 +40,18 @@ build/ with one thread, `--jobs` runs at once:
     python -m farpaircells.blocks.lna --study build/study/cn_1p2 --scale 1.2
     signoff sim signoff/lna.toml sp ports kick --schematic -D cells=build/study/cn_1p2
 
-The third line writes a study netlist, the block with its neutralization
+The sizing study and the source-impedance study run the same way, each
+trial of the sizing study in its own folder under build/sizing/ with its
+Optuna journal beside it:
+
+    python -m farpaircells.study.sizing run --form cdeg --sampler tpe --trials 170 --jobs 2
+    python -m farpaircells.study.sizing report build/sizing/cdeg_tpe.journal:cdeg_tpe --plot PNG
+    python -m farpaircells.study.source_impedance --jobs 4 --plot doc/figures/source_impedance.png
+
+A second worker joins a sizing study on another machine with the same
+`--journal` and `--name` and its own `--worker K`.
+
+The third line of the first block writes a study netlist, the block with its neutralization
 capacitors as ideal elements at 1.2 times design.toml's value and its
 pairs finger by finger, which the fourth runs on the benches. A study
 netlist goes to build/ only and is never a signed-off view. The plots in
@@ -87,14 +99,14 @@ The repository is laid out as follows.
 | src/farpaircells/blocks/   | the schematics of lna and cgm_bias             |
 | src/farpaircells/design.toml | sizes of both blocks, and the form selected  |
 | src/farpaircells/rf.py     | mu, K, Gmax, the -3 dB band and NF at 290 K    |
-| src/farpaircells/study/    | the hand budget of the core block, Cgd of its stage devices, the neutralization and gate-bias sweeps |
+| src/farpaircells/study/    | the hand budget of the core block, Cgd of its stage devices, the neutralization and gate-bias sweeps, the sizing study, the source-impedance study |
 | src/farpaircells/checks/   | the guard-ring check                           |
 | src/farpaircells/benches/  | the pair's coupling balance bench, the writers of the capacitor, mirror and resistor decks, the post scripts of the lna dc, start-up, S-parameter, two-tone, ports and kick benches |
 | cells/                     | subcircuits written by the generators; lna and cgm_bias in the selected form, lna_FORM and cgm_bias_FORM in the other |
 | benches/                   | ngspice decks that signoff runs; neutcap.sp, cascmirror.sp and rppdarray.sp are written by `make benches` |
 | signoff/                   | sign-off configurations, locked limits, pending |
 | tests/                     | pytest, own inputs and their builders in tests/cases/, planted faults in tests/faults/ |
-| doc/                       | primitives datasheet, lna datasheet, neutralization and bias reports, the design review; doc/figures/ holds the study plots |
+| doc/                       | primitives datasheet, lna datasheet, neutralization, bias, sizing and source-impedance reports, the design review; doc/figures/ holds the study plots, doc/sizing_fronts.csv the sizing study's fronts |
 
 ## 4 Build times
 
@@ -118,4 +130,8 @@ same.
 
 The studies run outside CI. On 8 cores the neutralization sweep takes
 60 s and the bias sweep 9 s, and the sp, ports and kick benches on one
-study netlist at the eight corners about a minute.
+study netlist at the eight corners about a minute. A sizing trial takes
+16 to 27 s with two at once on two cores, and a study of 140 to 180
+trials 25 to 33 minutes there (Sizing study of the core block, section
+2.3). The source-impedance study takes about 5 s on 4 cores. CI runs two
+trials of the sizing study in pytest.
