@@ -165,7 +165,8 @@ The commands are as follows.
     python -m farpaircells.study.sizing run --form plain --sampler random --trials 180 --jobs 2
     python -m farpaircells.study.sizing run --form ncap --sampler tpe --trials 140 --jobs 2
     python -m farpaircells.study.sizing run --form cdeg --sampler tpe --trials 170 --jobs 6 --name cdeg_wide_tpe
-    python -m farpaircells.study.sizing report JOURNAL:NAME ... --plot doc/figures/sizing.png --csv doc/sizing_fronts.csv
+    python -m farpaircells.study.sizing report JOURNAL:NAME ... --plot doc/figures/sizing.png \
+        --csv doc/sizing_fronts.csv --convergence doc/figures/sizing_convergence.png
 
 3 Check against a second simulation
 ===================================
@@ -267,6 +268,15 @@ In the ``plain`` form the TPE search found its first feasible point at
 trial 11 and 99 in all, against 1 feasible point at trial 28 for random
 search with the same count, seeds and code, and its front dominates
 1.5 times the area. In every run the first feasible point also met B1.
+
+The convergence of each run is plotted below as the hypervolume of the
+feasible points among its first n trials (doc/figures/sizing_convergence.png,
+from the same report with ``--convergence``). The ``plain`` TPE run
+reaches 95 % of its final hypervolume by trial 36, while the random run
+stays at its one point from trial 28 on.
+
+.. image:: figures/sizing_convergence.png
+   :width: 90 %
 
 The fronts are plotted below against the lines of B1 and B2
 (doc/figures/sizing.png), and their points are listed in

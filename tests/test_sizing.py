@@ -200,6 +200,12 @@ def test_with_nothing_feasible_within_b1_none_is_chosen():
     assert picked is None
 
 
+def test_the_convergence_counts_feasible_points_in_trial_order():
+    items = [record(0, 10.0, 6.0, feasible=False), record(2, 10.0, 6.0), record(1, 12.0, 8.0)]
+    assert sizing.convergence(items) == pytest.approx([0.0, 96.0, 116.0])
+    assert sizing.convergence([]) == []
+
+
 def test_the_first_feasible_trial_is_counted_from_one():
     items = [record(0, 10.0, 9.0, feasible=False), record(1, 10.0, 9.0), record(2, 10.0, 7.0)]
     assert sizing.first_meeting(items, TABLE) == 2

@@ -641,6 +641,38 @@ def plot(results, table, path):
     figure.savefig(path, dpi=120)
 
 
+def convergence(items):
+    """Hypervolume of the feasible points among the first n trials, for
+    n from 1 to the last trial's number + 1."""
+    if not items:
+        return []
+    points, curve = [], []
+    by_number = {item.number: item for item in items}
+    for number in range(max(by_number) + 1):
+        item = by_number.get(number)
+        if item is not None and item.feasible:
+            points.append((item.s21, item.idd))
+        curve.append(hypervolume(points))
+    return curve
+
+
+def plot_convergence(results, path):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, axes = plt.subplots(figsize=(7, 4))
+    for name, items in results.items():
+        curve = convergence(items)
+        axes.plot(range(1, len(curve) + 1), curve, label=name)
+    axes.set_xlabel("trials")
+    axes.set_ylabel(f"hypervolume to ({REFERENCE[0]:g} dB, {REFERENCE[1]:g} mA) (dB mA)")
+    axes.grid(True, linewidth=0.3)
+    axes.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(path, dpi=120)
+
+
 def write_csv(results, path):
     """The fronts, one row a point; a variable that a study lacks is left empty."""
     rows = [{"study": name, "trial": item.number, "s21_db": round(item.s21, 3),
@@ -677,6 +709,7 @@ def main(argv=None):
     report.add_argument("studies", nargs="+", metavar="JOURNAL:NAME")
     report.add_argument("--plot", metavar="PNG")
     report.add_argument("--csv", metavar="CSV")
+    report.add_argument("--convergence", metavar="PNG", help="hypervolume against trial count")
     options = parser.parse_args(sys.argv[1:] if argv is None else argv)
 
     try:
@@ -712,6 +745,8 @@ def main(argv=None):
             write_csv(results, options.csv)
         if options.plot:
             plot(results, table, options.plot)
+        if options.convergence:
+            plot_convergence(results, options.convergence)
     except (SizingError, RuleError, KitError, rf.RFError, OSError, ValueError) as error:
         print(f"sizing: {error}", file=sys.stderr)
         return 1
