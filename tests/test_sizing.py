@@ -175,24 +175,22 @@ def test_the_front_drops_dominated_points(reverse):
     assert [item.number for item in sizing.front(items)] == [0, 2]
 
 
-@pytest.mark.parametrize("reverse", [False, True])
-def test_the_least_current_meeting_b1_and_b2_is_chosen(reverse):
-    items = [record(0, 14.5, 7.5), record(1, 14.1, 7.0), record(2, 15.0, 8.5),
-             record(3, 14.2, 6.0, feasible=False)]
-    if reverse:
-        items.reverse()
-    picked, rule = sizing.choose(items, TABLE)
-    assert picked.number == 1 and "B1 and B2" in rule
+CHOICES = {
+    # among points meeting B1 and B2, the least current
+    "b1 and b2": ([record(0, 14.5, 7.5), record(1, 14.1, 7.0), record(2, 15.0, 8.5),
+                   record(3, 14.2, 6.0, feasible=False)], 1, "B1 and B2"),
+    # none meets B2, so the highest S21 within B1
+    "b1 only": ([record(0, 12.0, 7.9), record(1, 12.5, 8.1), record(2, 11.0, 6.0),
+                 record(3, 13.0, 7.0, feasible=False)], 0, "B2 missed"),
+}
 
 
 @pytest.mark.parametrize("reverse", [False, True])
-def test_without_b2_the_highest_s21_within_b1_is_chosen(reverse):
-    items = [record(0, 12.0, 7.9), record(1, 12.5, 8.1), record(2, 11.0, 6.0),
-             record(3, 13.0, 7.0, feasible=False)]
-    if reverse:
-        items.reverse()
-    picked, rule = sizing.choose(items, TABLE)
-    assert picked.number == 0 and "B2 missed" in rule
+@pytest.mark.parametrize("case", list(CHOICES))
+def test_the_rule_of_the_study_chooses(case, reverse):
+    items, number, words = CHOICES[case]
+    picked, rule = sizing.choose(items[::-1] if reverse else items, TABLE)
+    assert picked.number == number and words in rule
 
 
 def test_with_nothing_feasible_within_b1_none_is_chosen():
