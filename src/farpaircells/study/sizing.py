@@ -38,7 +38,7 @@ REFERENCE = (0.0, 16.0)         # dB and mA, the corner of the hypervolume
 # Extraction allowance on each stage-1 drain (design review L1): a fifth
 # of stage 2's input capacitance, the Metal3 drain wiring and the
 # coupling capacitor's bottom plate
-CIN = 1.286                     # fF/um, input capacitance at tt (lna datasheet, section 3.3)
+CIN = 1.286                     # fF/um, input capacitance at tt (lna and cgm_bias datasheet, section 3.3)
 GATE_SHARE = 0.2
 WIRING = 7.0                    # fF
 BOTTOM_PLATE = 8.0 / 1018.0     # of the coupling capacitance
