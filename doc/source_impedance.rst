@@ -306,7 +306,9 @@ The figure below plots the noise circles at NFmin + 0.25, 0.5, 1, 2 and
 under the maximum available gain (dashed) in the source plane, with the
 four sources marked. The first panel holds the whole chart at tt, and
 each of the others the region around the three sources at one corner.
-The file is written by the study's ``--plot`` option.
+The file is written by the study's ``--plot`` option, here by a repeat
+of the run of section 1 after the plot's resolution was lowered to
+60 dpi, whose printed report was the same to the last digit.
 
 .. image:: figures/source_impedance.png
    :width: 100%

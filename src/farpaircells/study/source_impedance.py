@@ -518,7 +518,7 @@ def plot(form, results, path):
     figure.suptitle(f"lna {form} form at 1 GHz, source plane at 100 ohm, NF at 290 K "
                     "(farpaircells.study.source_impedance)", fontsize=10)
     figure.tight_layout(rect=(0, 0, 1, 0.97))
-    figure.savefig(path, dpi=90, metadata={"Software": "farpaircells.study.source_impedance"})
+    figure.savefig(path, dpi=60, metadata={"Software": "farpaircells.study.source_impedance"})
     pyplot.close(figure)
 
 
