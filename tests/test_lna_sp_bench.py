@@ -346,7 +346,7 @@ def test_a_series_resistor_at_85_c_reads_3_49_db(tmp_path):
     result, _ = ngspice.run(tmp_path, "series resistor between 100 ohm ports", "", RESISTOR,
                             libraries=(), temp=85)
     assert result.returncode == 0, result.stdout + result.stderr
-    [(f, nf_db, _, _)] = lna_sp.noise(tmp_path / "nf.txt", "nf.txt")
+    [(f, nf_db, _, _, _)] = lna_sp.noise(tmp_path / "nf.txt", "nf.txt")
     assert f == 1e9
     assert nf_db == pytest.approx(3.01, abs=0.005)
     assert rf.nf_290(nf_db, 85) == pytest.approx(3.49, abs=0.01)

@@ -318,7 +318,7 @@ def test_nfmin_against_a_noise_run_from_the_optimum_source(stage_tt, tmp_path):
     from cases import ngspice
 
     rows = stages.noise_rows(stage_tt / "cn_001_noise.txt")
-    [(f, _, nfmin, sopt)] = [row for row in rows if math.isclose(row[0], 1e9, rel_tol=1e-6)]
+    [(f, _, nfmin, _, sopt)] = [row for row in rows if math.isclose(row[0], 1e9, rel_tol=1e-6)]
     impedance = 100 * (1 + sopt) / (1 - sopt)
     omega = 2 * math.pi * f
     if impedance.imag >= 0:

@@ -234,7 +234,8 @@ def test_a_garbled_sweep_fails(tmp_path):
 def design_point(tmp_path_factory):
     folder = tmp_path_factory.mktemp("sizing") / "design"
     data = design.load()
-    return folder, sizing.evaluate(data, "plain", sizing.point_of(data, "plain"), folder, TABLE)
+    return folder, sizing.evaluate(data, "plain", sizing.point_of(data, "plain"), folder, TABLE,
+                                   corners=["tt"])
 
 
 def test_cn_is_the_chosen_ratio_of_cgd_at_tt(design_point):

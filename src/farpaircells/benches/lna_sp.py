@@ -5,6 +5,7 @@
 import math
 import os
 import sys
+from collections import namedtuple
 from pathlib import Path
 
 import numpy as np
@@ -22,8 +23,12 @@ GRID = 332                  # points of 100 a decade from 10 MHz to 20.4 GHz
 SPAN = 1e-5                 # relative slack on a dense sweep's ends
 
 
+NoisePoint = namedtuple("NoisePoint", "f nf_db nfmin_db rn sopt")
+
+
 def noise(path, what):
-    """(f, NF dB, NFmin dB, SOpt) by frequency, from `wrdata ... NF NFmin Rn SOpt`."""
+    """NoisePoints by frequency, from `wrdata ... NF NFmin Rn SOpt`; Rn in
+    ohm and both figures at the circuit temperature, as ngspice gives them."""
     if not path.is_file():
         raise BenchError(f"{path} is missing")
     rows = []
@@ -36,7 +41,8 @@ def noise(path, what):
         values = [number(word, what) for word in words]
         if len({values[0], values[3], values[6], values[9]}) != 1:
             raise BenchError(f"{what}: the vectors disagree on the frequency at {values[0]:g}")
-        rows.append((values[0], values[1], values[4], complex(values[10], values[11])))
+        rows.append(NoisePoint(values[0], values[1], values[4], values[7],
+                               complex(values[10], values[11])))
     if not rows:
         raise BenchError(f"{what} holds no point")
     return rows

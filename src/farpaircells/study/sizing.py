@@ -192,11 +192,7 @@ def cgd_deck(sizes, includes):
     """tt operating point: Cgd of each stage's + half, finger by finger."""
     lines = spice.header(cgd.CORNERS["tt"], includes, "sizing: Cgd at tt")
     lines += [
-        "VDD   vdd 0 {vdd}",
-        "XBIAS ibn vcn vdd 0 cgm_bias",
-        "XLNA  inp inn outp outn ibn vcn vdd 0 lna",
-        "VP1   inp inn 0",
-        "VP2   outp outn 0",
+        *spice.block_lines(Z0),
         ".control",
         "set num_threads=1",
         "op",
@@ -227,11 +223,7 @@ def corner_deck(name, includes):
     lines = spice.header(corner, includes, f"sizing at {name}")
     lines += [
         ".param cnscale=1",
-        "VDD   vdd 0 {vdd}",
-        "XBIAS ibn vcn vdd 0 cgm_bias",
-        "XLNA  inp inn outp outn ibn vcn vdd 0 lna",
-        f"VP1   inp inn dc 0 ac 1 portnum 1 z0 {Z0:g}",
-        f"VP2   outp outn dc 0 ac 0 portnum 2 z0 {Z0:g}",
+        *spice.block_lines(Z0),
         ".control",
         "set num_threads=1",
         "set width=400",
@@ -350,9 +342,9 @@ def run_deck(text, folder, label, outputs):
     return spice.run(text, folder, label, SizingError, outputs)
 
 
-def evaluate(data, form, point, folder, table):
-    """Every corner of the point; (per-corner figures, worst figures,
-    constraint values, Cn and Cgd in fF)."""
+def evaluate(data, form, point, folder, table, corners=None):
+    """The point at the corners, every corner by default; (per-corner
+    figures, worst figures, constraint values, Cn and Cgd in fF)."""
     sized = apply(data, form, point)
     sizes = sized[form]
     folder = Path(folder).resolve()
@@ -378,7 +370,7 @@ def evaluate(data, form, point, folder, table):
     ]))
 
     per_corner = {}
-    for name in cgd.CORNERS:
+    for name in corners or cgd.CORNERS:
         run_deck(corner_deck(name, [block, bias]), folder / name, name, OUTPUTS)
         per_corner[name] = corner_figures(folder / name, name)
     figures, constraints = summary(per_corner, table)

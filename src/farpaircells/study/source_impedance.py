@@ -14,7 +14,7 @@ import numpy as np
 from farpaircells import rf
 from farpaircells.blocks import design, lna
 from farpaircells.kit import KitError, RuleError
-from farpaircells.study import cgd, stages
+from farpaircells.study import cgd, spice, stages
 from farpaircells.study.stages import StageError
 
 ROOT = Path(__file__).resolve().parents[3]
@@ -195,12 +195,7 @@ def gain_point(s):
 def deck(corner, includes, title):
     lines = stages.header(corner, includes, title)
     lines += [
-        "VDD   vdd 0 {vdd}",
-        "XBIAS ibn vcn vdd 0 cgm_bias",
-        "XLNA  inp inn outp outn ibn vcn vdd 0 lna",
-        "",
-        f"VP1   inp inn dc 0 ac 1 portnum 1 z0 {Z0:g}",
-        f"VP2   outp outn dc 0 ac 0 portnum 2 z0 {Z0:g}",
+        *spice.block_lines(Z0),
         "",
         ".control",
         "set num_threads=1",
@@ -220,13 +215,10 @@ def deck(corner, includes, title):
 
 def noise_table(path):
     """(f, NF dB, NFmin dB, Rn ohm, SOpt) of `wrdata ... NF NFmin Rn SOpt`,
-    every vector a frequency, a real and an imaginary column."""
+    each checked for a positive Rn, |SOpt| under 1 and NF over NFmin."""
     path = Path(path)
-    rows = stages.noise_rows(path)
-    lines = [line.split() for line in path.read_text().splitlines() if line.split()]
     table = []
-    for (f, nf_db, nfmin_db, sopt), words in zip(rows, lines, strict=True):
-        rn = float(words[7])
+    for f, nf_db, nfmin_db, rn, sopt in stages.noise_rows(path):
         if not rn > 0:
             raise StageError(f"{path.name}: Rn of {rn:g} ohm at {f:g} Hz")
         if not abs(sopt) < 1:

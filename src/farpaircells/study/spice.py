@@ -66,3 +66,15 @@ def header(corner, includes, title):
         f".temp {corner.temperature}",
         f".param vdd={corner.supply}",
     ]
+
+
+def block_lines(z0):
+    """Supply, reference and block, port 1 floating on the inputs and
+    port 2 on the outputs, both of z0, as on the sp bench."""
+    return [
+        "VDD   vdd 0 {vdd}",
+        "XBIAS ibn vcn vdd 0 cgm_bias",
+        "XLNA  inp inn outp outn ibn vcn vdd 0 lna",
+        f"VP1   inp inn dc 0 ac 1 portnum 1 z0 {z0:g}",
+        f"VP2   outp outn dc 0 ac 0 portnum 2 z0 {z0:g}",
+    ]

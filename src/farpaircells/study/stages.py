@@ -138,7 +138,7 @@ def two_port(path, points):
 
 
 def noise_rows(path):
-    """(f, NF dB, NFmin dB, SOpt) of `wrdata ... NF NFmin Rn SOpt`."""
+    """lna_sp.NoisePoints of `wrdata ... NF NFmin Rn SOpt`."""
     try:
         return lna_sp.noise(Path(path), Path(path).name)
     except BenchError as error:
