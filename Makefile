@@ -11,7 +11,7 @@ BASE    ?= $(shell command -v python3.11 || command -v python3)
 RUN     := PYTHONPATH=src $(PYTHON)
 SIGNOFF ?= signoff
 
-.PHONY: all gds benches signoff test check-guardring clean
+.PHONY: all gds benches signoff screen test check-guardring clean
 
 all: signoff
 
@@ -48,6 +48,12 @@ check-guardring: $(VENV)/installed
 signoff: gds
 	$(SIGNOFF) run signoff/primitives.toml
 	$(SIGNOFF) run signoff/lna.toml
+	$(SIGNOFF) run signoff/neutcap_screen.toml
+	$(RUN) -m farpaircells.study.neutcap_screen report
+
+screen: gds
+	$(SIGNOFF) run signoff/neutcap_screen.toml
+	$(RUN) -m farpaircells.study.neutcap_screen report
 
 test: $(VENV)/installed
 	$(RUN) -m pytest -q

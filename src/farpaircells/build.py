@@ -19,7 +19,8 @@ GENERATORS = {
 
 
 def cell_names():
-    return [test.name for module in GENERATORS.values() for test in module.SIZES]
+    return ([test.name for module in GENERATORS.values() for test in module.SIZES]
+            + [test.name for test in neutcap.SCREEN])
 
 
 def main(argv=None):
@@ -36,6 +37,9 @@ def main(argv=None):
             for test in module.SIZES:
                 module.write(test, args.gds, args.spice)
                 print(f"{name}: {test.name}")
+        for test in neutcap.SCREEN:
+            neutcap.write_screen(test, args.gds, args.spice)
+            print(f"neutcap: {test.name}")
         for target in lna.write(args.spice):
             print(f"lna: {target.name}")
     except (RuleError, KitError) as error:

@@ -10,6 +10,7 @@ from . import cascmirror_deck, neutcap_deck, rppdarray_deck
 
 DECKS = {
     "neutcap.sp": neutcap_deck.deck,
+    "neutcap_screen.sp": neutcap_deck.screen_deck,
     "cascmirror.sp": cascmirror_deck.deck,
     "rppdarray.sp": rppdarray_deck.deck,
 }

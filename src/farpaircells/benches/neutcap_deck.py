@@ -114,3 +114,63 @@ def deck(tests=None):
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
+
+
+# ----------------------------------------------------------------------
+# Screen deck
+# ----------------------------------------------------------------------
+
+SCREEN_HEAD = """\
+* neutcap screen: transcapacitance of the L9 cells at 1 GHz
+*----------------------------------------------------------------------
+* Written by farpaircells.benches.neutcap_deck from the screen cells of
+* farpaircells.cells.neutcap (make benches). Edit the generator.
+*
+* The bench of the capacitor's test cells, with no pair: every comb port
+* sits on a DC source, so each is an AC ground, and one drain source
+* carries 1 V of AC. The current into a gate source over j omega is the
+* capacitance from that drain to that gate. The fixture nmos is grounded.
+"""
+
+
+def screen_instance(prefix, test, driven):
+    name = prefix.upper()
+    lines = [f"X{name} {' '.join(prefix + port for port in neutcap.PORTS)} 0 0 0 0 {test.name}"]
+    for port in neutcap.PORTS:
+        drive = " ac 1" if port == driven else ""
+        lines.append(f"V{name}{port.upper()} {prefix}{port} 0 0{drive}")
+    return lines
+
+
+def screen_measures(test):
+    """Wanted (cw) and own-gate (own) capacitance of each comb in fF, and their mismatch."""
+    tag = test.label
+
+    def c(source):
+        return f"imag(i({source})) / omega * 1e15"
+
+    return [
+        f"let cw_p_{tag} = {c(f'vp{tag}gn')}",
+        f"let cw_n_{tag} = {c(f'vn{tag}gp')}",
+        f"let own_p_{tag} = {c(f'vp{tag}gp')}",
+        f"let own_n_{tag} = {c(f'vn{tag}gn')}",
+        f"let mm_{tag} = 200 * abs(cw_p_{tag} - cw_n_{tag}) / (cw_p_{tag} + cw_n_{tag})",
+        f"print cw_p_{tag} cw_n_{tag} mm_{tag} own_p_{tag} own_n_{tag}",
+    ]
+
+
+def screen_deck(tests=None):
+    tests = tests or neutcap.SCREEN
+    lines = [SCREEN_HEAD]
+    for test in tests:
+        lines.append(f"* {test.name}: {test.cap.name}, {test.cap.stated():.4f} fF stated, "
+                     f"{test.cap.area():.4f} um2 each")
+        lines += screen_instance(f"p{test.label}", test, "dp")
+        lines += screen_instance(f"n{test.label}", test, "dn")
+        lines.append("")
+    lines += [".control", "set num_threads=1", f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}",
+              f"let omega = 2 * pi * {FREQUENCY:g}"]
+    for test in tests:
+        lines += screen_measures(test)
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"

@@ -156,33 +156,42 @@ SIZES = [
 ]
 
 
-def draw_test(layout, test):
+def draw_fixture(top, ring, x0=0.0, y0=0.0):
+    """The fixture nmos centred in the ring's hole, and the ring, at (x0, y0)."""
     import klayout.db as db
 
-    test.ring.check()
-    top = layout.create_cell(test.name)
+    layout = top.layout()
     library = kit.pcell_library()
     mos = layout.create_cell("nmos", library.name(), {
         "w": f"{FIXTURE_W}u", "l": f"{FIXTURE_L}u", "ng": "1"})
     extent = mos.dbbox()
-    x0 = geo.snap((test.ring.width - extent.width()) / 2 - extent.left)
-    y0 = geo.snap((test.ring.height - FIXTURE_W) / 2)
-    top.insert(db.DCellInstArray(mos.cell_index(), db.DTrans(x0, y0)))
+    mx = geo.snap(x0 + (ring.width - extent.width()) / 2 - extent.left)
+    my = geo.snap(y0 + (ring.height - FIXTURE_W) / 2)
+    top.insert(db.DCellInstArray(mos.cell_index(), db.DTrans(mx, my)))
 
     gate = next(shape.dbox for shape in mos.shapes(geo.layer(layout, "GatPoly")).each())
     strips = sorted((shape.dbox for shape in mos.shapes(geo.layer(layout, "Metal1")).each()),
                     key=lambda b: b.left)
-    centre = x0 + (gate.left + gate.right) / 2
+    centre = mx + (gate.left + gate.right) / 2
     half_pad = (RULES["Cnt.a"] + 2 * RULES["Cnt.d"]) / 2
-    geo.box(top, "GatPoly", x0 + gate.left, y0 - 0.48, x0 + gate.right, y0)
-    geo.box(top, "GatPoly", centre - half_pad, y0 - 0.48, centre + half_pad, y0 - 0.18)
-    geo.contact(top, centre, y0 - 0.33)
-    geo.box(top, "Metal1", centre - 0.20, y0 - 0.475, centre + 0.20, y0 - 0.185)
-    geo.label(top, "Metal1", centre, y0 - 0.33, "g")
+    geo.box(top, "GatPoly", mx + gate.left, my - 0.48, mx + gate.right, my)
+    geo.box(top, "GatPoly", centre - half_pad, my - 0.48, centre + half_pad, my - 0.18)
+    geo.contact(top, centre, my - 0.33)
+    geo.box(top, "Metal1", centre - 0.20, my - 0.475, centre + 0.20, my - 0.185)
+    geo.label(top, "Metal1", centre, my - 0.33, "g")
     for strip, net in zip(strips, ("s", "d")):
-        geo.label(top, "Metal1", x0 + (strip.left + strip.right) / 2, y0 + FIXTURE_W / 2, net)
-    draw(top, test.ring)
+        geo.label(top, "Metal1", mx + (strip.left + strip.right) / 2, my + FIXTURE_W / 2, net)
+    draw(top, ring, x0, y0)
     return top
+
+
+def fixture_device(net="vss"):
+    return f"XM1 d g s {net} sg13_lv_nmos w={FIXTURE_W:g}u l={FIXTURE_L:g}u ng=1"
+
+
+def draw_test(layout, test):
+    test.ring.check()
+    return draw_fixture(layout.create_cell(test.name), test.ring)
 
 
 def test_subcircuit(test):
@@ -190,7 +199,7 @@ def test_subcircuit(test):
     return (f"* {test.name}: written by farpaircells.cells.guardring\n"
             f"* fixture nmos inside the ring, bulk on the ring's net\n"
             f".subckt {test.name} d g s {test.ring.net}\n"
-            f"XM1 d g s {test.ring.net} sg13_lv_nmos w={FIXTURE_W:g}u l={FIXTURE_L:g}u ng=1\n"
+            f"{fixture_device(test.ring.net)}\n"
             f".ends {test.name}\n")
 
 

@@ -9,7 +9,7 @@ import klayout.db as db
 from .. import geometry as geo
 from .. import kit
 from ..kit import RULES, RuleError
-from . import diffpair
+from . import diffpair, guardring
 from .diffpair import DiffPair
 
 PORTS = ["dp", "dn", "gp", "gn"]
@@ -316,3 +316,114 @@ def write(test, gds_folder, spice_folder):
     layout = geo.new_layout()
     cell = draw_test(layout, test)
     return geo.write_cell(layout, cell, test_subcircuit(test), gds_folder, spice_folder)
+
+
+# ----------------------------------------------------------------------
+# Screen cells: the L9(3^4) array of the capacitor geometry
+# ----------------------------------------------------------------------
+# Each screen cell holds the capacitor alone. signoff's LVS still needs a
+# device, so the guard ring's fixture nmos sits beside it on nets of its
+# own, far enough away that it adds nothing to the combs' capacitance.
+
+SCREEN_LENGTH = 6.0         # finger run, fixed over the screen
+SCREEN_GAP = 1.0            # inner drain fingers, edge to edge
+FIXTURE_GAP = 3.0           # capacitor to the fixture's ring
+FIXTURE = guardring.Ring(width=3.0, height=3.0, ring=0.36, pitch=0.50)
+
+FACTORS = ("w", "s", "metals", "n")
+
+LEVELS = {
+    "w":      (0.20, 0.25, 0.30),
+    "s":      (0.21, 0.28, 0.35),
+    "metals": ("m1m2", "m2m3", "m3m4"),
+    "n":      (6, 10, 14),
+}
+
+# standard L9(3^4), levels counted from 0
+L9 = (
+    (0, 0, 0, 0),
+    (0, 1, 1, 1),
+    (0, 2, 2, 2),
+    (1, 0, 1, 2),
+    (1, 1, 2, 0),
+    (1, 2, 0, 1),
+    (2, 0, 2, 1),
+    (2, 1, 0, 2),
+    (2, 2, 1, 0),
+)
+
+# best levels of the nine runs' SN, or the next best combination outside
+# the array; farpaircells.study.neutcap_screen refuses any other
+CONFIRM = (0, 0, 2, 2)
+
+# the geometry of the primitives' test cells, which the core block draws
+CORE = (0, 0, 1, 1)
+
+
+def screen_cap(levels):
+    values = {factor: LEVELS[factor][level] for factor, level in zip(FACTORS, levels)}
+    return Neutcap(w=values["w"], s=values["s"], metals=values["metals"], n=values["n"],
+                   l=SCREEN_LENGTH)
+
+
+@dataclass(frozen=True)
+class ScreenCell:
+    levels: tuple
+    label: str              # r1 to r9, or confirm
+
+    @property
+    def cap(self):
+        return screen_cap(self.levels)
+
+    @property
+    def name(self):
+        return f"neutcap_l9_{self.label}"
+
+    def check(self):
+        if len(self.levels) != len(FACTORS) or any(level not in (0, 1, 2) for level in self.levels):
+            raise RuleError(f"neutcap: screen levels {self.levels} are not four of 0, 1 and 2")
+        self.cap.check()
+
+
+SCREEN = [ScreenCell(levels, f"r{k + 1}") for k, levels in enumerate(L9)]
+SCREEN.append(ScreenCell(CONFIRM, "confirm"))
+SCREEN.append(ScreenCell(CORE, "core"))
+
+
+def draw_screen(layout, test):
+    test.check()
+    cap = test.cap
+    top = layout.create_cell(test.name)
+    cap_cell, _ = draw(layout, cap, geo.snap((SCREEN_GAP + cap.w) / 2))
+    top.insert(db.DCellInstArray(cap_cell.cell_index(), db.DTrans()))
+    extent = top.dbbox()
+
+    # fixture to the left, its ring's outer edge FIXTURE_GAP from the capacitor
+    x0 = geo.snap(extent.left - FIXTURE_GAP - FIXTURE.ring - FIXTURE.width)
+    y0 = geo.snap(extent.bottom + FIXTURE.ring)
+    guardring.draw_fixture(top, FIXTURE, x0, y0)
+    top.flatten(-1, True)
+    return top
+
+
+def screen_subcircuit(test):
+    test.check()
+    cap = test.cap
+    lines = [
+        f"* {test.name}: written by farpaircells.cells.neutcap",
+        f"* {cap.name} alone, {cap.stated():.2f} fF stated for each capacitor, "
+        f"{cap.area():.2f} um2 drawn for each",
+        f".subckt {test.name} {' '.join(PORTS)} d g s vss",
+        "* fixture nmos of the guard ring's test cells, apart from the capacitor",
+        guardring.fixture_device(),
+        "* finger capacitance is no kit device, so it exists only in the extracted netlist",
+        f".ends {test.name}",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def write_screen(test, gds_folder, spice_folder):
+    """Write CELL.gds and CELL.spice of one screen cell."""
+    layout = geo.new_layout()
+    cell = draw_screen(layout, test)
+    return geo.write_cell(layout, cell, screen_subcircuit(test), gds_folder, spice_folder)

@@ -1,0 +1,7 @@
+* neutcap_l9_r3: written by farpaircells.cells.neutcap
+* neutcap_m3m4_w0p2_s0p35_n14_l6 alone, 21.40 fF stated for each capacitor, 56.57 um2 drawn for each
+.subckt neutcap_l9_r3 dp dn gp gn d g s vss
+* fixture nmos of the guard ring's test cells, apart from the capacitor
+XM1 d g s vss sg13_lv_nmos w=1u l=0.13u ng=1
+* finger capacitance is no kit device, so it exists only in the extracted netlist
+.ends neutcap_l9_r3
