@@ -399,8 +399,11 @@ note on the capacitor screen.
      - ``test_extracted_capacitance_against_the_hand_calculation`` in
        tests/test_neutcap.py (21.43 fF extracted against 20.84 fF from
        the sidewall terms), and the ``own`` figures of the bench. The
-       screen itself is not built yet (pending row
-       ``study:neutcap_screen``).
+       screen reports ``own`` beside the wanted coupling for each of its
+       11 cells, 0 fF in every one, since no extracted netlist of the
+       screen holds a capacitor from a drain to its own gate (Geometry
+       screen of the neutralization capacitor, section 5.1, ``make
+       screen`` at 2e4d158).
    * - N1
      - Vias in neighbouring fingers 0.22 um apart, legal in the kit's
        deck, were joined into one cut by Magic's GDS reading, so LVS

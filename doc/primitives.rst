@@ -485,8 +485,8 @@ port      metal   connection
 3.3 Parameters
 --------------
 
-The generator takes the four factors of the geometry screen and the
-finger length. Each bad value raises ``RuleError`` naming the rule or the
+The generator takes the four factors of the geometry screen (Geometry
+screen of the neutralization capacitor) and the finger length. Each bad value raises ``RuleError`` naming the rule or the
 reason, and nothing is written. The width and spacing rules hold on both
 metals of the pair.
 

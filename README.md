@@ -11,13 +11,16 @@ The five primitives are built and signed off: the guard ring, the
 common-centroid differential pair, the cross-coupled neutralization
 capacitor, the low-voltage cascode mirror (nmos and pmos) and the rppd
 resistor array. The LNA and its bias reference exist as schematics
-written from src/farpaircells/design.toml, in two forms. Their dc,
+written from src/farpaircells/design.toml, in three forms. Their dc,
 start-up, S-parameter and two-tone benches run on the schematic at every
 corner (doc/lna.rst), as do the ports bench through DC blocks and the
 common-mode kick bench. The neutralization and gate-bias sweeps of each
-stage are built (doc/neutralization.rst, doc/bias.rst). The layouts, the
-sizing study and the other studies are not built yet; signoff/pending
-lists every row, cell, fault, study and view that is still open.
+stage are built (doc/neutralization.rst, doc/bias.rst), as are the sizing
+study (doc/sizing.rst), the source-impedance study
+(doc/source_impedance.rst) and the L9 screen of the capacitor's geometry
+(doc/neutcap_screen.rst). The layouts of the blocks are not built yet;
+signoff/pending lists every row, cell, fault, study and view that is
+still open.
 
 ## 1 Use
 
@@ -26,6 +29,13 @@ virtual environment in build/venv on first use.
 
     make test       # pytest
     make            # every layout and netlist, then every signoff run
+    make screen     # the capacitor screen's cells and report alone
+
+`make` runs signoff/primitives.toml, signoff/lna.toml and
+signoff/neutcap_screen.toml, and then prints the capacitor screen's
+response table and factor contributions from the last run's report.
+signoff/neutcap_screen.toml is written by
+`python -m farpaircells.study.neutcap_screen config`.
 
 `make` signs off the form of the core block that design.toml selects,
 `cdeg` since the sizing study. The other forms are run on the same
@@ -99,14 +109,14 @@ The repository is laid out as follows.
 | src/farpaircells/blocks/   | the schematics of lna and cgm_bias             |
 | src/farpaircells/design.toml | sizes of both blocks, and the form selected  |
 | src/farpaircells/rf.py     | mu, K, Gmax, the -3 dB band and NF at 290 K    |
-| src/farpaircells/study/    | the hand budget of the core block, Cgd of its stage devices, the neutralization and gate-bias sweeps, the sizing study, the source-impedance study |
+| src/farpaircells/study/    | the hand budget of the core block, Cgd of its stage devices, the neutralization and gate-bias sweeps, the sizing study, the source-impedance study, the capacitor screen |
 | src/farpaircells/checks/   | the guard-ring check                           |
 | src/farpaircells/benches/  | the pair's coupling balance bench, the writers of the capacitor, mirror and resistor decks, the post scripts of the lna dc, start-up, S-parameter, two-tone, ports and kick benches |
 | cells/                     | subcircuits written by the generators; lna and cgm_bias in the selected form, lna_FORM and cgm_bias_FORM in the other |
-| benches/                   | ngspice decks that signoff runs; neutcap.sp, cascmirror.sp and rppdarray.sp are written by `make benches` |
+| benches/                   | ngspice decks that signoff runs; neutcap.sp, neutcap_screen.sp, cascmirror.sp and rppdarray.sp are written by `make benches` |
 | signoff/                   | sign-off configurations, locked limits, pending |
 | tests/                     | pytest, own inputs and their builders in tests/cases/, planted faults in tests/faults/ |
-| doc/                       | primitives datasheet, lna datasheet, neutralization, bias, sizing and source-impedance reports, the design review; doc/figures/ holds the study plots, doc/sizing_fronts.csv the sizing study's fronts |
+| doc/                       | primitives datasheet, lna datasheet, neutralization, bias, sizing, source-impedance and capacitor-screen reports, the design review; doc/figures/ holds the study plots, doc/sizing_fronts.csv the sizing study's fronts |
 
 ## 4 Build times
 
