@@ -181,6 +181,13 @@ coefficient makes m1m2 the worst pair, and m3m4 is 0.18 dB better than
 m2m3. More fingers spread the spines and the 0.4 um gate overhang over a
 larger comb.
 
+The same screen on the generator's stated values in place of the
+extracted ones (``farpaircells.study.neutcap_screen.screen`` called from
+Python at f6f9d8f) gives 3.98, 92.37, 2.10 and 1.55 % and the same best
+levels, so the extraction and the sidewall estimate rank the geometries
+alike. tests/test_neutcap_screen.py holds the choice of the confirmation
+cell on the stated values.
+
 5.3 Best levels and confirmation
 --------------------------------
 

@@ -255,3 +255,14 @@ def test_a_confirmation_cell_off_the_chosen_levels_fails(tmp_path):
 def test_main_fails_on_a_missing_report(tmp_path, capsys):
     assert screen.main(["report", str(tmp_path / "absent.json")]) == 1
     assert "no sign-off report" in capsys.readouterr().err
+
+
+def test_main_prints_contributions_that_sum_to_one_hundred(tmp_path, capsys):
+    # the generator's stated values choose the same confirmation cell as the
+    # extracted ones (Geometry screen of the neutralization capacitor, 5.2)
+    def values(test, kind, comb):
+        return 0.0 if kind == "own" else test.cap.stated()
+    assert screen.main(["report", str(report_file(tmp_path, values))]) == 0
+    out = capsys.readouterr().out
+    assert "shares sum to 100.00 %" in out
+    assert "confirmation cell: w 0.2, s 0.21, metals m3m4, n 14" in out
