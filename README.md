@@ -122,26 +122,26 @@ The repository is laid out as follows.
 
 The budget for `.ci/run` is 60 minutes on 2 cores, installs included. The
 times below were taken on 2026-12-22 from a clean clone of commit
-9404cc1 with an empty HOME and PATH set to /usr/local/bin:/usr/bin:/bin,
+f6f9d8f with an empty HOME and PATH set to /usr/local/bin:/usr/bin:/bin,
 where python3 is 3.13 and the venv is built with python3.11 (design
 review R24). The 2-core column is `.ci/run` pinned to two cores of the
 development machine with `taskset -c 0,1`. The 8-core column is each step
 run alone on the whole machine in the same clone afterwards, with the
-venv in place, `make test` at 9404cc1 and the other steps at 03ba745,
-whose netlists and configurations are the same.
+venv in place, at 90d038d, which adds one test to f6f9d8f.
 
-| step                                  | 2 cores | 8 cores |
-|---------------------------------------|---------|---------|
-| install and `make test`               | 94 s    |         |
-| `make test`                           |         | 66 s    |
-| `make gds`                            |         | 0.6 s   |
-| `signoff run signoff/primitives.toml` |         | 42 s    |
-| `signoff run signoff/lna.toml`        |         | 34 s    |
-| `make` (the three steps above)        | 231 s   |         |
-| whole `.ci/run`                       | 325 s   |         |
+| step                                      | 2 cores | 8 cores |
+|-------------------------------------------|---------|---------|
+| install and `make test`                   | 84 s    |         |
+| `make test`                               |         | 69 s    |
+| `make gds`                                |         | 1.0 s   |
+| `signoff run signoff/primitives.toml`     |         | 51 s    |
+| `signoff run signoff/lna.toml`            |         | 37 s    |
+| `signoff run signoff/neutcap_screen.toml` |         | 6.5 s   |
+| `make` (these four and the screen report) | 241 s   |         |
+| whole `.ci/run`                           | 325 s   |         |
 
 pytest runs in one process, so `make test` takes as long on 8 cores as
-on 2. Of its 66 s, about 27 s are the sizing study's tests, which run
+on 2. Of its 69 s, about 27 s are the sizing study's tests, which run
 the study's decks at tt on design.toml's sizes, two trials of the study
 and two workers on one journal.
 
