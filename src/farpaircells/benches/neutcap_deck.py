@@ -85,16 +85,24 @@ def measures(test, reference_prefix):
     ]
 
 
+CONTROL = [".control", "set num_threads=1", f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}",
+           f"let omega = 2 * pi * {FREQUENCY:g}"]
+
+
+def both_drives(test, write):
+    """A cell's two instances, one with each drain driven."""
+    return [f"* {test.name}: {test.cap.name}, {test.cap.stated():.4f} fF stated, "
+            f"{test.cap.area():.4f} um2 each",
+            *write(f"p{test.label}", test, "dp"),
+            *write(f"n{test.label}", test, "dn"),
+            ""]
+
+
 def deck(tests=None):
     tests = tests or neutcap.SIZES
     lines = [HEAD]
     for test in tests:
-        tag = test.label
-        lines.append(f"* {test.name}: {test.cap.name}, {test.cap.stated():.4f} fF stated, "
-                     f"{test.cap.area():.4f} um2 each")
-        lines += instance(f"p{tag}", test, "dp")
-        lines += instance(f"n{tag}", test, "dn")
-        lines.append("")
+        lines += both_drives(test, instance)
 
     # one lone finger for each kind of finger among the pairs
     references = {}
@@ -107,8 +115,7 @@ def deck(tests=None):
             lines += reference(prefix, test.pair)
             lines.append("")
 
-    lines += [".control", "set num_threads=1", f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}",
-              f"let omega = 2 * pi * {FREQUENCY:g}"]
+    lines += CONTROL
     for test in tests:
         lines += measures(test, references[finger(test.pair)])
     lines += [".endc", ".end"]
@@ -163,13 +170,8 @@ def screen_deck(tests=None):
     tests = tests or neutcap.SCREEN
     lines = [SCREEN_HEAD]
     for test in tests:
-        lines.append(f"* {test.name}: {test.cap.name}, {test.cap.stated():.4f} fF stated, "
-                     f"{test.cap.area():.4f} um2 each")
-        lines += screen_instance(f"p{test.label}", test, "dp")
-        lines += screen_instance(f"n{test.label}", test, "dn")
-        lines.append("")
-    lines += [".control", "set num_threads=1", f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}",
-              f"let omega = 2 * pi * {FREQUENCY:g}"]
+        lines += both_drives(test, screen_instance)
+    lines += CONTROL
     for test in tests:
         lines += screen_measures(test)
     lines += [".endc", ".end"]
