@@ -18,8 +18,8 @@ meets in exactly one run, so the mean of the score over the three runs at
 one level of a factor is balanced over the levels of the other three.
 
 Every figure below comes from ``make screen`` at commit 2e4d158, which
-runs ``signoff run signoff/neutcap_screen.toml`` (SIGNOFF PASS, DRC, LVS
-and the 56 rows of the 11 cells clean) and then ``python -m
+runs ``signoff run signoff/neutcap_screen.toml`` (SIGNOFF PASS, the 11 cells
+DRC and LVS clean, all 56 spec items passed) and then ``python -m
 farpaircells.study.neutcap_screen report``. Its printed report is kept in
 build/neutcap_screen.txt.
 
@@ -55,7 +55,7 @@ D       fingers n           6        10       14       no rule; the fewest and t
 ---------
 
 The ``neutcap`` generator draws every run, the confirmation cell and one
-cell at the geometry of the core block (``farpaircells.cells.neutcap``,
+cell at the geometry planned for the core block (``farpaircells.cells.neutcap``,
 section "Screen cells"). Each holds the capacitor alone, with its inner
 drain fingers 1.0 um apart edge to edge. signoff's LVS refuses a
 schematic without a device, so each cell also holds the fixture of the

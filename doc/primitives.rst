@@ -486,9 +486,9 @@ port      metal   connection
 --------------
 
 The generator takes the four factors of the geometry screen (Geometry
-screen of the neutralization capacitor) and the finger length. Each bad value raises ``RuleError`` naming the rule or the
-reason, and nothing is written. The width and spacing rules hold on both
-metals of the pair.
+screen of the neutralization capacitor) and the finger length. Each bad
+value raises ``RuleError`` naming the rule or the reason, and nothing is
+written. The width and spacing rules hold on both metals of the pair.
 
 ==========  ==========================================  ===============================================
 parameter   meaning                                     refused when

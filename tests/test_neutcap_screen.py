@@ -13,11 +13,12 @@ import pytest
 from farpaircells import geometry as geo
 from farpaircells.benches import neutcap_deck
 from farpaircells.cells import neutcap
+from farpaircells.kit import RuleError
 from farpaircells.study import neutcap_screen as screen
 from farpaircells.study.neutcap_screen import ScreenError
 
 ROOT = Path(__file__).resolve().parents[1]
-ONE_FACTOR = [(a, b, c, d) for a, b, c, d in neutcap.L9]
+ARRAY = list(neutcap.L9)
 
 
 # ----------------------------------------------------------------------
@@ -42,6 +43,14 @@ def test_confirmation_and_core_cells_are_outside_the_array():
         ["confirm", "core"]
 
 
+@pytest.mark.parametrize("levels", [(0, 0, 3, 0), (0, 0, 0), (-1, 0, 0, 0)])
+def test_a_level_off_the_array_is_refused(levels, tmp_path):
+    test = neutcap.ScreenCell(levels, "bad")
+    with pytest.raises(RuleError, match="screen levels"):
+        neutcap.write_screen(test, tmp_path / "gds", tmp_path / "cells")
+    assert not (tmp_path / "gds").exists()
+
+
 def test_screen_cell_holds_the_fixture_alone():
     text = neutcap.screen_subcircuit(neutcap.SCREEN[0])
     devices = [line for line in text.splitlines() if line.startswith("X")]
@@ -49,7 +58,7 @@ def test_screen_cell_holds_the_fixture_alone():
     assert ".subckt neutcap_l9_r1 dp dn gp gn d g s vss" in text
 
 
-def test_committed_netlists_and_config_are_the_written_ones(tmp_path):
+def test_committed_netlists_and_config_are_the_written_ones():
     for test in neutcap.SCREEN:
         assert (ROOT / "cells" / f"{test.name}.spice").read_text() == \
             neutcap.screen_subcircuit(test), test.name
@@ -119,35 +128,35 @@ def test_sn_just_above_zero_is_finite():
 # ----------------------------------------------------------------------
 
 def test_one_factor_takes_the_whole_sum_of_squares():
-    sn = [10.0 * levels[1] for levels in ONE_FACTOR]
-    squares, shares, total = screen.contributions(ONE_FACTOR, sn)
+    sn = [10.0 * levels[1] for levels in ARRAY]
+    squares, shares, total = screen.contributions(ARRAY, sn)
     assert shares == pytest.approx([0.0, 100.0, 0.0, 0.0], abs=1e-9)
     # levels 0, 10, 20 dB, three runs each about a grand mean of 10 dB
     assert total == pytest.approx(600.0)
 
 
 def test_two_factors_share_by_their_squares():
-    sn = [1.0 * levels[0] + 2.0 * levels[3] for levels in ONE_FACTOR]
-    squares, shares, total = screen.contributions(ONE_FACTOR, sn)
+    sn = [1.0 * levels[0] + 2.0 * levels[3] for levels in ARRAY]
+    squares, shares, total = screen.contributions(ARRAY, sn)
     assert shares == pytest.approx([20.0, 0.0, 0.0, 80.0])
     assert sum(shares) == pytest.approx(100.0)
 
 
 def test_four_factors_of_any_response_sum_to_one_hundred():
     sn = [math.sin(3.1 * k) + 0.2 * k for k in range(9)]
-    squares, shares, total = screen.contributions(ONE_FACTOR, sn)
+    squares, shares, total = screen.contributions(ARRAY, sn)
     assert sum(squares) == pytest.approx(total)
     assert sum(shares) == pytest.approx(100.0)
 
 
 def test_equal_runs_have_no_contribution():
     with pytest.raises(ScreenError, match="same SN"):
-        screen.contributions(ONE_FACTOR, [3.0] * 9)
+        screen.contributions(ARRAY, [3.0] * 9)
 
 
 def test_an_unbalanced_array_fails():
     with pytest.raises(ScreenError, match="not balanced"):
-        screen.response_table(ONE_FACTOR[:8] + [(0, 0, 0, 0)], [0.0] * 9)
+        screen.response_table(ARRAY[:8] + [(0, 0, 0, 0)], [0.0] * 9)
 
 
 @pytest.mark.parametrize("means, best", [
@@ -166,18 +175,18 @@ def test_prediction_adds_the_level_effects():
 
 
 def test_confirmation_outside_the_array_is_the_best_combination():
-    sn = [levels[0] - levels[1] + levels[2] + levels[3] for levels in ONE_FACTOR]
-    table, grand = screen.response_table(ONE_FACTOR, sn)
-    chosen, in_array = screen.confirmation(ONE_FACTOR, table, grand)
+    sn = [levels[0] - levels[1] + levels[2] + levels[3] for levels in ARRAY]
+    table, grand = screen.response_table(ARRAY, sn)
+    chosen, in_array = screen.confirmation(ARRAY, table, grand)
     assert chosen == (2, 0, 2, 2) and not in_array
 
 
 def test_confirmation_in_the_array_takes_the_next_best():
     # best levels (0, 0, 0, 0) are run 1, and (0, 0, 0, 1) is the best outside
-    sn = [-(4 * l0 + 3 * l1 + 2 * l2 + l3) for l0, l1, l2, l3 in ONE_FACTOR]
-    table, grand = screen.response_table(ONE_FACTOR, sn)
+    sn = [-(4 * l0 + 3 * l1 + 2 * l2 + l3) for l0, l1, l2, l3 in ARRAY]
+    table, grand = screen.response_table(ARRAY, sn)
     assert screen.best_levels(table) == (0, 0, 0, 0)
-    chosen, in_array = screen.confirmation(ONE_FACTOR, table, grand)
+    chosen, in_array = screen.confirmation(ARRAY, table, grand)
     assert chosen == (0, 0, 0, 1) and in_array
 
 

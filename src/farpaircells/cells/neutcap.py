@@ -328,7 +328,7 @@ def write(test, gds_folder, spice_folder):
 SCREEN_LENGTH = 6.0         # finger run, fixed over the screen
 SCREEN_GAP = 1.0            # inner drain fingers, edge to edge
 FIXTURE_GAP = 3.0           # capacitor to the fixture's ring
-FIXTURE = guardring.Ring(width=3.0, height=3.0, ring=0.36, pitch=0.50)
+FIXTURE = guardring.SIZES[0].ring   # the smallest ring test cell
 
 FACTORS = ("w", "s", "metals", "n")
 
@@ -356,7 +356,7 @@ L9 = (
 # the array; farpaircells.study.neutcap_screen refuses any other
 CONFIRM = (0, 0, 2, 2)
 
-# the geometry of the primitives' test cells, which the core block draws
+# the geometry of the primitives' test cells, planned for the core block
 CORE = (0, 0, 1, 1)
 
 
@@ -369,7 +369,7 @@ def screen_cap(levels):
 @dataclass(frozen=True)
 class ScreenCell:
     levels: tuple
-    label: str              # r1 to r9, or confirm
+    label: str              # r1 to r9, confirm or core
 
     @property
     def cap(self):

@@ -233,10 +233,11 @@ def predict(table, grand, levels):
 def confirmation(array, table, grand):
     """The best-level combination, or the best predicted one outside the array."""
     best = best_levels(table)
-    if tuple(best) not in {tuple(levels) for levels in array}:
+    runs = {tuple(levels) for levels in array}
+    if best not in runs:
         return best, False
     outside = [levels for levels in itertools.product(range(3), repeat=len(table))
-               if levels not in {tuple(levels) for levels in array}]
+               if levels not in runs]
     return max(outside, key=lambda levels: predict(table, grand, levels)), True
 
 
@@ -277,7 +278,7 @@ def runs(values, tests=None):
 
 def screen(values):
     measured = runs(values)
-    array = [levels for levels in neutcap.L9]
+    array = list(neutcap.L9)
     sn = [measured[f"r{k + 1}"].sn for k in range(len(array))]
     table, grand = response_table(array, sn)
     squares, shares, total = contributions(array, sn)

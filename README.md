@@ -112,7 +112,7 @@ The repository is laid out as follows.
 | src/farpaircells/study/    | the hand budget of the core block, Cgd of its stage devices, the neutralization and gate-bias sweeps, the sizing study, the source-impedance study, the capacitor screen |
 | src/farpaircells/checks/   | the guard-ring check                           |
 | src/farpaircells/benches/  | the pair's coupling balance bench, the writers of the capacitor, mirror and resistor decks, the post scripts of the lna dc, start-up, S-parameter, two-tone, ports and kick benches |
-| cells/                     | subcircuits written by the generators; lna and cgm_bias in the selected form, lna_FORM and cgm_bias_FORM in the other |
+| cells/                     | subcircuits written by the generators; lna and cgm_bias in the selected form, lna_FORM and cgm_bias_FORM in the others |
 | benches/                   | ngspice decks that signoff runs; neutcap.sp, neutcap_screen.sp, cascmirror.sp and rppdarray.sp are written by `make benches` |
 | signoff/                   | sign-off configurations, locked limits, pending |
 | tests/                     | pytest, own inputs and their builders in tests/cases/, planted faults in tests/faults/ |
