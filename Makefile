@@ -45,15 +45,18 @@ check-guardring: $(VENV)/installed
 # Sign-off
 # ----------------------------------------------------------------------
 
+define screen-run
+	$(SIGNOFF) run signoff/neutcap_screen.toml
+	$(RUN) -m farpaircells.study.neutcap_screen report
+endef
+
 signoff: gds
 	$(SIGNOFF) run signoff/primitives.toml
 	$(SIGNOFF) run signoff/lna.toml
-	$(SIGNOFF) run signoff/neutcap_screen.toml
-	$(RUN) -m farpaircells.study.neutcap_screen report
+	$(screen-run)
 
 screen: gds
-	$(SIGNOFF) run signoff/neutcap_screen.toml
-	$(RUN) -m farpaircells.study.neutcap_screen report
+	$(screen-run)
 
 test: $(VENV)/installed
 	$(RUN) -m pytest -q

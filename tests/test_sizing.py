@@ -290,3 +290,14 @@ def test_two_workers_on_one_journal_share_the_trials(tmp_path):
     points = [tuple(sorted(trial.params.items())) for trial in trials]
     assert len(set(points)) == len(points)
     assert {trial.user_attrs["worker"] for trial in trials} == {0, 1}
+
+
+def test_the_ratio_is_the_form_own_or_else_the_plain_form_one():
+    data = {"plain": {"neutralization": {"ratio": 0.8}},
+            "cdeg": {"neutralization": {"ratio": 0.7}}, "ncap": {}}
+    assert sizing.ratio_of(data, "cdeg") == 0.7
+    assert sizing.ratio_of(data, "ncap") == 0.8
+    with pytest.raises(sizing.SizingError, match="no neutralization ratio of the ncap form"):
+        sizing.ratio_of({"ncap": {}}, "ncap")
+    with pytest.raises(sizing.SizingError):
+        sizing.ratio_of({"cdeg": {"neutralization": {"ratio": "high"}}}, "cdeg")

@@ -78,7 +78,7 @@ def point_figures(port, noise, temp_c):
     mu_min, mu_at, k_min, k_at = stages.band_figures(port)
     centre = stages.index_of(port.f, stages.CENTRE)
     network = stages.network(port)
-    rows = [row for row in noise if math.isclose(row[0], stages.CENTRE, rel_tol=1e-6)]
+    rows = [row for row in noise if math.isclose(row.f, stages.CENTRE, rel_tol=1e-6)]
     if len(rows) != 1:
         raise StageError(f"the noise data has {len(rows)} points at 1 GHz")
     one = port.s[centre]
@@ -87,7 +87,7 @@ def point_figures(port, noise, temp_c):
         mu_min=mu_min, mu_ghz=mu_at / 1e9, k_min=k_min, k_ghz=k_at / 1e9,
         gmax_db=float(10 * np.log10(network.max_gain[centre])),
         gmax_formula_db=float(10 * np.log10(rf.max_gain(one))),
-        nfmin_db=rf.nf_290(rows[0][2], temp_c),
+        nfmin_db=rf.nf_290(rows[0].nfmin_db, temp_c),
         s12_db=float(rf.db20(one[0, 1])),
         cgd_y12=float(-2 * y12(one).imag / omega),
     )

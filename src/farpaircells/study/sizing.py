@@ -295,10 +295,10 @@ def corner_figures(folder, name):
         rows = lna_sp.noise(folder / "noise.txt", "noise.txt")
     except (BenchError, OSError) as error:
         raise SizingError(f"{name}: {error}") from None
-    if len(rows) != 3 or not math.isclose(rows[0][0], 1e9):
+    if len(rows) != 3 or not math.isclose(rows[0].f, 1e9):
         raise SizingError(f"{name}: noise.txt does not hold 1, 2 and 3 GHz")
     figures = {"idd_ma": supply, "head_mv": margin * 1e3, "head_device": device,
-               "nf": rf.nf_290(rows[0][1], cgd.CORNERS[name].temperature)}
+               "nf": rf.nf_290(rows[0].nf_db, cgd.CORNERS[name].temperature)}
     for tag in SCALES:
         for key, value in sweep_figures(folder, tag).items():
             figures[f"{key}_{tag}"] = value
@@ -360,7 +360,7 @@ def evaluate(data, form, point, folder, table, corners=None):
         cgds = printed(folder / "cgd" / "cgd.txt", ["cgd1", "cgd2"])
     except BenchError as error:
         raise SizingError(str(error)) from None
-    ratio = ratio_of(data)
+    ratio = ratio_of(data, form)
     cn = tuple(ratio * cgds[key] * 1e15 for key in ("cgd1", "cgd2"))
     extra = allowance(sizes)
     block.write_text(lna.study_subcircuit(sized, form, cn, scale="cnscale", extra=[
@@ -379,11 +379,15 @@ def evaluate(data, form, point, folder, table, corners=None):
     return per_corner, figures, constraints, capacitors
 
 
-def ratio_of(data):
+def ratio_of(data, form):
+    """Cn over Cgd of the form; the ncap form has no table of its own and
+    takes the ratio that the neutralization sweep chose on the plain form."""
+    table = data.get(form, {}).get("neutralization") or data.get("plain", {}).get("neutralization")
     try:
-        return float(data["plain"]["neutralization"]["ratio"])
+        return float(table["ratio"])
     except (KeyError, TypeError, ValueError) as error:
-        raise SizingError(f"design.toml: no neutralization ratio ({error!r})") from None
+        raise SizingError(f"design.toml: no neutralization ratio of the {form} form "
+                          f"({error!r})") from None
 
 
 # ----------------------------------------------------------------------
@@ -676,8 +680,6 @@ def write_csv(results, path):
         writer = csv.DictWriter(handle, fieldnames=fields)
         writer.writeheader()
         writer.writerows(rows)
-
-
 
 
 # ----------------------------------------------------------------------

@@ -214,11 +214,11 @@ def deck(corner, includes, title):
 # ----------------------------------------------------------------------
 
 def noise_table(path):
-    """(f, NF dB, NFmin dB, Rn ohm, SOpt) of `wrdata ... NF NFmin Rn SOpt`,
-    each checked for a positive Rn, |SOpt| under 1 and NF over NFmin."""
+    """lna_sp.NoisePoints of `wrdata ... NF NFmin Rn SOpt`, each checked
+    for a positive Rn, |SOpt| under 1 and NF over NFmin."""
     path = Path(path)
-    table = []
-    for f, nf_db, nfmin_db, rn, sopt in stages.noise_rows(path):
+    table = stages.noise_rows(path)
+    for f, nf_db, nfmin_db, rn, sopt in table:
         if not rn > 0:
             raise StageError(f"{path.name}: Rn of {rn:g} ohm at {f:g} Hz")
         if not abs(sopt) < 1:
@@ -226,13 +226,12 @@ def noise_table(path):
         if nf_db < nfmin_db - 1e-6:
             raise StageError(f"{path.name}: NF {nf_db:g} dB under NFmin {nfmin_db:g} dB "
                              f"at {f:g} Hz")
-        table.append((f, nf_db, nfmin_db, rn, sopt))
     return table
 
 
 def noisy_network(port, noise, temp_c):
     """The two-port as a scikit-rf Network with its noise referred to 290 K."""
-    f = np.array([row[0] for row in noise])
+    f = np.array([row.f for row in noise])
     if f.shape != port.f.shape or not np.allclose(f, port.f, rtol=1e-6, atol=0):
         raise StageError("the noise data and the two-port hold different frequencies")
     network = stages.network(port)
@@ -242,9 +241,9 @@ def noisy_network(port, noise, temp_c):
     # T / 290 as F - 1 is, and Gamma_opt does not move.
     kelvin = temp_c + rf.KELVIN
     network.set_noise_a(noise_freq=network.frequency,
-                        nfmin_db=np.array([rf.nf_290(row[2], temp_c) for row in noise]),
-                        gamma_opt=np.array([row[4] for row in noise]),
-                        rn=np.array([row[3] * kelvin / rf.T0 for row in noise]))
+                        nfmin_db=np.array([rf.nf_290(row.nfmin_db, temp_c) for row in noise]),
+                        gamma_opt=np.array([row.sopt for row in noise]),
+                        rn=np.array([row.rn * kelvin / rf.T0 for row in noise]))
     return network
 
 
