@@ -126,7 +126,9 @@ XB2 ibn g2p ibn g2n vss rppdarray_w2_l38p305_s2_p1_r2
 XS2P outp outp g2p g2p s2p vss diffpair_w48_nf16
 XS2N outn outn g2n g2n s2n vss diffpair_w48_nf16
 XR2 s2p vss s2n vss vss rppdarray_w2_l0p965_s1_p4_r2
-* 4302 fF between the sources
-XCD s2p s2n cap_cmim w=53.5u l=53.5u
+* 4306 fF between the sources in two halves, anti-parallel, so
+* that each source carries one bottom plate (Metal5, the second terminal)
+XCDN s2p s2n cap_cmim w=53.5u l=26.75u
+XCDP s2n s2p cap_cmim w=53.5u l=26.75u
 XL2 vdd outp vdd outn vss rppdarray_w2_l8p295_s1_p2_r2
 .ends lna

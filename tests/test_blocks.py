@@ -128,6 +128,30 @@ def test_cmim_capacitance_at_typ():
     assert farads == pytest.approx(1.5 * 26 * 26 + 0.04 * 104)
 
 
+def test_a_cmim_half_holds_half_the_area():
+    size, farads = design.cmim_half(53.5)
+    assert size == "w=53.5u l=26.75u"
+    assert 53.5 * 26.75 == pytest.approx(53.5 * 53.5 / 2)
+    assert farads == pytest.approx(1.5 * 53.5 * 26.75 + 0.04 * 2 * (53.5 + 26.75))
+
+
+@pytest.mark.parametrize("side, rule", [
+    (53.505, "grid"),           # on the grid, but its half is not
+    (53.5025, "grid"),          # off the grid itself
+    (2.27, "Mim.a"),            # half 1.135 um, under 1.14
+    (106.07, "Mim.g"),          # 106.07 x 53.035 = 5625.4 um2
+])
+def test_a_side_without_a_legal_half_is_refused(side, rule):
+    with pytest.raises(RuleError, match=rule):
+        design.cmim_half(side)
+
+
+@pytest.mark.parametrize("side", [2.28, 106.06])
+def test_a_side_just_inside_the_mim_rules_has_a_half(side):
+    size, _ = design.cmim_half(side)
+    assert size == f"w={side:g}u l={side / 2:g}u"
+
+
 # ----------------------------------------------------------------------
 # Design file
 # ----------------------------------------------------------------------
@@ -163,16 +187,36 @@ def test_the_cdeg_form_degenerates_stage_2_only():
     data = design.load()
     plain, cdeg = (subcircuits(lna.subcircuit(data, form))["lna"] for form in ("plain", "cdeg"))
     names = lambda body: {words[0] for words in body[1:]}
-    assert names(cdeg) - names(plain) == {"XS2P", "XS2N", "XR2", "XCD", "XRSH"}
+    assert names(cdeg) - names(plain) == {"XS2P", "XS2N", "XR2", "XCDN", "XCDP", "XRSH"}
     assert names(plain) - names(cdeg) == {"XS2"}
     lines = {words[0]: words for words in cdeg[1:]}
     assert lines["XS2P"][1:6] == ["outp", "outp", "g2p", "g2p", "s2p"]
     assert lines["XS2N"][1:6] == ["outn", "outn", "g2n", "g2n", "s2n"]
     assert lines["XR2"][1:5] == ["s2p", "vss", "s2n", "vss"]
-    assert lines["XCD"][1:3] == ["s2p", "s2n"]
     assert lines["XRSH"][1:5] == ["ibn", "ibr", "ibn", "ibr"]
     assert lines["XM"][1:3] == ["ibr", "ibr"]
     assert lines["XB1"][1] == "ibr" and lines["XB2"][1] == "ibn"
+
+
+def test_the_degeneration_capacitor_is_two_halves_in_anti_parallel():
+    data = design.load()
+    side = data["cdeg"]["degeneration"]["side"]
+    body = subcircuits(lna.subcircuit(data, "cdeg"))["lna"]
+    halves = [words for words in body[1:] if words[0].startswith("XCD")]
+    assert len(halves) == 2
+    assert {tuple(words[1:3]) for words in halves} == {("s2p", "s2n"), ("s2n", "s2p")}
+    for words in halves:
+        assert words[3] == "cap_cmim"
+        sizes = dict(word.rstrip("u").split("=") for word in words[4:])
+        assert float(sizes["w"]) * float(sizes["l"]) == pytest.approx(side * side / 2)
+
+
+def test_the_study_netlist_holds_the_same_halves():
+    data = design.load()
+    schematic = subcircuits(lna.subcircuit(data, "cdeg"))["lna"]
+    study = subcircuits(lna.study_subcircuit(data, "cdeg", (40.0, 30.0)))["lna"]
+    halves = lambda body: sorted(words for words in body[1:] if words[0].startswith("XCD"))
+    assert halves(study) == halves(schematic)
 
 
 def test_the_shift_resistor_by_hand():

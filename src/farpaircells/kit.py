@@ -120,6 +120,8 @@ RULES = {
     "Vn.b1":   0.29,    # Via2..4 space, arrays over 3 x 3
     "Vn.c":    0.005,   # Metal enclosure of Via2..4
     "Vn.c1":   0.05,    # Metal end enclosure of Via2..4
+    "Mim.a":   1.14,    # MIM width
+    "Mim.g":   5625.0,  # MIM area of one device, max
 }
 
 # Deck settings that carry each rule, for the comparison with the kit

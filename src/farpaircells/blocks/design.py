@@ -7,7 +7,7 @@ from pathlib import Path
 
 from .. import geometry as geo
 from ..cells import rppdarray
-from ..kit import RULES, RuleError
+from ..kit import GRID, RULES, RuleError
 
 DESIGN = Path(__file__).resolve().parents[1] / "design.toml"
 FORMS = ("plain", "ncap", "cdeg")
@@ -68,3 +68,22 @@ def cmim(side):
     """cap_cmim size text and its capacitance at typ, fF."""
     side = geo.snap(side)
     return f"w={side:g}u l={side:g}u", CMIM_AREA * side * side + CMIM_PERIMETER * 4 * side
+
+
+def cmim_half(side):
+    """cap_cmim size text and capacitance at typ (fF) of one half of a
+    square of side um: side wide and side / 2 long, so that two halves
+    hold the square's area exactly."""
+    side = float(side)
+    half = side / 2
+    if geo.snap(side) != round(side, 6) or geo.snap(half) != round(half, 6):
+        raise RuleError(f"design: a cap_cmim of {side:g} um has no half on the "
+                        f"{GRID:g} um grid; its side must be a multiple of {2 * GRID:g} um")
+    if half < RULES["Mim.a"]:
+        raise RuleError(f"design: half of a {side:g} um cap_cmim is {half:g} um long, "
+                        f"under Mim.a ({RULES['Mim.a']} um)")
+    if side * half > RULES["Mim.g"]:
+        raise RuleError(f"design: half of a {side:g} um cap_cmim holds {side * half:g} um2, "
+                        f"over Mim.g ({RULES['Mim.g']:g} um2)")
+    size = f"w={side:g}u l={half:g}u"
+    return size, CMIM_AREA * side * half + CMIM_PERIMETER * 2 * (side + half)

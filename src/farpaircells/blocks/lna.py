@@ -134,15 +134,17 @@ def degenerated_pair(stage2):
 def degenerated_lines(sizes, parts, fingers=False):
     stage2, degeneration = sizes["stage2"], sizes["degeneration"]
     side = parts.pair(degenerated_pair(stage2), fingers)
-    joined, farads = cmim("XCD", "s2p", "s2n", degeneration["side"])
+    half, farads = design.cmim_half(degeneration["side"])
     return [
         "* stage 2, sources apart on rppd to vss, joined by a cap_cmim",
         f"XB2 ibn g2p ibn g2n vss {parts.resistors(stage2['bias'])}",
         f"XS2P outp outp g2p g2p s2p vss {side}",
         f"XS2N outn outn g2n g2n s2n vss {side}",
         f"XR2 s2p vss s2n vss vss {parts.resistors(degeneration['rs'])}",
-        f"* {farads:.0f} fF between the sources",
-        joined,
+        f"* {2 * farads:.0f} fF between the sources in two halves, anti-parallel, so",
+        "* that each source carries one bottom plate (Metal5, the second terminal)",
+        f"XCDN s2p s2n cap_cmim {half}",
+        f"XCDP s2n s2p cap_cmim {half}",
         f"XL2 vdd outp vdd outn vss {parts.resistors(stage2['load'])}",
     ]
 

@@ -172,7 +172,7 @@ def apply(data, form, point):
             DiffPair(w=side["w"], nf=side["nf"], rows=side["rows"]).check()
             design.resistor_pair(sizes["degeneration"]["rs"])
             design.resistor_pair(2 * lna.shift(sizes))
-            design.cmim(sizes["degeneration"]["side"])
+            design.cmim_half(sizes["degeneration"]["side"])
     except RuleError as error:
         raise SizingError(f"{point}: {error}") from None
     return result
