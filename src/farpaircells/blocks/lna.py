@@ -229,21 +229,25 @@ def neutralization(design_data, form):
 
 def capacitor_lines(cn, scale=None):
     """The cross-coupled capacitors; scale names a deck parameter that
-    multiplies both, so that one deck can step the Cn tolerance."""
+    multiplies both, or a pair of names, one for each stage, so that one
+    deck can step Cn."""
     cn1, cn2 = cn
     for value in cn:
         if not value >= 0:
             raise RuleError(f"lna: Cn of {value} fF is not a capacitance")
+    scales = (scale, scale) if scale is None or isinstance(scale, str) else tuple(scale)
+    if len(scales) != 2:
+        raise RuleError(f"lna: {len(scales)} scale parameters, not one for each stage")
 
-    def value(farads):
-        return f"{farads:.4f}f" if scale is None else f"{{{farads:.4f}e-15*{scale}}}"
+    def value(farads, name):
+        return f"{farads:.4f}f" if name is None else f"{{{farads:.4f}e-15*{name}}}"
 
     return [
         f"* neutralization, {cn1:.3f} and {cn2:.3f} fF, drain to the opposite gate",
-        f"CN1P o1p inn {value(cn1)}",
-        f"CN1N o1n inp {value(cn1)}",
-        f"CN2P outp g2n {value(cn2)}",
-        f"CN2N outn g2p {value(cn2)}",
+        f"CN1P o1p inn {value(cn1, scales[0])}",
+        f"CN1N o1n inp {value(cn1, scales[0])}",
+        f"CN2P outp g2n {value(cn2, scales[1])}",
+        f"CN2N outn g2p {value(cn2, scales[1])}",
     ]
 
 
