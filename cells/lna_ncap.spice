@@ -98,9 +98,10 @@ XS1 o1p o1n inp inn vss vss diffpair_w40_nf16
 XL1 vdd o1p vdd o1n vss rppdarray_w2_l4p82_s1_p2_r2
 XB1 ibn inp ibn inn vss rppdarray_w2_l19p02_s2_p1_r2
 
-* coupling, 1018 fF each side
-XK1 o1p g2p cap_cmim w=26u l=26u
-XK2 o1n g2n cap_cmim w=26u l=26u
+* coupling, 1018 fF each side, the bottom plate (second terminal)
+* on the stage-1 drain, where the extraction allowance counts it
+XK1 g2p o1p cap_cmim w=26u l=26u
+XK2 g2n o1n cap_cmim w=26u l=26u
 
 * stage 2, grounded sources
 XB2 ibn g2p ibn g2n vss rppdarray_w2_l38p305_s2_p1_r2

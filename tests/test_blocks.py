@@ -96,8 +96,16 @@ def test_outputs_follow_the_inputs_in_phase():
     body = subcircuits(lna.subcircuit(design.load(), "plain"))["lna"]
     lines = {words[0]: words for words in body[1:]}
     assert lines["XS1"][1:5] == ["o1p", "o1n", "inp", "inn"]
-    assert lines["XK1"][1:3] == ["o1p", "g2p"]
+    assert lines["XK1"][1:3] == ["g2p", "o1p"]
     assert lines["XS2"][1:5] == ["outp", "outn", "g2p", "g2n"]
+
+
+@pytest.mark.parametrize("form", design.FORMS)
+def test_each_coupling_capacitor_has_its_bottom_plate_on_the_stage_1_drain(form):
+    body = subcircuits(lna.subcircuit(design.load(), form))["lna"]
+    lines = {words[0]: words for words in body[1:]}
+    assert lines["XK1"][1:4] == ["g2p", "o1p", "cap_cmim"]
+    assert lines["XK2"][1:4] == ["g2n", "o1n", "cap_cmim"]
 
 
 # ----------------------------------------------------------------------

@@ -150,14 +150,15 @@ def degenerated_lines(sizes, parts, fingers=False):
 
 
 def plain_lines(sizes, parts, fingers=False):
-    couple_p, cc = cmim("XK1", "o1p", "g2p", sizes["coupling"]["side"])
-    couple_n, _ = cmim("XK2", "o1n", "g2n", sizes["coupling"]["side"])
+    couple_p, cc = cmim("XK1", "g2p", "o1p", sizes["coupling"]["side"])
+    couple_n, _ = cmim("XK2", "g2n", "o1n", sizes["coupling"]["side"])
     return [
         *replica_lines(sizes, parts),
         "",
         *stage1_lines(sizes, parts, fingers),
         "",
-        f"* coupling, {cc:.0f} fF each side",
+        f"* coupling, {cc:.0f} fF each side, the bottom plate (second terminal)",
+        "* on the stage-1 drain, where the extraction allowance counts it",
         couple_p,
         couple_n,
         "",
