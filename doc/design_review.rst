@@ -17,7 +17,8 @@ what the build of the core block's schematics found, and section 9 what
 its S-parameter bench found. The review of the schematic landings, with
 its findings R23, R24 and L1 to L5, is in section 10, and section 11
 holds what the neutralization and bias sweeps and the port benches found.
-Section 12 holds what the sizing and source-impedance studies found.
+Section 12 holds what the sizing and source-impedance studies found,
+and section 13 the findings D1 to D5 of the review of the chosen form.
 Each row names the
 test or run that covers it, or says that the part is not built yet. Every
 part that is not built yet has a row in signoff/pending.
@@ -910,3 +911,94 @@ and in Source impedance of the core block.
        block's Gmax in the lna datasheet is of a two-port with mu above 1
        at every corner.
      - The K > 1, \|Delta\| > 1 case of tests/test_source_impedance.py.
+
+13 Review of the chosen form
+============================
+
+The fifth review read the landings of the neutralization, bias, port
+and kick benches, the sizing and source-impedance studies and the
+capacitor screen, and then the plan of the chosen form and of its
+capacitors and resistors in the layout, with schematic runs of the chosen
+form. Its findings are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 32 8 26 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - D1
+     - The plan drew the 4.30 pF between the stage-2 sources as two
+       halves in anti-parallel in the layout, while cells/lna.spice held
+       one ``cap_cmim``. The kit's LVS neither swaps a MIM's terminals
+       nor merges two MIMs of opposite orientation, so the layout could
+       never match.
+     - high
+     - The generator writes both halves, 53.5 by 26.75 um, with their
+       orientation into cells/lna.spice and the study netlist, and
+       design.toml says so. A side without a legal half (off the 10 nm
+       step, under Mim.a or over Mim.g) is refused.
+     - ``test_the_degeneration_capacitor_is_two_halves_in_anti_parallel``,
+       ``test_the_study_netlist_holds_the_same_halves`` and
+       ``test_a_side_without_a_legal_half_is_refused`` in
+       tests/test_blocks.py. The schematic figures at 0df0c38 beside
+       those of 35ab53e, within 0.003 dB of S21 and 1 MHz of band (lna
+       and cgm_bias datasheet, section 7.11). LVS of lna is not built yet
+       (pending row ``cell:lna``).
+   * - D2
+     - signoff counts a fault only where it fails an item that passes
+       without it. B2 already fails at ss_hot, so the halved input pair
+       can never be caught on spec:B2, although it takes S21 from 14.39
+       to 11.51 dB at tt.
+     - medium
+     - The spec:B2 entry stays with its miss listed and both figures
+       while B2 is unmet, and a second entry of the same patch is held on
+       spec:B4 on the extracted block.
+     - tests/faults/input_pair_halved.patch, and the pending rows
+       ``fault:input_pair_halved`` and ``fault:input_pair_halved_b4``
+       with the patch's schematic figures at 0df0c38: S21 from 14.39 to
+       11.51 dB at tt and from 13.21 to 10.47 dB at ss_hot, NF at ss_hot
+       from 4.02 to 6.13 dB. The ``[[fault]]`` entries are not built yet.
+   * - D3
+     - Past 1.3 times the chosen Cn the block's least mu does not fall
+       gently: the review read 1.15 to 1.19 at 1.3 times and down to
+       -1.28 at 1.35 times, from stage 1 alone. The +-20 % tolerance
+       comes from the area capacitance, and the process specification
+       gives no spread for the lateral coupling that sets the comb.
+     - medium
+     - The neutralization study gives the Cn ratio at which the least
+       mu first falls to 1 or under, for each stage and for both
+       together at every corner, and the design keeps it at 1.3 times
+       the chosen Cn or more.
+     - ``python -m farpaircells.study.cliff`` at 69715bb (Neutralization
+       of the core block, section 7): stage 1 alone and both stages
+       first fall at 1.06 Cgd, 1.325 times the chosen 0.80, at ss_hot
+       and ss_cold, and stage 2 alone never up to 2 Cgd, so the ratio
+       stands. tests/test_cliff.py, and the sp bench on study netlists
+       at 1.3, 1.3125 and 1.325 times Cn as a second simulation.
+   * - D4
+     - Putting each coupling capacitor's bottom plate on the stage-2
+       gate gave 9 MHz more band at ss_cold and 0.04 dB less S21 at
+       ss_hot, since the gate side loads the drain through the coupling
+       capacitor.
+     - low
+     - The bottom plate stays on the stage-1 drain, as the allowance
+       counts it, and no margin is claimed.
+     - cells/lna.spice writes ``XK1`` and ``XK2`` with their second
+       terminal, the bottom plate, on the stage-1 drain since 0872700
+       (``test_each_coupling_capacitor_has_its_bottom_plate_on_the_stage_1_drain``
+       in tests/test_blocks.py). The extracted drain capacitance beside
+       the allowance is not built yet (pending row ``review:band_ratio``).
+   * - D5
+     - Tracks, cuts and rppd were to be sized from the currents at
+       1.2 V, while the supply reaches 1.26 V, where the block draws 3 to
+       5 % more.
+     - low
+     - The currents for the ratings are taken at 1.26 V over the
+       corners and the crossings.
+     - The pending row ``review:branch_currents`` names that condition
+       and the ratings of the SG13G2 Process Specification, sections 2.15
+       and 2.8. Not built yet.

@@ -64,9 +64,16 @@ three.
 The ``cdeg`` form is selected, as the sizing study chose it (Sizing study
 of the core block, sections 4 and 5). Each side of its stage 2 is one
 ``diffpair`` with both halves in parallel, its source on an rppd
-resistor Rs to vss, and a ``cap_cmim`` joins the two sources, so that the
+resistor Rs to vss, and a capacitor joins the two sources, so that the
 stage is degenerated at low frequency and not above the zero of Rs and
-that capacitor. The replica's diode sits on an internal node ``ibr``
+that capacitor. The capacitor is two ``cap_cmim`` of half the area in
+anti-parallel, each with its bottom plate (Metal5) on one source, so that
+both sources carry the same bottom-plate parasitic in the layout and the
+kit's LVS, which neither swaps a MIM's terminals nor merges two MIMs of
+opposite orientation, finds the same two devices in the schematic. A
+square of side a is written as two halves of a by a/2, so a must be a
+multiple of 10 nm and each half must meet Mim.a (1.14 um) and Mim.g
+(5625 um2). The replica's diode sits on an internal node ``ibr``
 under a shift resistor from ``ibn`` of Rs W2 / 12.6 um, W2 being the
 width of a side and 12.6 um the replica's three units, so that the feed
 drops across it what a side's current drops across Rs. The stage-2 gates
@@ -1470,6 +1477,87 @@ and with Cn the least mu lies at 20 GHz at every corner. In the
 same run the reference's rows, B6_mc (-45.9 dB at worst), DCB_NF, DCB_MU,
 CM_MU and CM_KICK are met and DCB_S21 misses with B2, and IIP3 reads
 -16.9 dBm at worst, at ss_cold.
+
+7.11 Degeneration capacitor in halves
+-------------------------------------
+
+Since commit 0df0c38 the capacitor between the stage-2 sources is two
+``cap_cmim`` of 53.5 by 26.75 um in anti-parallel instead of one of
+53.5 by 53.5 um (section 1.2). The area is the same, and the two halves
+carry 4 fF more perimeter capacitance, 4306 against 4302 fF at typ. The
+table below sets the figures of the run at 0df0c38 beside those of
+35ab53e in section 7.10, both on cells/lna.spice (schematic) and on the
+study netlist with Cn (with Cn), from the same commands. The block
+netlists and the lna benches are unchanged between 35ab53e and 98d3c02,
+and a run at 98d3c02 gave the figures of 35ab53e to the last printed
+digit. Each cell reads 35ab53e / 0df0c38.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - S21 at 1 GHz, schematic (dB)
+     - S21 at 1 GHz, with Cn (dB)
+     - band, schematic (GHz)
+     - band, with Cn (GHz)
+     - least mu, with Cn
+   * - tt
+     - 14.389 / 14.392
+     - 14.005 / 14.007
+     - 3.097 / 3.096
+     - 2.786 / 2.786
+     - 1.232 / 1.232
+   * - ss_hot
+     - 13.203 / 13.205
+     - 12.719 / 12.720
+     - 2.933 / 2.933
+     - 2.539 / 2.539
+     - 1.214 / 1.214
+   * - ff_cold
+     - 15.637 / 15.640
+     - 15.342 / 15.345
+     - 3.202 / 3.202
+     - 3.002 / 3.001
+     - 1.248 / 1.248
+   * - ss_hot_rlow
+     - 13.768 / 13.771
+     - 13.422 / 13.424
+     - 3.349 / 3.348
+     - 2.971 / 2.971
+     - 1.264 / 1.264
+   * - ff_cold_rhigh
+     - 14.920 / 14.923
+     - 14.494 / 14.496
+     - 2.819 / 2.819
+     - 2.575 / 2.575
+     - 1.205 / 1.205
+   * - sf
+     - 14.631 / 14.633
+     - 14.232 / 14.234
+     - 3.085 / 3.085
+     - 2.768 / 2.768
+     - 1.228 / 1.228
+   * - fs
+     - 14.349 / 14.351
+     - 13.975 / 13.977
+     - 3.077 / 3.076
+     - 2.780 / 2.779
+     - 1.234 / 1.234
+   * - ss_cold
+     - 15.108 / 15.110
+     - 14.625 / 14.627
+     - 2.677 / 2.677
+     - 2.387 / 2.387
+     - 1.193 / 1.193
+
+S21 rises by 0.001 to 0.003 dB and the band moves by 1 MHz at most,
+because the added perimeter capacitance lowers the degeneration zero a
+little. Over the whole run no other figure moved by more than 0.004 dB
+(IIP3), 0.0001 of mu and 0.03 dB in one mismatch sample of B6_mc, and
+the verdicts of every row are those of 35ab53e. The same runs at
+0872700, which also writes each coupling capacitor with its bottom plate
+on the stage-1 drain (design review D4), gave every figure of the table
+to the last digit printed.
 
 8 Ports through DC blocks and the common mode
 =============================================

@@ -48,6 +48,8 @@ doc/figures/neutralization.png`` at commit 6be6a0d, and every figure of
 sections 4 to 6 from ``signoff sim signoff/lna.toml sp ports kick
 --schematic -D cells=build/study/cn_X`` at commit 3e6b905, on the study
 netlists with Cn at 0.8, 1.0, 1.2 and 2.0 times the chosen value.
+Sections 1 to 6 treat the ``plain`` form. Section 7 treats the ``cdeg``
+form, which design.toml now selects, and names its own run.
 
 2 Stage sweep
 =============
@@ -520,3 +522,151 @@ fail where the differential mode does. With no tail there is no
 capacitive source node to give a negative common-mode input resistance,
 and the grounded-source topology of both stages stands. The late swing of about 6e-4 of
 the first one is the slow recovery of the 10 nF blocks, not ringing.
+
+7 Cn cliff of the chosen form
+=============================
+
+7.1 Method
+----------
+
+Past the upper end of its tolerance Cn does not wear the block's
+stability down gently, so the design keeps a margin to the ratio at
+which it fails. ``python -m farpaircells.study.cliff`` steps Cn/Cgd on
+the study netlist of the ``cdeg`` form in three cases: stage 1 alone,
+stage 2 alone, and both stages together, the stage that is not stepped
+staying at the chosen 0.80. Cgd is design.toml's, the chosen Cn over
+the chosen ratio: 54.76 fF (stage 1) and 47.19 fF (stage 2), finger by
+finger at tt. The block lies between 100 ohm differential ports as on
+the sp bench, and the least mu is taken over that bench's grid of 100
+points a decade from 10 MHz and at 20 GHz itself. The steps are those of
+the stage sweep, 0 to 2 Cgd by 0.05, and between the two steps that hold
+the first fall the ratio is stepped again by 0.01 Cgd. The figure is the
+first ratio whose least mu is 1 or under, which fails B5. The design keeps
+it above 1.3 times the chosen ratio, 1.04 Cgd, at every corner.
+
+Every figure of this section comes from ``python -m
+farpaircells.study.cliff --jobs 8`` at commit 69715bb, which takes about
+3 minutes on 8 cores, unless a paragraph names another run.
+
+7.2 Result
+----------
+
+The table below gives, at each corner, the first ratio at which the least
+mu falls to 1 or under, with the least mu there and its frequency.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - stage 1 alone
+     - stage 2 alone
+     - both stages
+   * - tt
+     - 1.08 (-1.00 at 5.25 GHz)
+     - past 2.00
+     - 1.08 (-1.26 at 5.62 GHz)
+   * - ss_hot
+     - 1.06 (-1.03 at 4.90 GHz)
+     - past 2.00
+     - 1.06 (-1.25 at 5.25 GHz)
+   * - ff_cold
+     - 1.10 (-0.75 at 5.50 GHz)
+     - past 2.00
+     - 1.10 (-1.21 at 5.75 GHz)
+   * - ss_hot_rlow
+     - 1.07 (-0.95 at 5.75 GHz)
+     - past 2.00
+     - 1.07 (-1.28 at 6.03 GHz)
+   * - ff_cold_rhigh
+     - 1.09 (-0.82 at 4.79 GHz)
+     - past 2.00
+     - 1.09 (-1.19 at 5.01 GHz)
+   * - sf
+     - 1.07 (-1.00 at 5.25 GHz)
+     - past 2.00
+     - 1.07 (-1.25 at 5.62 GHz)
+   * - fs
+     - 1.08 (0.69 at 5.25 GHz)
+     - past 2.00
+     - 1.08 (0.91 at 5.37 GHz)
+   * - ss_cold
+     - 1.06 (-0.59 at 4.79 GHz)
+     - past 2.00
+     - 1.06 (-1.09 at 4.90 GHz)
+
+Stage 1 sets the cliff. Stepped alone or with stage 2 it first falls at
+the same ratio at every corner, lowest at 1.06 Cgd at ss_hot and ss_cold,
+which is 1.325 times the chosen Cn. The last ratio that holds at every
+corner is 1.05 Cgd, 1.3125 times the chosen Cn, so the rule holds by
+0.0125 of the chosen Cn and the ratio of 0.80 stands in both stages.
+Stage 2 alone never falls in the range. Its least mu sinks slowly, from
+1.257 at no Cn to 1.024 at 2 Cgd, both at ss_cold.
+
+The table below gives the least mu over the eight corners at a few steps
+and the corner where it lies.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cn/Cgd
+     - stage 1 alone
+     - stage 2 alone
+     - both stages
+   * - 0
+     - 1.183 (ss_cold)
+     - 1.257 (ss_cold)
+     - 1.257 (ss_cold)
+   * - 0.80
+     - 1.193 (ss_cold)
+     - 1.193 (ss_cold)
+     - 1.193 (ss_cold)
+   * - 1.00
+     - 1.207 (ss_cold)
+     - 1.161 (ss_cold)
+     - 1.161 (ss_cold)
+   * - 1.05
+     - 1.163 (ss_hot)
+     - 1.151 (ss_cold)
+     - 1.086 (ss_hot)
+   * - 1.10
+     - -1.318 (ss_hot_rlow)
+     - 1.141 (ss_cold)
+     - -1.343 (ss_hot_rlow)
+   * - 2.00
+     - -1.419 (ss_hot_rlow)
+     - 1.024 (ss_cold)
+     - -1.149 (ss_hot_rlow)
+
+Under the cliff the least mu lies at 20 GHz, or at 10 MHz where stage 2
+is stepped to 0.55 Cgd or less, and moves little with Cn. Only at the
+last ratio before the fall, at tt, ss_hot, ss_hot_rlow and sf, does it
+lie near 5 GHz. Within the next 0.01 Cgd it drops at every corner from
+1.08 or more to 0.91 or less, mostly to under 0 (at ss_hot with both
+stages from 1.086 to -1.251), between 4.8 and 6.0 GHz. A least mu under
+0 means that \|S11\| exceeds 1 with the output in 100 ohm, so the input
+shows a negative resistance there. The margin is therefore a step and
+not a slope, and the least mu at 1.3 times the chosen Cn, 1.150 at
+worst, does not show how close the step lies.
+
+7.3 Checks against a second simulation
+--------------------------------------
+
+The fall was simulated a second time with the sp bench of the sign-off
+(``signoff sim signoff/lna.toml sp --schematic -D cells=build/study/NAME``
+on study netlists written with ``--scale`` 1.3, 1.3125 and 1.325 at
+69715bb), which takes B5 from its own grid and named frequencies. Its
+least mu over the corners is 1.150 at ss_cold at 1.3 times the chosen Cn
+(1.04 Cgd), 1.086 at ss_hot at 1.3125 times (1.05 Cgd), and -1.251 at
+ss_hot and -1.087 at ss_cold at 1.325 times (1.06 Cgd), where every other
+corner holds. These are the study's figures.
+
+A narrow dip between grid points would move the fall to a lower ratio.
+In a run made for this section, the study's deck at 3,001 points from 4
+to 7 GHz (1 MHz apart) gave at 1.04 Cgd a least mu of 1.248 (ss_hot),
+1.226 (ss_cold) and 1.299 (tt), each at 7 GHz with no dip, at 1.05 Cgd
+1.086 at 5.155 GHz (ss_hot), and at 1.06 Cgd -1.251 (ss_hot) and -1.087
+(ss_cold), so the grid finds the same fall.
+
+The figures are those of the study netlist, without the extraction
+allowance. The extracted block at both ends of the Cn tolerance comes
+with its layouts (pending row ``review:neutcap_spread``).

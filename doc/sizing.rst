@@ -125,6 +125,19 @@ end at the grid's last point under 20 GHz, 19.95 GHz. NF is referred to
 recorded as failed and never as a point; none of the runs of section 4
 had a failed trial.
 
+Each trial hands its five constraint values to Optuna by name with
+``Trial.set_constraint``, from which the TPE sampler reads them, and the
+sampler is given no ``constraints_func``, which Optuna 5 marks as
+deprecated. tests/test_sizing.py passes with FutureWarning raised as an
+error. A run of 4 ``cdeg`` trials with ``--jobs 1`` at 98d3c02 and again
+at 69715bb, after the degeneration capacitor was split into halves
+(section 6), drew the same points, and each has the same feasibility and
+constraint values within 0.01 in both. None of the four is feasible, so
+design.toml's point was evaluated by the trial's own code in a run made
+for this paragraph, at 98d3c02 and at 0872700. It is feasible in both,
+with 12.438 and 12.440 dB at ss_hot and every other worst figure equal
+to the printed digit.
+
 2.3 Cost and trial count
 ------------------------
 
@@ -453,4 +466,7 @@ miss at ss_hot with 13.20 dB. The figures at every corner, and those of
 the study netlist with Cn, are in the lna and cgm_bias datasheet,
 section 7.10. With Cn at its value S21 reads 12.72 dB at ss_hot, and with
 the allowance as well 12.44 dB, so Cn costs 0.48 dB there and the
-allowance 0.28 dB more.
+allowance 0.28 dB more. Since commit 0df0c38 the capacitor between the
+stage-2 sources is written as two halves in anti-parallel (design review
+D1), which moves S21 by 0.003 dB at most (lna and cgm_bias datasheet,
+section 7.11).

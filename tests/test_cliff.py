@@ -178,3 +178,17 @@ def test_the_block_at_tt_holds_at_the_chosen_cn_and_falls_at_twice(tmp_path):
     assert found[0.8][0] > 1 >= found[1.6][0]
     assert 10e6 <= found[1.6][1] <= 20e9
     assert np.isfinite(found[0.8][0])
+
+
+def test_the_report_names_the_lowest_fall_and_the_rule():
+    steps = {step: (1.2, 20e9) for step in cliff.STEPS}
+    falls = {"stage1": Cliff(1.03, 1.04, 0.5, 5.0), "stage2": Cliff(2.0, None, None, None),
+             "block": Cliff(1.05, 1.06, -1.0, 5.2)}
+    results = {"ratio": 0.8, "cgd": (54.76, 47.19),
+               "coarse": {case: {"tt": steps, "ss_hot": steps} for case in cliff.CASES},
+               "cliff": {case: {"tt": Cliff(2.0, None, None, None), "ss_hot": found}
+                         for case, found in falls.items()}}
+    lines = cliff.report("cdeg", results)
+    assert "stage 1 alone: lowest at ss_hot, 1.04, 1.300 x the chosen Cn; the 1.3 x rule fails" in lines
+    assert "stage 2 alone: past 2.00 at every corner; the 1.3 x rule holds" in lines
+    assert "both stages: lowest at ss_hot, 1.06, 1.325 x the chosen Cn; the 1.3 x rule holds" in lines

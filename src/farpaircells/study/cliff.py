@@ -249,10 +249,10 @@ def report(form, results):
     for case in CASES:
         corner = lowest(cliffs[case])
         found = cliffs[case][corner]
-        times = "" if found.fallen is None else f", {found.fallen / ratio:.3f} x the chosen Cn"
         verdict = "holds" if all(holds(item, ratio) for item in cliffs[case].values()) else "fails"
-        lines.append(f"{LABELS[case]}: lowest at {corner}, {text(found)}{times}; "
-                     f"the {MARGIN:g} x rule {verdict}")
+        where = (f"{text(found)} at every corner" if found.fallen is None else
+                 f"lowest at {corner}, {text(found)}, {found.fallen / ratio:.3f} x the chosen Cn")
+        lines.append(f"{LABELS[case]}: {where}; the {MARGIN:g} x rule {verdict}")
     lines += ["", "least mu over the corners at each step (corner)",
               f"{'Cn/Cgd':>7}" + "".join(f"{LABELS[case]:>26}" for case in CASES)]
     coarse = results["coarse"]

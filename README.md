@@ -15,8 +15,9 @@ written from src/farpaircells/design.toml, in three forms. Their dc,
 start-up, S-parameter and two-tone benches run on the schematic at every
 corner (doc/lna.rst), as do the ports bench through DC blocks and the
 common-mode kick bench. The neutralization and gate-bias sweeps of each
-stage are built (doc/neutralization.rst, doc/bias.rst), as are the sizing
-study (doc/sizing.rst), the source-impedance study
+stage are built (doc/neutralization.rst, doc/bias.rst), with the Cn ratio
+at which the chosen form's least mu first falls under 1, as are the
+sizing study (doc/sizing.rst), the source-impedance study
 (doc/source_impedance.rst) and the L9 screen of the capacitor's geometry
 (doc/neutcap_screen.rst). The layouts of the blocks are not built yet;
 signoff/pending lists every row, cell, fault, study and view that is
@@ -47,6 +48,7 @@ build/ with one thread, `--jobs` runs at once:
 
     python -m farpaircells.study.neutralization --jobs 8 --plot doc/figures/neutralization.png
     python -m farpaircells.study.bias --jobs 8 --plot doc/figures/bias.png
+    python -m farpaircells.study.cliff --jobs 8
     python -m farpaircells.blocks.lna --study build/study/cn_1p2 --scale 1.2
     signoff sim signoff/lna.toml sp ports kick --schematic -D cells=build/study/cn_1p2
 
@@ -109,7 +111,7 @@ The repository is laid out as follows.
 | src/farpaircells/blocks/   | the schematics of lna and cgm_bias             |
 | src/farpaircells/design.toml | sizes of both blocks, and the form selected  |
 | src/farpaircells/rf.py     | mu, K, Gmax, the -3 dB band and NF at 290 K    |
-| src/farpaircells/study/    | the hand budget of the core block, Cgd of its stage devices, the neutralization and gate-bias sweeps, the sizing study, the source-impedance study, the capacitor screen |
+| src/farpaircells/study/    | the hand budget of the core block, Cgd of its stage devices, the neutralization and gate-bias sweeps, the Cn cliff, the sizing study, the source-impedance study, the capacitor screen |
 | src/farpaircells/checks/   | the guard-ring check                           |
 | src/farpaircells/benches/  | the pair's coupling balance bench, the writers of the capacitor, mirror and resistor decks, the post scripts of the lna dc, start-up, S-parameter, two-tone, ports and kick benches |
 | cells/                     | subcircuits written by the generators; lna and cgm_bias in the selected form, lna_FORM and cgm_bias_FORM in the others |
@@ -146,8 +148,9 @@ the study's decks at tt on design.toml's sizes, two trials of the study
 and two workers on one journal.
 
 The studies run outside CI. On 8 cores the neutralization sweep takes
-60 s and the bias sweep 9 s, and the sp, ports and kick benches on one
-study netlist at the eight corners about a minute. A sizing trial takes
+60 s, the bias sweep 9 s and the Cn cliff about 3 minutes, and the sp,
+ports and kick benches on one study netlist at the eight corners about a
+minute. A sizing trial takes
 16 to 27 s with two at once on two cores, and a study of 140 to 180
 trials 25 to 33 minutes there (Sizing study of the core block, section
 2.3). The source-impedance study takes about 5 s on 4 cores. CI runs two
