@@ -122,7 +122,7 @@ XB1 ibr inp ibr inn vss rppdarray_w2_l19p02_s2_p1_r2
 XK1 g2p o1p cap_cmim w=28u l=28u
 XK2 g2n o1n cap_cmim w=28u l=28u
 
-* stage 2, sources apart on rppd to vss, joined by a cap_cmim
+* stage 2, sources apart on rppd to vss, joined by cap_cmim
 XB2 ibn g2p ibn g2n vss rppdarray_w2_l38p305_s2_p1_r2
 XS2P outp outp g2p g2p s2p vss diffpair_w48_nf16
 XS2N outn outn g2n g2n s2n vss diffpair_w48_nf16

@@ -70,7 +70,8 @@ that capacitor. The capacitor is two ``cap_cmim`` of half the area in
 anti-parallel, each with its bottom plate (Metal5) on one source, so that
 both sources carry the same bottom-plate parasitic in the layout and the
 kit's LVS, which neither swaps a MIM's terminals nor merges two MIMs of
-opposite orientation, finds the same two devices in the schematic. A
+opposite orientation (design review D1), finds the same two devices in
+the schematic. A
 square of side a is written as two halves of a by a/2, so a must be a
 multiple of 10 nm and each half must meet Mim.a (1.14 um) and Mim.g
 (5625 um2). The replica's diode sits on an internal node ``ibr``

@@ -136,7 +136,7 @@ def degenerated_lines(sizes, parts, fingers=False):
     side = parts.pair(degenerated_pair(stage2), fingers)
     half, farads = design.cmim_half(degeneration["side"])
     return [
-        "* stage 2, sources apart on rppd to vss, joined by a cap_cmim",
+        "* stage 2, sources apart on rppd to vss, joined by cap_cmim",
         f"XB2 ibn g2p ibn g2n vss {parts.resistors(stage2['bias'])}",
         f"XS2P outp outp g2p g2p s2p vss {side}",
         f"XS2N outn outn g2n g2n s2n vss {side}",

@@ -18,7 +18,7 @@ from farpaircells.study.stages import StageError
 RUNS = cgd.RUNS / "cliff"
 STEPS = neutralization.RATIOS           # Cn/Cgd, 0 to 2 in steps of 0.05
 FINE = 0.01                             # of Cgd, between two steps
-MARGIN = 1.3                            # the cliff lies at this many times the chosen Cn or more
+MARGIN = 1.3                            # the fall lies past this many times the chosen Cn
 Z0 = 100.0
 GRID = "dec 100 10meg 20.5g"            # as the sp bench
 START, STOP = 10e6, 20e9
@@ -185,7 +185,7 @@ def sweep(folder, case, corner, includes, ratios, chosen_ratio):
 # Study
 # ----------------------------------------------------------------------
 
-def study(form, jobs, runs=None, corners=None, steps=STEPS):
+def study(form, jobs, runs=None, corners=None):
     """Every case at every corner: the steps, then the fine points
     between the two steps that hold each fall."""
     data = design.load()
@@ -201,7 +201,7 @@ def study(form, jobs, runs=None, corners=None, steps=STEPS):
                          ratios[(case, corner)], ratio)) for case, corner in wanted]
         return dict(zip(wanted, stages.run_all(jobs, work)))
 
-    coarse = runs_of({key: list(steps) for key in keys}, "steps")
+    coarse = runs_of({key: list(STEPS) for key in keys}, "steps")
     fine = runs_of({key: between(*first_fall({r: value[0] for r, value in coarse[key].items()}))
                     for key in keys}, "fine")
     results = {"ratio": ratio, "cgd": cgds, "coarse": {}, "cliff": {}}
