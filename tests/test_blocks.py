@@ -139,7 +139,6 @@ def test_cmim_capacitance_at_typ():
 def test_a_cmim_half_holds_half_the_area():
     size, farads = design.cmim_half(53.5)
     assert size == "w=53.5u l=26.75u"
-    assert 53.5 * 26.75 == pytest.approx(53.5 * 53.5 / 2)
     assert farads == pytest.approx(1.5 * 53.5 * 26.75 + 0.04 * 2 * (53.5 + 26.75))
 
 

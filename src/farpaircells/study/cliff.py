@@ -12,7 +12,7 @@ import numpy as np
 from farpaircells import rf
 from farpaircells.kit import KitError, RuleError
 from farpaircells.blocks import cgm_bias, design, lna
-from farpaircells.study import cgd, neutralization, spice, stages
+from farpaircells.study import cgd, neutralization, sizing, spice, stages
 from farpaircells.study.stages import StageError
 
 RUNS = cgd.RUNS / "cliff"
@@ -113,9 +113,9 @@ def chosen(data, form):
     as design.toml gives them."""
     cn = lna.neutralization(data, form)
     try:
-        ratio = float(data[form]["neutralization"]["ratio"])
-    except (KeyError, TypeError, ValueError) as error:
-        raise StageError(f"design.toml: no neutralization ratio of the {form} form ({error!r})") from None
+        ratio = sizing.ratio_of(data, form)
+    except sizing.SizingError as error:
+        raise StageError(str(error)) from None
     if not ratio > 0:
         raise StageError(f"design.toml: the {form} form's ratio {ratio!r} is not positive")
     return ratio, tuple(value / ratio for value in cn)
