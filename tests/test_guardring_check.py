@@ -9,8 +9,9 @@ import sys
 import klayout.db as db
 import pytest
 
+from farpaircells import build
 from farpaircells import geometry as geo
-from farpaircells.cells import guardring
+from farpaircells.cells import cascmirror, guardring
 from farpaircells.kit import STACK
 from farpaircells.checks.guardring import GuardRingInputError, check, main
 
@@ -18,6 +19,7 @@ from cases import guardring_cells
 
 SIZES = [(2.0, 1.5), (5.0, 3.0), (12.0, 8.0)]
 GAPS = [1, 5]               # database units, one unit and one grid step
+PMOS_MIRRORS = [size for size in cascmirror.SIZES if size.model == "sg13_lv_pmos"]
 
 
 # ----------------------------------------------------------------------
@@ -584,6 +586,114 @@ def test_two_devices_inside_pass(tmp_path):
     device(cell, 1.5, 1.5)
     device(cell, 6.5, 1.5)
     assert check(write(layout, tmp_path)).passed
+
+
+# ----------------------------------------------------------------------
+# Pmos in an n-well
+# ----------------------------------------------------------------------
+
+def test_ringed_nmos_beside_a_pmos_well_passes(tmp_path):
+    layout, _ = guardring_cells.pairs(1, pmos=True)
+    result = check(write(layout, tmp_path))
+    assert result.passed, result.messages
+    assert result.messages[0].startswith("ring on vss round 10 gates,")
+    assert result.messages[1] == "2 gates inside NWell taken as pmos, not judged"
+
+
+@pytest.mark.parametrize("name, word", [
+    ("Activ", "p+ tap forms no closed loop round 10 gates of 10,"),
+    ("pSD", "p+ tap forms no closed loop round 10 gates of 10,"),
+    ("Metal1", "Metal1 forms no closed loop round the 10 gates"),
+])
+def test_opened_nmos_ring_beside_a_pmos_well_fails(tmp_path, name, word):
+    layout, _ = guardring_cells.pairs(1, opened=name, pmos=True)
+    result = check(write(layout, tmp_path))
+    assert failed_with(result, word), result.messages
+    assert len(result.messages) == 1
+
+
+def test_pmos_well_alone_has_nothing_to_guard(tmp_path):
+    layout, _ = guardring_cells.well_alone()
+    result = check(write(layout, tmp_path))
+    assert failed_with(result, "nothing to guard"), result.messages
+    assert result.messages == [
+        "no gate (GatPoly over Activ) outside NWell, 2 pmos gates only, nothing to guard"]
+
+
+@pytest.mark.parametrize("count", [1, 2])
+def test_pmos_well_and_ringed_nmos_inside_an_outer_ring_pass(tmp_path, count):
+    layout, _ = guardring_cells.pairs(count, pmos=True, outer=True)
+    result = check(write(layout, tmp_path))
+    assert result.passed, result.messages
+    assert len(result.messages) == count + 1
+
+
+@pytest.mark.parametrize("name, word", [
+    ("Activ", "p+ tap inside the hole of the loop round 10 gates,"),
+    ("pSD", "p+ tap inside the hole of the loop round 10 gates,"),
+    ("Metal1", "Metal1 forms no closed loop round the 10 gates"),
+])
+def test_opened_nmos_ring_beside_a_pmos_well_inside_an_outer_ring_fails(tmp_path, name, word):
+    layout, _ = guardring_cells.pairs(1, opened=name, pmos=True, outer=True)
+    result = check(write(layout, tmp_path))
+    assert failed_with(result, word), result.messages
+    assert len(result.messages) == 1
+
+
+@pytest.mark.parametrize("beside", [True, False])
+def test_nmos_gate_under_nwell_in_a_ring_is_left_unjudged(tmp_path, beside):
+    # An nmos in an n-well is no legal device, so every gate in NWell is taken as pmos.
+    layout, cell, ring = ring_cell(guardring.Ring(8.0, 3.0), centre=False)
+    if beside:
+        device(cell, 2.0, 1.5)
+    device(cell, 6.0, 1.5)
+    geo.box(cell, "NWell", 5.0, 0.5, 7.0, 2.5)
+    result = check(write(layout, tmp_path))
+    if beside:
+        assert result.passed, result.messages
+        assert result.messages[0].startswith("ring on vss round 1 gate,")
+        assert result.messages[1] == "1 gate inside NWell taken as pmos, not judged"
+    else:
+        assert failed_with(result, "1 pmos gate only, nothing to guard"), result.messages
+
+
+def test_gate_across_the_well_edge_is_judged(tmp_path):
+    layout, cell, ring = ring_cell()
+    device(cell, ring.width + ring.ring + 1.5, ring.height / 2)
+    geo.box(cell, "NWell", ring.width + ring.ring + 1.5, 0.0, ring.width + 3.0, ring.height)
+    result = check(write(layout, tmp_path))
+    assert failed_with(result, "p+ tap forms no closed loop round 1 gate of 2"), result.messages
+
+
+def test_nwell_over_a_side_opens_the_tap_loop(tmp_path):
+    layout, cell, ring = ring_cell()
+    geo.box(cell, "NWell", ring.width - 0.1, -1.0, ring.width + ring.ring + 1.0, ring.height + 1.0)
+    result = check(write(layout, tmp_path))
+    assert failed_with(result, "p+ tap forms no closed loop round 1 gate of 1"), result.messages
+
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    """Every test cell, written by the build into a folder of its own."""
+    folder = tmp_path_factory.mktemp("build")
+    assert build.main(["--gds", str(folder / "gds"), "--spice", str(folder / "cells")]) == 0
+    return folder / "gds"
+
+
+@pytest.mark.parametrize("mirror", PMOS_MIRRORS, ids=lambda mirror: mirror.name)
+def test_built_pmos_mirror_has_nothing_to_guard(built, mirror):
+    result = check(built / f"{mirror.name}.gds")
+    assert failed_with(result, "pmos gates only, nothing to guard"), result.messages
+    assert len(result.messages) == 1
+
+
+@pytest.mark.parametrize("outer", [False, True])
+def test_pmos_mirror_beside_a_ringed_nmos_mirror_passes(tmp_path, outer):
+    layout, _ = guardring_cells.mirrors(outer=outer)
+    result = check(write(layout, tmp_path))
+    assert result.passed, result.messages
+    assert result.messages[0].startswith("ring on vss round 18 gates,")
+    assert result.messages[1] == "18 gates inside NWell taken as pmos, not judged"
 
 
 # ----------------------------------------------------------------------

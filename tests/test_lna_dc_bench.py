@@ -177,7 +177,7 @@ def test_the_figures_are_printed(tmp_path, capsys):
     assert "least headroom on xbias.xn1" in out
     assert "headroom_mv = 110" in out
     assert "gmrl1 = 3\n" in out
-    assert "iref_ua = 20\n" in out
+    assert "iref_ua" not in out
     assert "in_v = 0.55\n" in out
 
 
@@ -260,8 +260,8 @@ def test_the_bench_against_probes_and_stage_gains(tmp_path):
     assert stage1["vds"] == pytest.approx(probes["@n.xlna.xs1.xmp.nsg13_lv_nmos[vds]"], rel=1e-5)
     assert stage1["vdss"] == pytest.approx(probes["@n.xlna.xs1.xmp.nsg13_lv_nmos[vdss]"], rel=1e-5)
     assert stage2["gm"] == pytest.approx(probes["@n.xlna.xs2.xmp.nsg13_lv_nmos[gm]"], rel=1e-5)
-    assert found["iref_ua"] == pytest.approx(probes["@n.xbias.xn1.nsg13_lv_nmos[ids]"] * 1e6,
-                                             rel=1e-5)
+    assert table["xbias.xn1"]["ids"] == pytest.approx(probes["@n.xbias.xn1.nsg13_lv_nmos[ids]"],
+                                                      rel=1e-5)
 
     assert 1.0 < found["gmrl1"] / probes["a1"] < 1.35
     into_port = found["gmrl2"] / (1 + found["rl2_ohm"] / 50)

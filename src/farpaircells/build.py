@@ -5,7 +5,7 @@
 import argparse
 import sys
 
-from .blocks import lna
+from .blocks import cgm_bias, lna
 from .cells import cascmirror, diffpair, guardring, neutcap, rppdarray
 from .kit import KitError, RuleError
 
@@ -42,6 +42,7 @@ def main(argv=None):
             print(f"neutcap: {test.name}")
         for target in lna.write(args.spice):
             print(f"lna: {target.name}")
+        print(f"cgm_bias: {cgm_bias.write_layout(args.gds).name}")
     except (RuleError, KitError) as error:
         print(f"build: {error}", file=sys.stderr)
         return 1

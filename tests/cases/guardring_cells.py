@@ -6,7 +6,7 @@ import klayout.db as db
 
 from farpaircells import geometry as geo
 from farpaircells import kit
-from farpaircells.cells import diffpair, guardring
+from farpaircells.cells import cascmirror, diffpair, guardring
 from farpaircells.cells.diffpair import DiffPair
 
 PAIR = DiffPair(w=8.0, nf=4, rows=1)
@@ -16,6 +16,7 @@ DROP = 1.50                 # um, ring's outer edge to the pin bar
 BAR = 0.60                  # um, pin bar height
 GAP = 1                     # database units, every cut
 OPENINGS = ("Activ", "pSD", "Metal1")
+PMOS = {"model": "sg13_lv_pmos", "w": "2.0u", "l": "0.13u", "ng": "2"}
 
 
 def ring_box(cell):
@@ -56,13 +57,45 @@ def tie(block, box, outer, x0, y0):
             centre + half + enclosure, top)
 
 
-def pairs(count=2, opened=(), strap_cut=False, which=0, outer=False, tied=False):
+def well(layout):
+    """The kit's pmos in an n+ ring on vdd, with NWell over both."""
+    library = kit.pcell_library()
+    mos = layout.create_cell("pmos", library.name(), PMOS)
+    cell = layout.create_cell("well")
+    cell.insert(db.CellInstArray(mos.cell_index(), db.Trans()))
+    ring, _, _ = guardring.surround(cell, net="vdd", tap="n")
+    return cell, ring
+
+
+def place_well(block, left, middle):
+    """The well with its left edge at left, centred on middle (database units), and a vdd pin."""
+    cell, ring = well(block.layout())
+    extent = cell.bbox()
+    shift = db.Trans(db.Point(left - extent.left, middle - extent.center().y))
+    block.insert(db.CellInstArray(cell.cell_index(), shift))
+
+    unit = block.layout().dbu
+    corner = ring_box(cell).transformed(shift)
+    x, y = corner.left * unit, corner.bottom * unit
+    geo.pin(block, "Metal1", x, y, x + ring.ring, y + ring.ring, "vdd")
+
+
+def well_alone():
+    """The well by itself, so the block holds pmos gates only."""
+    layout = geo.new_layout()
+    block = layout.create_cell("block")
+    place_well(block, 0, 0)
+    return layout, block
+
+
+def pairs(count=2, opened=(), strap_cut=False, which=0, outer=False, tied=False, pmos=False):
     """A block of ringed pairs side by side and a Metal1 vss pin below them.
 
     The pair at position which, 0 on the left, gets its ring opened in the
-    layers named by opened, or its strap to the pin cut. outer draws one more
-    closed ring round the whole block, and tied joins the opened pair's ring
-    to it with a p+ tap strap.
+    layers named by opened, or its strap to the pin cut. pmos places the
+    well to the right of the last pair. outer draws one more closed ring
+    round the whole block, and tied joins the opened pair's ring to it with
+    a p+ tap strap.
     """
     if isinstance(opened, str):
         opened = (opened,)
@@ -100,9 +133,38 @@ def pairs(count=2, opened=(), strap_cut=False, which=0, outer=False, tied=False)
         cut(block, "Metal1", db.Box(centre - geo.dbu(STRAP), middle,
                                     centre + geo.dbu(STRAP), middle + GAP))
 
+    # pmos beside the pairs
+    if pmos:
+        place_well(block, box.right + (count - 1) * step + geo.dbu(SPACE), box.center().y)
+
     # outer ring round everything
     if outer:
         ring, x0, y0 = guardring.surround(block)
         if tied:
             tie(block, box.moved(which * step, 0), ring, x0, y0)
+    return layout, block
+
+
+def mirrors(outer=False):
+    """The first nmos and first pmos cascmirror test cells side by side.
+
+    The check reads the labels of the top cell only, so each ring's own
+    label is copied up into the block.
+    """
+    layout = geo.new_layout()
+    block = layout.create_cell("block")
+    text = geo.layer(layout, "Metal1.text")
+    left = 0
+    for model in ("sg13_lv_nmos", "sg13_lv_pmos"):
+        mirror = next(size for size in cascmirror.SIZES if size.model == model)
+        cell = cascmirror.draw(layout, mirror)
+        extent = cell.bbox()
+        shift = db.Trans(db.Point(left - extent.left, -extent.bottom))
+        block.insert(db.CellInstArray(cell.cell_index(), shift))
+        for label in cell.shapes(text).each():
+            block.shapes(text).insert(label.text.transformed(shift))
+        left += extent.width() + geo.dbu(SPACE)
+
+    if outer:
+        guardring.surround(block)
     return layout, block

@@ -151,7 +151,6 @@ def figures(folder):
     margin, device = headroom(table)
     result = {"headroom_mv": margin * 1e3}
     result.update(gain(table, volts))
-    result["iref_ua"] = need(table, "xbias.xn1")["ids"] * 1e6
     result.update({"in_v": volts["v(inp)"], "out_v": volts["v(outp)"],
                    "ibn_v": volts["v(ibn)"], "vcn_v": volts["v(vcn)"]})
     return result, device

@@ -260,19 +260,29 @@ def check(path, cell=None, grounds=GROUNDS, reach=REACH):
     unit = layout.dbu
     try:
         regions = {name: flat_region(layout, top, name, required=name in REQUIRED)
-                   for name in ("Activ", "GatPoly", "Cont", "nSD", "pSD") + STACK}
+                   for name in ("Activ", "GatPoly", "Cont", "nSD", "pSD", "NWell") + STACK}
     except GuardRingInputError as error:
         raise GuardRingInputError(f"{path}: {error}") from None
     labels = {metal: top_labels(layout, top, metal) for metal in METALS}
     result = Result(str(path), top.name, True)
 
     # devices and tap
-    gates = (regions["GatPoly"] & regions["Activ"]).merged()
-    if gates.is_empty():
+    drawn = (regions["GatPoly"] & regions["Activ"]).merged()
+    if drawn.is_empty():
         result.passed = False
         result.messages.append("no gate (GatPoly over Activ) inside, nothing to guard")
         return result
-    tap = (regions["Activ"] & regions["pSD"]) - regions["nSD"]
+
+    # A gate wholly inside NWell is taken as pmos and not judged, and p+ Activ
+    # in NWell is its source or drain, not tap. A gate across the well edge is judged.
+    pmos = drawn.inside(regions["NWell"])
+    gates = drawn.not_inside(regions["NWell"])
+    if gates.is_empty():
+        result.passed = False
+        result.messages.append(f"no gate (GatPoly over Activ) outside NWell, "
+                               f"{plural(pmos.count(), 'pmos gate')} only, nothing to guard")
+        return result
+    tap = (regions["Activ"] & regions["pSD"]) - regions["nSD"] - regions["NWell"]
     tap.min_coherence = True
     rings, outside = guarded(tap, gates)
 
@@ -302,6 +312,8 @@ def check(path, cell=None, grounds=GROUNDS, reach=REACH):
             passes.append(f"ring on {net} round {plural(held.count(), 'gate')}, "
                           f"{plural(contacts, 'contact')}, at {where(tap_loop, unit)}")
 
+    if not pmos.is_empty():
+        passes.append(f"{plural(pmos.count(), 'gate')} inside NWell taken as pmos, not judged")
     if result.passed:
         result.messages.extend(passes)
     return result
