@@ -585,8 +585,9 @@ locked signoff/primitives.limits.toml.
      - vcn of ``cgm_bias`` is one diode over an rppd drop of about
        0.27 V, and its devices are in HEAD. The project row REF_SUPPLY
        bounds the feed's change over 1.14 to 1.26 V to 5 % (3.3 % at
-       ss_cold). The layout is not built yet (pending row
-       ``cell:cgm_bias``).
+       ss_cold). On the extracted reference REF_HEAD reads 84.4 mV and
+       REF_SENS_IBN 28.3 %/V at ss_cold (lna and cgm_bias datasheet,
+       section 9.3, run at 5dc0a77).
    * - R22
      - The corner search's 10 pF output blocks read 1.6 kohm at 10 MHz,
        so the bench, not the block, set mu at the low end of B5.
@@ -692,7 +693,11 @@ lna datasheet, section 7, at commit f2e9642.
      - high
      - The reference's devices are sized for mismatch when it is laid
        out, and its mismatch sigma is reported with its layout.
-     - Not built yet (pending row ``review:reference_mismatch``).
+     - The row REF_IBN_MM reads the feed's sigma over mean on the
+       extracted reference, 0.145 against 0.05, and stands in
+       signoff/pending. XN1 and XN2 set it, and scaling the core by 4
+       did not preserve its operating point (lna and cgm_bias datasheet,
+       section 9.6). Not met (pending row ``review:reference_mismatch``).
    * - S6
      - The hand budget took Cgd from a 10 um, 4-finger device, 0.43 to
        0.46 fF/um. The block's devices of 16 to 28 fingers read 0.385 to

@@ -440,8 +440,10 @@ resistors are those of the ``plain`` form.
 4.3 Bias reference
 ------------------
 
-The devices of ``cgm_bias`` are listed below. The nmos devices are
-``sg13_lv_nmos`` and the pmos devices ``sg13_lv_pmos``.
+The devices of ``cgm_bias`` in the ``cdeg`` form are listed below. The
+nmos devices are ``sg13_lv_nmos`` and the pmos devices ``sg13_lv_pmos``.
+The resistors are ``rppdarray`` cells of 1 um wide units, and the pmos
+mirror is drawn in fingers of 10 um (section 9.1).
 
 .. list-table::
    :header-rows: 1
@@ -451,7 +453,7 @@ The devices of ``cgm_bias`` are listed below. The nmos devices are
      - size
      - use
    * - XP1, XP2, XP3
-     - 80 / 1 um
+     - 80 / 1 um, 8 fingers each
      - pmos mirror of the core, XP3 feeds vcn
    * - XN1, XC1
      - 1.25 / 0.13 um, 2.5 / 0.13 um
@@ -460,14 +462,17 @@ The devices of ``cgm_bias`` are listed below. The nmos devices are
      - 5 / 0.13 um, 10 / 0.13 um
      - degenerated core device and its cascode
    * - XRS
-     - rppd 1 x 20.045 um, 5.25 kohm
+     - one rppd unit of 1 x 21.01 um, 5.5 kohm
      - rs, sets gm of XN1
    * - XN3, XR3
-     - 2.5 / 0.13 um, rppd 16.5 kohm
+     - 2.5 / 0.13 um, three rppd units of rs's size in series, 16.5 kohm
      - vcn, one diode over a resistor drop
    * - XP4
-     - 800 / 1 um (``ncap``: 1360 / 1 um)
+     - 720 / 1 um, 72 fingers (``plain``: 800 / 1 um, ``ncap``: 1360 / 1 um)
      - feed of ``ibn``
+   * - XPD
+     - 40 / 1 um, 4 fingers
+     - dummy gates at the ends of the pmos rows, on vdd
    * - XS1, XS2, XS3
      - 1 / 0.13, 0.15 / 40, 1 / 0.13 um
      - start-up
@@ -1790,3 +1795,182 @@ gives these figures from the same runs.
 
 Every signal pin therefore needs an external DC block, as section 2
 states.
+
+9 Bias reference layout
+=======================
+
+9.1 Layout
+----------
+
+``cgm_bias`` is drawn by ``blocks/cgm_bias.py`` into build/gds/cgm_bias.gds
+(``make gds``), beside cells/cgm_bias.spice. The picture below is written
+from that GDS by ``python -m farpaircells.picture build/gds/cgm_bias.gds
+doc/figures/cgm_bias_layout.png``.
+
+.. image:: figures/cgm_bias_layout.png
+   :width: 100%
+
+The pmos mirror (XP1 to XP4) fills the top. Its four devices share gate
+and source, so it is two rows of two-finger units, each unit round one
+drain, with a dummy gate at both row ends (XPD, on vdd). Each half row
+holds one unit of XP1, XP2 and XP3 among nine of XP4 and is mirrored about
+the row's middle, so every device has its centroid in the middle of the
+array, and the rows take the three core branches in turn. The fingers are
+10 um wide, which keeps the extracted reference at 120 devices, since
+every bench of the block simulates it finger by finger. The start-up
+pull-up XS2 lies under the rows in the same well, and the whole is in an
+n+ ring on vdd. The nmos devices lie in one p+ ring, one row for each
+device, and rs and rcas are ``rppdarray`` cells of 1 um wide units with
+their own p+ rings, rcas being three units of rs's length in series.
+Every net leaves its ring on a Metal3 strap, and the straps of one net
+meet on a Metal4 track in the channel between the rings. ``ibn`` and
+``vdd`` are labelled on Metal3 at the top edge, ``vcn`` and ``vss`` on
+Metal4 in the channels.
+
+The ``cascmirror`` primitive is a low-voltage cascode mirror whose device
+and cascode have one width and whose source is on the rail. The
+reference's pmos mirror has no cascode, and its nmos core has the K-times
+device over rs and cascodes twice the device's width, so neither fits
+the primitive, and both are drawn with the finger-row helpers of
+cells/fingers.py inside their rings. The layout added three things to the
+schematic: rs and rcas as ``rppdarray`` instances with their dummies, the
+dummy gates XPD, and the pmos finger count (8 fingers for each core
+branch, 72 for XP4, in place of 32 and 288 of 2.5 um). The feed on the
+schematic changed by 0.1 % or less at every corner with them.
+
+The placed cells are listed below, as drawn at 5dc0a77.
+
+=============================  ===============  =====================================
+cell                           size (um)        holds
+=============================  ===============  =====================================
+cgm_bias_pmos                  72.32 x 25.95    XP1 to XP4, XPD, XS2, n+ ring on vdd
+cgm_bias_nmos                  8.05 x 23.34     XC2, XN2, XN1, XC1, XN3, XS3, XS1, p+ ring
+rppdarray_w1_l21p01_s1_p1_r1   7.02 x 26.29     rs, 5.5 kohm, with two dummies
+rppdarray_w1_l21p01_s3_p1_r1   10.66 x 26.29    rcas, 16.5 kohm, with two dummies
+cgm_bias                       72.32 x 61.91    all of the above and two Metal4 channels
+=============================  ===============  =====================================
+
+In the run ``signoff run signoff/lna.toml`` at 5dc0a77, drc found no
+violation on the kit's deck, lvs matched 21 devices and 4 ports with
+their sizes, and pex wrote 442 fF and 817 resistors of wiring
+(``parasitics = "rc"``). The area is 4477 um2 (``cgm_bias.area_um2``).
+``make check-guardring`` passes the nmos ring, which holds 11 gates and
+120 contacts and reaches the vss pin. The check passes over the 101
+pmos gates, which lie in NWell, and the rings of the two resistor
+arrays hold no gate, so it does not judge them.
+
+9.2 Rows
+--------
+
+The reference's own rows run on the ``ref`` bench
+(src/farpaircells/benches/reference.py), which signoff calls with the
+extracted netlist at every corner. The bench loads ``ibn`` and ``vcn``
+with the schematic of ``lna`` and reads each finger's operating point by
+its nets, so that its figures need no device name. The rows are listed
+below with the reason for each limit.
+
+=================  =====================  ===============  ================================================
+row                figure                 limit            reason
+=================  =====================  ===============  ================================================
+REF_RATIO_N1       ``ref.err_n1_pct``     -5 to 5 %        XP1 closes the core's loop and moves the feed about one for one
+REF_RATIO_VCN      ``ref.err_vcn_pct``    -5 to 5 %        5 % of XP3's current moves vcn by about 17 mV, a third of the 50 mV headroom bar
+REF_RATIO_IBN      ``ref.err_ibn_pct``    -5 to 5 %        5 % of the feed is 5 % of the block's supply current, against B1's margin of 5.1 % at ss_hot_rlow
+REF_GMR            ``ref.gmr``            1.08 to 1.20     gm RL of both stages follows gm R, and +-5 % about its tt value holds the reference's share of the S21 spread to about +-0.9 dB
+REF_HEAD           ``ref.headroom_mv``    50 mV or more    a device that leaves saturation lets its branch current follow the supply
+REF_SENS_IBN       ``ref.sens_ibn_pct_v`` -40 to 40 %/V    the budget of REF_SUPPLY, 5 % over 0.12 V, in percent per volt
+REF_ALONE_START    ``ref.start_ratio``    0.99 to 1.01     the feed must leave the zero-current state by itself
+REF_ALONE_SETTLE   ``ref.settle_us``      2 us or less     the block is biased within 2 us of the supply reaching its value
+REF_IBN_MM         ``ref.ibn_ua``         0.05 or less     sigma over mean in 40 samples at tt; S21 moves about 0.07 dB for each % of feed
+=================  =====================  ===============  ================================================
+
+The currents (REF_IREF, REF_IN1, REF_IVCN, REF_IBN) are stretch rows that
+print their spread. The ratio errors are each output's current over its
+width ratio to the diode XP2. gm R is gm of XN1 from its operating point
+times the resistance that the extracted netlist gives from the sources of
+XN2 to ground. The supply sensitivity is the feed's change from 1.14 to
+1.26 V over its value at the corner's supply, divided by 0.12 V. The
+start-up transient ramps vdd from 0 V in 1 us with every inner node of
+the reference set to 0 V by ``.ic``, and runs for 10 us. The least
+vds - vdsat of the reference is also in HEAD, with the block's devices.
+
+9.3 Figures on the extracted reference
+--------------------------------------
+
+The figures below come from the run of section 9.1 on the extracted
+reference. Every limited row is met at every corner.
+
+=============  =======  =======  =======  =======  ======  ======  ======  =====  =====  =====  ======
+corner         iref     in1      ivcn     ibn      err n1  err vcn err ibn gm R   head   sens   settle
+               (uA)     (uA)     (uA)     (uA)     (%)     (%)     (%)            (mV)   (%/V)  (us)
+=============  =======  =======  =======  =======  ======  ======  ======  =====  =====  =====  ======
+tt             18.21    18.53    18.10    166.4    1.76    -0.62   1.54    1.150  95.8   23.1   0.225
+ss_hot         16.91    17.06    16.65    153.2    0.86    -1.57   0.65    1.138  96.8   21.8   0.455
+ff_cold        19.54    20.16    19.64    181.0    3.18    0.56    2.93    1.157  97.7   25.1   0.055
+ss_hot_rlow    22.12    22.24    21.57    199.7    0.55    -2.51   0.29    1.112  86.2   23.3   0.425
+ff_cold_rhigh  14.90    15.42    15.08    138.5    3.46    1.20    3.24    1.176  91.3   24.0   0.075
+sf             18.15    18.48    18.03    166.0    1.82    -0.66   1.60    1.157  99.6   23.2   0.205
+fs             17.98    18.29    17.89    164.2    1.73    -0.49   1.52    1.143  91.9   22.6   0.245
+ss_cold        14.34    14.34    13.92    128.7    0.01    -2.96   -0.27   1.137  84.4   28.3   0.206
+=============  =======  =======  =======  =======  ======  ======  ======  =====  =====  =====  ======
+
+The start ratio is 1.000 at every corner. The feed spreads from 128.7 uA
+at ss_cold to 199.7 uA at ss_hot_rlow, 0.77 to 1.20 times its tt value,
+while gm R stays within 1.112 to 1.176, -3.3 to +2.2 % about tt, which
+is what the reference is built to hold flat. The ratio errors follow the
+drain voltages of the pmos mirror, which differ by branch, and are
+largest at ff_cold_rhigh. The least headroom is on XN1 at ss_cold. With
+the lna schematic as load, the feed on the extracted reference lies 0.9
+to 1.1 % under the schematic's (``signoff sim signoff/lna.toml ref
+--schematic``).
+
+9.4 gm R against the square law
+-------------------------------
+
+For a square-law device, a beta multiplier of ratio K gives
+gm R = 2 (1 - 1/sqrt(K)), which is 1.0 for K = 4. The bench reads 1.14
+on the schematic at tt and 1.15 on the extracted reference, 14 to 15 %
+above it. Velocity saturation would pull the figure towards 1 - 1/K
+(0.75) and weak inversion towards ln K (1.39). XN1 runs at about
+15 uA/um, in moderate inversion, so the figure lies between the square
+law and ln K. tests/test_reference_hand.py holds it within 30 % of the
+square-law value at tt, and compares its two parts with second
+simulations: gm of XN1 against the drain current of a lone device at the
+bench's node voltages, stepped 1 mV either side of its gate voltage
+(within 2 %), and R against rs's value from the rppd model's sheet and
+head resistance (within 1 %).
+
+9.5 Start-up fault
+------------------
+
+tests/faults/cgm_startup_removed.patch takes XS1, the device that pulls
+the pmos gates down until vcn rises, out of the schematic and the
+layout. It is a ``[[fault]]`` of signoff/lna.toml on REF_ALONE_START, and
+the run of section 9.1 caught it. Without XS1 the reference stays in the
+zero-current state at ss_cold (start ratio 2.4e-6) and leaves it by
+itself at the seven other corners, 0.9 to 1.9 us after the ramp
+(``signoff sim signoff/lna.toml ref --schematic`` on a patched copy).
+
+9.6 Mismatch
+------------
+
+In 40 mismatch samples at tt the feed's sigma over mean is 0.145 on the
+extracted reference, against the row's 0.05, so REF_IBN_MM stands in
+signoff/pending. Rerun on the schematic with the mismatch of all devices
+but one switched off (``mm_ok=0``), the feed's sigma over mean is 0.096
+with XN1 alone and 0.059 with XN2 alone. XP2 gives 0.010 and every other
+device about 0.005 or less, so the threshold mismatch of the 1:K pair
+sets it. Over the 40 samples on the extracted reference gm R runs from
+0.87 to 1.36, and the least headroom falls under 50 mV in 6 samples, to
+21.6 mV at worst, while HEAD and REF_HEAD are judged at the corners
+only.
+
+Area is the lever at the pairs' current density, and its cost is the
+core's current. The core, the vcn branch and both resistors scaled
+together by 4 (XN1 5 um, rs 1375 ohm, the feed ratio 2.25) gave 0.119 on
+the schematic, and not the 0.07 that area alone predicts, because the
+core current rose to 2.7 times and not 4 times, gm R fell to 0.91 and
+HEAD to -9 mV (``signoff sim signoff/lna.toml ref dc --schematic
+-D cells=build/study/ref_m4``). The narrow single finger of XN1
+(1.25 um against XN2's 2.5 um fingers) carries part of the present gm R,
+so the reference must be sized again, with equal fingers on XN1 and XN2,
+before it is scaled. That is open in ``review:reference_mismatch``.

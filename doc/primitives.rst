@@ -76,10 +76,12 @@ guardring_20x12_r1       20 x 12      1.00    0.40     310.2
 
 ``python -m farpaircells.checks.guardring FILE.gds ...`` (``make
 check-guardring`` on every test cell) judges every p+ ring in the top
-cell of a GDS. Each gate (GatPoly over Activ) must lie inside a closed
-loop of p+ tap, which is Activ inside pSD and outside nSD, and each gate
-is judged against the innermost loop round it, so a block with one ring
-round each pair is judged ring by ring. Every loop that holds gates must
+cell of a GDS. Each gate (GatPoly over Activ) outside NWell must lie
+inside a closed loop of p+ tap, which is Activ inside pSD and outside nSD
+and NWell, and each gate is judged against the innermost loop round it,
+so a block with one ring round each pair is judged ring by ring. Gates
+inside NWell are pmos devices in their own well and are not judged, and
+a cell with no gate outside NWell fails as having nothing to guard. Every loop that holds gates must
 have its own closed Metal1 loop within its outline, and every ring contact
 must lie under that Metal1 loop. Every point of the tap loop must lie
 within 1 um of a contact. A corner touch never closes a loop, a strap
@@ -796,9 +798,11 @@ cascmirror_p1to4_w2p5_l0p5    pmos    1:4    1      0.5       BBABB           13
 cascmirror_p2to8_w2p5_l0p5    pmos    1:4    2      0.5       BBABB           219.5
 ============================  ======  =====  =====  ========  ==============  ===========
 
-The nmos cells are also judged by ``make check-guardring``. The pmos
-cells have an n+ ring, which that check of p+ rings does not judge, and
-they are left out of it.
+The nmos cells are also judged by ``make check-guardring``. The check
+guards the substrate's nmos devices alone, so it passes over every gate
+inside NWell and takes no p+ Activ inside NWell as tap. A pmos cell holds
+no gate outside NWell and fails it as having nothing to guard, so the
+pmos cells are left out of it.
 
 4.5 Characterisation bench
 --------------------------

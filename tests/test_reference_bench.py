@@ -322,3 +322,25 @@ def test_the_schematic_at_tt(tmp_path, monkeypatch, capsys):
     assert 0 < figures["sens_ibn_pct_v"] < 42
     assert figures["start_ratio"] == pytest.approx(1.0, abs=0.01)
     assert figures["settle_us"] < 2
+
+
+# ----------------------------------------------------------------------
+# Printed values
+# ----------------------------------------------------------------------
+
+def test_readings_take_any_name_once(tmp_path):
+    path = tmp_path / "op_mid.txt"
+    path.write_text("v(xbias.s2) = 0.1\n@n.xbias.x1.nsg13_lv_nmos[gm] = 2e-4\n")
+    assert reference.readings(path) == {"v(xbias.s2)": 0.1, "@n.xbias.x1.nsg13_lv_nmos[gm]": 2e-4}
+
+
+@pytest.mark.parametrize("content, message", [
+    ("v(a) = 1\nv(a) = 2\n", "printed twice"),
+    ("v(a) 1\n", "unparsed line"),
+    ("v(a) = nan\n", "v\\(a\\) is nan|nan"),
+])
+def test_garbled_readings_fail(tmp_path, content, message):
+    path = tmp_path / "op_mid.txt"
+    path.write_text(content)
+    with pytest.raises(BenchError, match=message):
+        reference.readings(path)

@@ -13,7 +13,7 @@ from pathlib import Path
 
 from farpaircells.benches import startup
 from farpaircells.benches.balance import NetlistError, logical_lines, net, value
-from farpaircells.benches.values import BenchError, number
+from farpaircells.benches.values import BenchError, printed
 
 CELL = "cgm_bias"
 PORTS = ("ibn", "vcn", "vdd", "vss")
@@ -60,7 +60,6 @@ SUPPLIES = {"mid": "op_mid.txt", "low": "op_low.txt", "high": "op_high.txt"}
 FAILURE = re.compile(r"^\s*(?:Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:|simulation\(s\) aborted|"
                      r"Timestep too small|iteration limit|no such vector|IC on non-existent node|"
                      r"Unable to open|is not a valid", re.M)
-READING = re.compile(r"^\s*(\S+)\s*=\s*(\S+)\s*$")
 
 
 # ----------------------------------------------------------------------
@@ -295,18 +294,7 @@ def deck(reference, header, netlist, lna, corner=""):
 
 def readings(path):
     """name = value lines of print, by name."""
-    path = Path(path)
-    if not path.is_file():
-        raise BenchError(f"{path.name} is missing")
-    found = {}
-    for line in path.read_text().splitlines():
-        if not line.strip():
-            continue
-        match = READING.match(line)
-        if not match:
-            raise BenchError(f"{path.name}: unparsed line '{line.strip()}'")
-        found[match.group(1).lower()] = number(match.group(2), f"{path.name}: {match.group(1)}")
-    return found
+    return printed(path)
 
 
 def reading(table, key, where):

@@ -26,8 +26,9 @@ def number(word, what):
 VALUE_LINE = re.compile(r"^(\S+)\s*=\s*(\S+)$")
 
 
-def printed(path, names):
-    """name = value lines of `print`, every name once."""
+def printed(path, names=None):
+    """name = value lines of `print`, every name once; with names given,
+    exactly those."""
     path = Path(path)
     if not path.is_file():
         raise BenchError(f"{path.name} is missing")
@@ -36,12 +37,12 @@ def printed(path, names):
         if not line.strip():
             continue
         match = VALUE_LINE.match(line.strip())
-        if not match or match.group(1) not in names:
+        if not match or (names is not None and match.group(1) not in names):
             raise BenchError(f"{path.name}: unparsed line '{line.strip()}'")
         if match.group(1) in found:
             raise BenchError(f"{path.name}: {match.group(1)} is printed twice")
         found[match.group(1)] = number(match.group(2), path.name)
-    if set(found) != set(names):
+    if names is not None and set(found) != set(names):
         raise BenchError(f"{path.name}: no {', '.join(sorted(set(names) - set(found)))}")
     return found
 

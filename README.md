@@ -19,9 +19,12 @@ stage are built (doc/neutralization.rst, doc/bias.rst), with the Cn ratio
 at which the chosen form's least mu first falls under 1, as are the
 sizing study (doc/sizing.rst), the source-impedance study
 (doc/source_impedance.rst) and the L9 screen of the capacitor's geometry
-(doc/neutcap_screen.rst). The layouts of the blocks are not built yet;
-signoff/pending lists every row, cell, fault, study and view that is
-still open.
+(doc/neutcap_screen.rst). The bias reference is laid out, DRC and LVS
+clean, and its own rows run on its extracted netlist at every corner, with
+a planted fault on its start-up (doc/lna.rst, section 9). The core
+block's layout is not built yet, so its rows run on its schematic with
+the extracted reference. signoff/pending lists every row, cell, fault,
+study and view that is still open.
 
 ## 1 Use
 
@@ -62,6 +65,11 @@ Optuna journal beside it:
 
 A second worker joins a sizing study on another machine with the same
 `--journal` and `--name` and its own `--worker K`.
+
+The layout picture of the bias reference in doc/figures/ is written from
+its GDS after `make gds`:
+
+    python -m farpaircells.picture build/gds/cgm_bias.gds doc/figures/cgm_bias_layout.png
 
 The third line of the first block writes a study netlist, the block with its neutralization
 capacitors as ideal elements at 1.2 times design.toml's value and its
@@ -108,12 +116,13 @@ The repository is laid out as follows.
 | src/farpaircells/kit.py    | SG13G2 layers, the layout rules used, PCells   |
 | src/farpaircells/geometry.py | drawing helpers                              |
 | src/farpaircells/cells/    | one generator per primitive                    |
-| src/farpaircells/blocks/   | the schematics of lna and cgm_bias             |
+| src/farpaircells/blocks/   | the schematics of lna and cgm_bias, the layout of cgm_bias |
+| src/farpaircells/picture.py | PNG of a layout for the datasheets            |
 | src/farpaircells/design.toml | sizes of both blocks, and the form selected  |
 | src/farpaircells/rf.py     | mu, K, Gmax, the -3 dB band and NF at 290 K    |
 | src/farpaircells/study/    | the hand budget of the core block, Cgd of its stage devices, the neutralization and gate-bias sweeps, the Cn cliff, the sizing study, the source-impedance study, the capacitor screen |
 | src/farpaircells/checks/   | the guard-ring check                           |
-| src/farpaircells/benches/  | the pair's coupling balance bench, the writers of the capacitor, mirror and resistor decks, the post scripts of the lna dc, start-up, S-parameter, two-tone, ports and kick benches |
+| src/farpaircells/benches/  | the pair's coupling balance bench, the writers of the capacitor, mirror and resistor decks, the post scripts of the lna dc, start-up, S-parameter, two-tone, ports and kick benches, the reference's own bench |
 | cells/                     | subcircuits written by the generators; lna and cgm_bias in the selected form, lna_FORM and cgm_bias_FORM in the others |
 | benches/                   | ngspice decks that signoff runs; neutcap.sp, neutcap_screen.sp, cascmirror.sp and rppdarray.sp are written by `make benches` |
 | signoff/                   | sign-off configurations, locked limits, pending |
