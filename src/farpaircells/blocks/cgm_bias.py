@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------
 
 from dataclasses import dataclass
+from pathlib import Path
 
 import klayout.db as db
 
@@ -335,6 +336,10 @@ class Region:
     top: float
 
 
+def centre(box):
+    return (box.left + box.right) / 2
+
+
 def straps_over(cell, strap_x, bottom, top):
     for x in strap_x.values():
         geo.box(cell, "Metal3", x, bottom, x + STRAP_WIDTH, top)
@@ -356,9 +361,8 @@ def draw_pmos(layout, reference):
                                                     start.l, 1)
     pitch = geo.snap(array.finger + ROW_GAP)
     _, _, sample_strips = fingers.mos_row(layout, "pmos", PMOS, array.finger, array.l,
-                                               len(rows[0].gates))
+                                          len(rows[0].gates))
     offset = geo.snap((sample_strips[-1].right - pull_strips[-1].right) / 2)
-    centre = lambda box: (box.left + box.right) / 2
     strap_x = {
         "vdd": geo.snap(offset + centre(pull_strips[0]) - STRAP_WIDTH / 2),
         "vss": geo.snap(offset + centre(pull_poly[0]) - STRAP_WIDTH / 2),
@@ -571,10 +575,9 @@ def draw(layout, design_data, form):
 
 def write_layout(gds_folder, path=design.DESIGN):
     """build/gds/cgm_bias.gds of the selected form."""
-    from pathlib import Path
     data = design.load(path)
     layout = geo.new_layout()
-    top = draw(layout, data, data["form"])
+    draw(layout, data, data["form"])
     folder = Path(gds_folder)
     folder.mkdir(parents=True, exist_ok=True)
     target = folder / f"{NAME}.gds"
