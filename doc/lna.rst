@@ -1869,19 +1869,19 @@ with the schematic of ``lna`` and reads each finger's operating point by
 its nets, so that its figures need no device name. The rows are listed
 below with the reason for each limit.
 
-=================  =====================  ===============  ================================================
-row                figure                 limit            reason
-=================  =====================  ===============  ================================================
-REF_RATIO_N1       ``ref.err_n1_pct``     -5 to 5 %        XP1 closes the core's loop and moves the feed about one for one
-REF_RATIO_VCN      ``ref.err_vcn_pct``    -5 to 5 %        5 % of XP3's current moves vcn by about 17 mV, a third of the 50 mV headroom bar
-REF_RATIO_IBN      ``ref.err_ibn_pct``    -5 to 5 %        5 % of the feed is 5 % of the block's supply current, against B1's margin of 5.1 % at ss_hot_rlow
-REF_GMR            ``ref.gmr``            1.08 to 1.20     gm RL of both stages follows gm R, and +-5 % about its tt value holds the reference's share of the S21 spread to about +-0.9 dB
-REF_HEAD           ``ref.headroom_mv``    50 mV or more    a device that leaves saturation lets its branch current follow the supply
-REF_SENS_IBN       ``ref.sens_ibn_pct_v`` -40 to 40 %/V    the budget of REF_SUPPLY, 5 % over 0.12 V, in percent per volt
-REF_ALONE_START    ``ref.start_ratio``    0.99 to 1.01     the feed must leave the zero-current state by itself
-REF_ALONE_SETTLE   ``ref.settle_us``      2 us or less     the block is biased within 2 us of the supply reaching its value
-REF_IBN_MM         ``ref.ibn_ua``         0.05 or less     sigma over mean in 40 samples at tt; S21 moves about 0.07 dB for each % of feed
-=================  =====================  ===============  ================================================
+================  ======================  =============  ===============================================================================================================================
+row               figure                  limit          reason
+================  ======================  =============  ===============================================================================================================================
+REF_RATIO_N1      ``ref.err_n1_pct``      -5 to 5 %      XP1 closes the core's loop and moves the feed about one for one
+REF_RATIO_VCN     ``ref.err_vcn_pct``     -5 to 5 %      5 % of XP3's current moves vcn by about 17 mV, a third of the 50 mV headroom bar
+REF_RATIO_IBN     ``ref.err_ibn_pct``     -5 to 5 %      5 % of the feed is 5 % of the block's supply current, against B1's margin of 6 % at ss_hot_rlow (7.54 mA)
+REF_GMR           ``ref.gmr``             1.08 to 1.20   gm RL of both stages follows gm R, and +-5 % about its tt value holds the reference's share of the S21 spread to about +-0.9 dB
+REF_HEAD          ``ref.headroom_mv``     50 mV or more  a device that leaves saturation lets its branch current follow the supply
+REF_SENS_IBN      ``ref.sens_ibn_pct_v``  -40 to 40 %/V  the budget of REF_SUPPLY, 5 % over 0.12 V, in percent per volt
+REF_ALONE_START   ``ref.start_ratio``     0.99 to 1.01   the feed must leave the zero-current state by itself
+REF_ALONE_SETTLE  ``ref.settle_us``       2 us or less   the block is biased within 2 us of the supply reaching its value
+REF_IBN_MM        ``ref.ibn_ua``          0.05 or less   sigma over mean in 40 samples at tt, where S21 moves about 0.07 dB for each % of feed
+================  ======================  =============  ===============================================================================================================================
 
 The currents (REF_IREF, REF_IN1, REF_IVCN, REF_IBN) are stretch rows that
 print their spread. The ratio errors are each output's current over its
@@ -1899,19 +1899,19 @@ vds - vdsat of the reference is also in HEAD, with the block's devices.
 The figures below come from the run of section 9.1 on the extracted
 reference. Every limited row is met at every corner.
 
-=============  =======  =======  =======  =======  ======  ======  ======  =====  =====  =====  ======
-corner         iref     in1      ivcn     ibn      err n1  err vcn err ibn gm R   head   sens   settle
-               (uA)     (uA)     (uA)     (uA)     (%)     (%)     (%)            (mV)   (%/V)  (us)
-=============  =======  =======  =======  =======  ======  ======  ======  =====  =====  =====  ======
-tt             18.21    18.53    18.10    166.4    1.76    -0.62   1.54    1.150  95.8   23.1   0.225
-ss_hot         16.91    17.06    16.65    153.2    0.86    -1.57   0.65    1.138  96.8   21.8   0.455
-ff_cold        19.54    20.16    19.64    181.0    3.18    0.56    2.93    1.157  97.7   25.1   0.055
-ss_hot_rlow    22.12    22.24    21.57    199.7    0.55    -2.51   0.29    1.112  86.2   23.3   0.425
-ff_cold_rhigh  14.90    15.42    15.08    138.5    3.46    1.20    3.24    1.176  91.3   24.0   0.075
-sf             18.15    18.48    18.03    166.0    1.82    -0.66   1.60    1.157  99.6   23.2   0.205
-fs             17.98    18.29    17.89    164.2    1.73    -0.49   1.52    1.143  91.9   22.6   0.245
-ss_cold        14.34    14.34    13.92    128.7    0.01    -2.96   -0.27   1.137  84.4   28.3   0.206
-=============  =======  =======  =======  =======  ======  ======  ======  =====  =====  =====  ======
+=============  =====  =====  =====  =====  ======  =======  =======  =====  ====  =====  ======
+corner         iref   in1    ivcn   ibn    err n1  err vcn  err ibn  gm R   head  sens   settle
+               (uA)   (uA)   (uA)   (uA)   (%)     (%)      (%)             (mV)  (%/V)  (us)
+=============  =====  =====  =====  =====  ======  =======  =======  =====  ====  =====  ======
+tt             18.21  18.53  18.10  166.4  1.76    -0.62    1.54     1.150  95.8  23.1   0.225
+ss_hot         16.91  17.06  16.65  153.2  0.86    -1.57    0.65     1.138  96.8  21.8   0.455
+ff_cold        19.54  20.16  19.64  181.0  3.18    0.56     2.93     1.157  97.7  25.1   0.055
+ss_hot_rlow    22.12  22.24  21.57  199.7  0.55    -2.51    0.29     1.112  86.2  23.3   0.425
+ff_cold_rhigh  14.90  15.42  15.08  138.5  3.46    1.20     3.24     1.176  91.3  24.0   0.075
+sf             18.15  18.48  18.03  166.0  1.82    -0.66    1.60     1.157  99.6  23.2   0.205
+fs             17.98  18.29  17.89  164.2  1.73    -0.49    1.52     1.143  91.9  22.6   0.245
+ss_cold        14.34  14.34  13.92  128.7  0.01    -2.96    -0.27    1.137  84.4  28.3   0.206
+=============  =====  =====  =====  =====  ======  =======  =======  =====  ====  =====  ======
 
 The start ratio is 1.000 at every corner. The feed spreads from 128.7 uA
 at ss_cold to 199.7 uA at ss_hot_rlow, 0.77 to 1.20 times its tt value,

@@ -132,27 +132,33 @@ The repository is laid out as follows.
 ## 4 Build times
 
 The budget for `.ci/run` is 60 minutes on 2 cores, installs included. The
-times below were taken on 2026-12-22 from a clean clone of commit
-f6f9d8f with an empty HOME and PATH set to /usr/local/bin:/usr/bin:/bin,
+times below were taken on 2026-12-23 from a clean clone of commit
+609d94e with an empty HOME and PATH set to /usr/local/bin:/usr/bin:/bin,
 where python3 is 3.13 and the venv is built with python3.11 (design
 review R24). The 2-core column is `.ci/run` pinned to two cores of the
 development machine with `taskset -c 0,1`. The 8-core column is each step
-run alone on the whole machine in the same clone afterwards, with the
-venv in place, at 90d038d, which adds one test to f6f9d8f.
+run alone on the whole machine afterwards, with the venv in place; the
+lna run was taken at d32599d, whose sources differ from 609d94e only in
+the tidied generator.
 
 | step                                      | 2 cores | 8 cores |
 |-------------------------------------------|---------|---------|
-| install and `make test`                   | 84 s    |         |
-| `make test`                               |         | 69 s    |
-| `make gds`                                |         | 1.0 s   |
-| `signoff run signoff/primitives.toml`     |         | 51 s    |
-| `signoff run signoff/lna.toml`            |         | 37 s    |
-| `signoff run signoff/neutcap_screen.toml` |         | 6.5 s   |
-| `make` (these four and the screen report) | 241 s   |         |
-| whole `.ci/run`                           | 325 s   |         |
+| install and `make test`                   | 116 s   |         |
+| `make test`                               |         | 70 s    |
+| `make gds`                                |         | 1.1 s   |
+| `signoff run signoff/primitives.toml`     |         | 47 s    |
+| `signoff run signoff/lna.toml`            |         | 221 s   |
+| `signoff run signoff/neutcap_screen.toml` |         | 7.2 s   |
+| `make` (these four and the screen report) | 943 s   |         |
+| whole `.ci/run`                           | 1059 s  |         |
+
+The lna run grew from 37 s at 90d038d when the bias reference got its
+layout, because every bench of the block now simulates the extracted
+reference finger by finger. The two-tone and kick transients take the
+largest share, about 96 s and 61 s a corner on one core.
 
 pytest runs in one process, so `make test` takes as long on 8 cores as
-on 2. Of its 69 s, about 27 s are the sizing study's tests, which run
+on 2. Of its 70 s, about 27 s are the sizing study's tests, which run
 the study's decks at tt on design.toml's sizes, two trials of the study
 and two workers on one journal.
 
