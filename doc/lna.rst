@@ -1928,8 +1928,9 @@ to 1.1 % under the schematic's (``signoff sim signoff/lna.toml ref
 
 For a square-law device, a beta multiplier of ratio K gives
 gm R = 2 (1 - 1/sqrt(K)), which is 1.0 for K = 4. The bench reads 1.14
-on the schematic at tt and 1.15 on the extracted reference, 14 to 15 %
-above it. Velocity saturation would pull the figure towards 1 - 1/K
+on the schematic at tt (``signoff sim signoff/lna.toml ref --schematic
+--corner tt`` on the sources of 5dc0a77) and 1.15 on the extracted
+reference in the run of section 9.1, 14 to 15 % above it. Velocity saturation would pull the figure towards 1 - 1/K
 (0.75) and weak inversion towards ln K (1.39). XN1 runs at about
 15 uA/um, in moderate inversion, so the figure lies between the square
 law and ln K. tests/test_reference_hand.py holds it within 30 % of the
@@ -1948,16 +1949,19 @@ layout. It is a ``[[fault]]`` of signoff/lna.toml on REF_ALONE_START, and
 the run of section 9.1 caught it. Without XS1 the reference stays in the
 zero-current state at ss_cold (start ratio 2.4e-6) and leaves it by
 itself at the seven other corners, 0.9 to 1.9 us after the ramp
-(``signoff sim signoff/lna.toml ref --schematic`` on a patched copy).
+(``signoff sim signoff/lna.toml ref --schematic`` on a copy of the
+sources of 5dc0a77 with the patch applied).
 
 9.6 Mismatch
 ------------
 
 In 40 mismatch samples at tt the feed's sigma over mean is 0.145 on the
-extracted reference, against the row's 0.05, so REF_IBN_MM stands in
-signoff/pending. Rerun on the schematic with the mismatch of all devices
-but one switched off (``mm_ok=0``), the feed's sigma over mean is 0.096
-with XN1 alone and 0.059 with XN2 alone. XP2 gives 0.010 and every other
+extracted reference in the run of section 9.1, against the row's 0.05,
+so REF_IBN_MM stands in signoff/pending. Rerun on the schematic with the
+mismatch of all devices but one switched off (``mm_ok=0``), the feed's
+sigma over mean is 0.096 with XN1 alone and 0.059 with XN2 alone. Those
+runs were taken on the working sources just before 5dc0a77, whose pmos
+mirror still had fingers of 2.5 um, and were not repeated. XP2 gives 0.010 and every other
 device about 0.005 or less, so the threshold mismatch of the 1:K pair
 sets it. Over the 40 samples on the extracted reference gm R runs from
 0.87 to 1.36, and the least headroom falls under 50 mV in 6 samples, to
@@ -1970,7 +1974,8 @@ together by 4 (XN1 5 um, rs 1375 ohm, the feed ratio 2.25) gave 0.119 on
 the schematic, and not the 0.07 that area alone predicts, because the
 core current rose to 2.7 times and not 4 times, gm R fell to 0.91 and
 HEAD to -9 mV (``signoff sim signoff/lna.toml ref dc --schematic
--D cells=build/study/ref_m4``). The narrow single finger of XN1
+-D cells=build/study/ref_m4``, the cells written from design.toml of
+5dc0a77 with those values scaled). The narrow single finger of XN1
 (1.25 um against XN2's 2.5 um fingers) carries part of the present gm R,
 so the reference must be sized again, with equal fingers on XN1 and XN2,
 before it is scaled. That is open in ``review:reference_mismatch``.

@@ -279,9 +279,12 @@ def test_supply_sensitivity():
 
 @pytest.mark.parametrize("script, message", [
     ("echo 'Error: no convergence'\n", "no convergence"),
-    ("echo 'doAnalyses: iteration limit reached'\n", "iteration limit"),
+    ("touch startup.txt startup_op.txt op_mid.txt op_low.txt op_high.txt\n"
+     "echo 'doAnalyses: iteration limit reached'\n", "iteration limit"),
+    ("touch startup.txt startup_op.txt op_mid.txt op_low.txt op_high.txt\n"
+     "echo 'Warning : IC on non-existent node - xbias.n1, ignored'\n", "IC on non-existent node"),
     ("exit 3\n", "exited with 3"),
-    ("exit 0\n", "op_mid.txt is missing"),
+    ("exit 0\n", "wrote no startup.txt"),
 ])
 def test_a_failed_simulation_fails(tmp_path, monkeypatch, capsys, script, message):
     ngspice.fake(tmp_path, monkeypatch, script)

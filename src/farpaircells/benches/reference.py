@@ -7,13 +7,13 @@ import dataclasses
 import math
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 from farpaircells.benches import startup
 from farpaircells.benches.balance import NetlistError, logical_lines, net, value
 from farpaircells.benches.values import BenchError, printed
+from farpaircells.study import spice
 
 CELL = "cgm_bias"
 PORTS = ("ibn", "vcn", "vdd", "vss")
@@ -53,8 +53,6 @@ STOP    = 10e-6
 STEP    = 10e-9
 QUANTITIES = ("ids", "vds", "vdss", "gm")
 
-DECK     = "reference.sp"
-LOG      = "reference.log"
 SUPPLIES = {"mid": "op_mid.txt", "low": "op_low.txt", "high": "op_high.txt"}
 
 FAILURE = re.compile(r"^\s*(?:Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:|simulation\(s\) aborted|"
@@ -304,20 +302,15 @@ def reading(table, key, where):
 
 
 def simulate(folder, text):
-    """Run the deck in folder; the log's text, or an error for a failed run."""
-    (folder / DECK).write_text(text)
-    try:
-        done = subprocess.run(["ngspice", "-b", DECK], cwd=folder, capture_output=True, text=True)
-    except OSError as error:
-        raise BenchError(f"ngspice: {error}") from None
-    log = done.stdout + done.stderr
-    (folder / LOG).write_text(log)
-    failure = FAILURE.search(log)
-    if failure:
-        line = log[failure.start():].splitlines()[0].strip()
-        raise BenchError(f"ngspice: {line}; see {folder / LOG}")
-    if done.returncode:
-        raise BenchError(f"ngspice exited with {done.returncode}; see {folder / LOG}")
+    """Run the deck in folder through the studies' runner; the log's lines.
+    Lines that the runner lets pass, such as a node that .ic misses, fail
+    here too, because the figures would come from a different circuit."""
+    outputs = ["startup.txt", "startup_op.txt", *SUPPLIES.values()]
+    log = spice.run(text, folder, os.environ.get("SIGNOFF_CORNER", "the bench"), BenchError,
+                    outputs)
+    for line in log:
+        if FAILURE.search(line):
+            raise BenchError(f"ngspice: {line.strip()}; see {Path(folder) / 'ngspice.log'}")
     return log
 
 
