@@ -39,7 +39,8 @@ benches: $(VENV)/installed
 
 check-guardring: $(VENV)/installed
 	$(RUN) -m farpaircells.checks.guardring build/gds/diffpair_*.gds build/gds/neutcap_*.gds \
-	    build/gds/guardring_*.gds build/gds/cascmirror_n*.gds build/gds/cgm_bias.gds
+	    build/gds/guardring_*.gds build/gds/cascmirror_n*.gds build/gds/cgm_bias.gds \
+	    build/gds/lna.gds
 
 # ----------------------------------------------------------------------
 # Sign-off

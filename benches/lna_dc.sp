@@ -26,6 +26,6 @@ op
 let idd_ma = -i(vdd) * 1e3
 print idd_ma
 show n : ids vds vdss gm > ops.txt
-print v(vdd) v(inp) v(xlna.o1p) v(xlna.o1n) v(outp) v(outn) v(ibn) v(vcn) > nodes.txt
+print v(vdd) v(inp) v(outp) v(outn) v(ibn) v(vcn) > nodes.txt
 .endc
 .end

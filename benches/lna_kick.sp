@@ -7,6 +7,8 @@
 * kick_N.txt and the inductance of that run to kick_N_l.txt. At the
 * default abstol of 1 pA the flow nodes of the rppd models stalled the
 * first steps of some runs (timestep too small), so abstol is 100 pA.
+* The internal step is held to 20 ps; on the extracted block it moves the
+* printed figures by 1.2 % at most from a 10 ps step.
 
 .param lcm=0.5n
 .option abstol=1e-10
@@ -39,7 +41,7 @@ while k < length(values)
   let now = values[k]
   alterparam lcm = $&now
   reset
-  tran 5p 41n 0 10p
+  tran 5p 41n 0 20p
   let cm_out = (v(outp) + v(outn)) / 2
   let cm_in = (v(inp) + v(inn)) / 2
   set n = "$&k"

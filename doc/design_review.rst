@@ -804,7 +804,15 @@ plan of the core block's layout with hand calculations.
      - The study writes each branch's largest current into design.toml,
        the generator sizes the wiring from it, and a test compares those
        currents with the dc bench.
-     - Not built yet (pending row ``review:branch_currents``).
+     - The generator sizes every DC track, contact row and via array of
+       lna and of its pairs and arrays from the committed table
+       src/farpaircells/currents.toml and refuses a smaller one
+       (tests/test_ratings.py, tests/test_dc_sizing.py,
+       tests/test_lna_layout.py; lna and cgm_bias datasheet, section
+       10.3). The table is written by its own deck at the eight corners
+       and compared with that deck at tt, not with the dc bench of a
+       signed-off run, and holds no crossing; both stay open in the
+       pending row ``review:branch_currents``.
    * - L5
      - A 4 mA stage-2 return on 2 um of Metal2 drops about 10.6 mV,
        which comes off the pair's Vgs against the replica.
@@ -951,8 +959,9 @@ form. Its findings are listed below.
        ``test_a_side_without_a_legal_half_is_refused`` in
        tests/test_blocks.py. The schematic figures at 0df0c38 beside
        those of 35ab53e, within 0.003 dB of S21 and 1 MHz of band (lna
-       and cgm_bias datasheet, section 7.11). LVS of lna is not built yet
-       (pending row ``cell:lna``).
+       and cgm_bias datasheet, section 7.11). The lvs check of lna in
+       ``signoff run signoff/lna.toml`` matches both halves with their
+       orientation (lna and cgm_bias datasheet, section 10.5).
    * - D2
      - signoff counts a fault only where it fails an item that passes
        without it. B2 already fails at ss_hot, so the halved input pair
@@ -1004,6 +1013,9 @@ form. Its findings are listed below.
      - low
      - The currents for the ratings are taken at 1.26 V over the
        corners and the crossings.
-     - The pending row ``review:branch_currents`` names that condition
-       and the ratings of the SG13G2 Process Specification, sections 2.15
-       and 2.8. Not built yet.
+     - src/farpaircells/currents.toml holds every branch at 1.26 V at
+       the eight corners, and the generator sizes the tracks for 1.10
+       times its highest value, which covers the 7.94 mA of the ff
+       crossing (lna and cgm_bias datasheet, section 10.3). The crossings
+       themselves are not run, which the pending row
+       ``review:branch_currents`` keeps open.

@@ -1979,3 +1979,196 @@ HEAD to -9 mV (``signoff sim signoff/lna.toml ref dc --schematic
 (1.25 um against XN2's 2.5 um fingers) carries part of the present gm R,
 so the reference must be sized again, with equal fingers on XN1 and XN2,
 before it is scaled. That is open in ``review:reference_mismatch``.
+
+10 Core block layout
+====================
+
+10.1 Layout
+-----------
+
+``lna`` is drawn by ``blocks/lna.py`` into build/gds/lna.gds (``make
+gds``), beside cells/lna.spice, at the sizes of design.toml and in the
+form it selects. Only the cdeg form is drawn. The picture below is written
+from that GDS by ``python -m farpaircells.picture build/gds/lna.gds
+doc/figures/lna_layout.png --width 1200``, which notes so in the PNG.
+
+.. image:: figures/lna_layout.png
+   :width: 100%
+
+The signal runs from left to right. The gate-bias replica and its shift
+resistors sit at the left edge on the centre line with the ``ibn`` and
+``vcn`` pins, and ``inp`` and ``inn`` enter above and below them. The
+stage-1 gate-bias array follows, then stage 1 as its ``neutcap`` cell:
+the pair in its own p+ ring with both finger capacitors on its left, turned
+so that the p half lies above the centre line. The drains leave the ring to
+the right on Metal3 to the stage-1 load. The coupling capacitors lie above
+and below the stage-2 gate-bias array. Stage 2 is one ``diffpair`` in its
+ring for each side, the upper one mirrored into the lower, with its finger
+capacitors between them on the centre line. The source resistors, the
+stage-2 load and the two degeneration capacitors follow, and ``outp`` and
+``outn`` leave at the right edge over the capacitors.
+
+Every common-centroid cell that holds both halves of a differential net
+(the resistor arrays, the pairs and the capacitor combs) is turned so that
+its halves lie on either side of the centre line. The resistor arrays with
+two units in series have all four ports in one column, so their ``a`` and
+``b`` ports do not mirror each other, and the tracks to them differ in
+length by one unit pitch. The degeneration capacitors lie to the right of
+the stage-2 cells on the centre line, not between them, because the finger
+capacitors take that place. Both sources reach them by equal paths.
+
+Metal3 runs along x and Metal4 along y. The drain and source tracks of
+stage 1 stay on Metal3, off the substrate. The ``ibn`` feed runs on Metal5
+along the centre line to the stage-2 gate-bias array. The ``cap_cmim``
+plates are reached on Metal5 for the bottom plate and through a TopMetal1
+tab and TopVia1 for the top plate. The bottom plate of each coupling
+capacitor is on the stage-1 drain, and each degeneration capacitor has its
+bottom plate on one source (section 7.11). The vdd and vss rails run along
+the top and bottom edges, vdd outside, and Metal4 spines join them at the
+loads, at the stage-1 tail and at the source resistors. Every ring is
+strapped to vss: stage 1 and the source resistors through the tail and
+source return that cross their ring, the loads by a Metal3 jumper to the
+vss spine beside them, and every other ring by a Metal4 strap to a vss
+rail. There is one ground net.
+
+10.2 Floorplan
+--------------
+
+The placed cells are listed below, with their sizes in the block's frame
+as drawn at COMMIT.
+
+==========================================  ===============  ========================================
+cell                                        size (um)        holds
+==========================================  ===============  ========================================
+rppdarray_w2_l9p135_s1_p2_r2                16.86 x 18.48    XRSH, the shift resistors ibn to ibr
+cascmirror_n1to2_w2p1_l0p13                 9.48 x 5.20      XM, the gate-bias replica
+rppdarray_w2_l19p02_s2_p1_r2                24.26 x 18.48    XB1, 5 kohm from ibr to each input
+neutcap_s1_w112                             23.51 x 31.92    XS1 and its finger capacitors, in its ring
+rppdarray_w2_l6p29_s1_p2_r2                 14.65 x 18.48    XL1, 425 ohm from vdd to each drain
+cmim (twice)                                29.20 x 29.20    XK1 and XK2, 28 x 28 um, 1180 fF
+rppdarray_w2_l38p305_s2_p1_r2               43.55 x 18.48    XB2, 10 kohm from ibn to each stage-2 gate
+neutcap_m2m3_w0p2_s0p21_n10_l8p865          10.49 x 10.38    the stage-2 finger capacitors
+diffpair_w48_nf16 (twice)                   11.52 x 10.26    XS2P and XS2N, each in its ring
+rppdarray_w2_l0p965_s1_p4_r2                8.69 x 29.76     XR2, 40 ohm from each source to vss
+rppdarray_w2_l8p295_s1_p2_r2                16.01 x 18.48    XL2, 555 ohm from vdd to each output
+cmim (twice)                                54.70 x 27.95    XCDP and XCDN, 53.5 x 26.75 um each
+lna                                         295.83 x 102.88  all of the above, the rails and pins
+==========================================  ===============  ========================================
+
+The stage-1 capacitors are ``neutcap_m2m3_w0p2_s0p21_n10_l10p33``, 10
+fingers of 0.2 um at 0.21 um on Metal2 and Metal3 (the geometry of
+Capacitor geometry screen, section 6), each stating 43.82 fF against the
+43.81 fF of design.toml, and the stage-2 capacitors state 37.75 fF. The
+finger length is set from the sidewall statement (``lna.comb``). The
+extracted capacitance is the subject of the issue on the extracted core
+block.
+
+10.3 DC tracks
+--------------
+
+Every track, contact row and via array that carries DC is sized by the
+generator from the highest current of its branch over the eight corners
+at 1.26 V, the top of the supply range (D5), against the DC current
+densities of the SG13G2 Process Specification, section 2.15 Maximum
+Current Densities, for 11 years at 105 C. These are 0.36 mA on Metal1 up
+to 0.36 um wide and 1 mA/um above, 0.6 mA on Metal2 to Metal5 up to
+0.3 um and 2 mA/um above, 0.3 mA a contact and 0.4 mA a via cut. An
+rppd string carries 1.2 mA per um of width (section 2.8 Rppd). The
+ratings are in ``blocks/ratings.py``, and the generator refuses a track
+or an array smaller than its current asks, with the track, the current
+and the width it needs in the message.
+
+The branch currents are the committed table src/farpaircells/currents.toml,
+written by ``python -m farpaircells.blocks.currents`` at 3d422a7. That
+command runs the dc bench's circuit, the lna and cgm_bias schematics, at
+each corner with its own sections and temperature and with the supply at
+1.26 V, and reads the device and resistor currents at the operating point.
+The table holds the schematic reference, whose feed lies about 1 % over
+the extracted one's (section 9.3). Crossings outside the eight corners
+are not in it. The generator takes each branch's highest value times
+1.10. The block then is sized for 8.30 mA, over the 7.94 mA that the
+design review gives for the ff crossing at 85 C with low-sheet rppd at
+1.26 V (finding D5), and over the extracted reference's ratio errors of
+up to 3.5 % (section 9.3).
+
+=============  ===============================================  ==========  ==============  ============
+branch         current                                          highest     corner          sized for
+                                                                (mA)                        (mA)
+=============  ===============================================  ==========  ==============  ============
+stage1         drain current of one stage-1 side                2.106       ss_hot_rlow     2.316
+tail1          stage-1 source return, both sides                4.211       ss_hot_rlow     4.632
+stage2         one stage-2 side, both devices of its pair       1.666       ss_hot_rlow     1.832
+degeneration   one stage-2 source resistor                      1.666       ss_hot_rlow     1.832
+replica        current into the lna's ibn pin                   0.208       ss_hot_rlow     0.228
+block          lna supply current from its vdd pin              7.543       ss_hot_rlow     8.297
+=============  ===============================================  ==========  ==============  ============
+
+The primitives take the current as a parameter, and with none they are
+drawn exactly as their test cells. The stage-1 pair's drain straps are
+1.16 um of Metal3 and its tail strap 2.345 um, wide enough for 6 Via2
+cuts on each row's bus, and its Metal2 buses are 0.335 um for the drains
+and 0.6 um for the tail, from the larger side's current at each strap.
+The stage-2 pair carries half a side in each device, on 0.705 um drain and
+1.115 um tail straps over 0.2 um buses. The stage-1 load's tracks are
+1.16 um of Metal2, and every other array keeps its 1 um tracks. Each rppd
+head is one contact bar, rated as the 6 square contacts that fit along it
+at Cnt.b (1.8 mA against 1.16 mA at most in one string).
+
+``python -m farpaircells.blocks.lna --tracks`` lists the 57 tracks and
+cut arrays of the block that the generator checked, with their current
+and rating. The tightest are listed below.
+
+===================  =========  ===============  ==========  ==========
+track                layer      width or cuts    current     rating
+                                                 (mA)        (mA)
+===================  =========  ===============  ==========  ==========
+stage-1 drains       Metal3     1.16 um          2.316       2.320
+stage-1 tail         Metal3     2.345 um         4.632       4.690
+stage-1 vdd          Metal3     2.32 um          4.632       4.640
+stage-2 sources      Metal3     0.92 um          1.832       1.840
+stage-2 outputs      Metal3     0.92 um          1.832       1.840
+stage-2 vdd          Metal3     1.835 um         3.665       3.670
+vss and vdd spines   Metal4     2.32 um          4.632       4.640
+rails                Metal3     5 um             8.297       10.000
+stage-1 load ports   Via2       9 cuts           2.316       3.600
+===================  =========  ===============  ==========  ==========
+
+tests/test_ratings.py holds the ratings: a track and a cut count just
+under and just over the current they carry, the narrow band of each metal,
+and a missing, unreadable or garbled current table, which fails. Its
+ngspice case measures tt again and matches the table within 0.5 %.
+tests/test_dc_sizing.py holds the primitives' sizing, each bus against
+the side currents summed independently of the generator, and
+tests/test_lna_layout.py the block's tracks and the highest current
+picked from two corners given in both orders.
+
+10.4 Guard rings
+----------------
+
+``make check-guardring`` includes build/gds/lna.gds. The check finds
+four rings with gates in the block and judges each pair against its own
+ring: stage 1 round 116 gates with 156 contacts, each stage-2 side round
+36 gates with 82 contacts, and the replica round 14 gates with 54
+contacts. Each reaches the top cell's ``vss`` pin through metal. The
+rings of the resistor arrays hold no gate, so the check does not judge
+them.
+
+Four planted faults, each a patch to a copy of ``blocks/lna.py`` that
+says in its first lines that it is a deliberate test bug, are
+``[[fault]]`` entries of signoff/lna.toml with ``command = "make
+check-guardring"``. Each must make the check fail.
+
+============================  ===========================================================  ==========================================
+fault                         patch                                                        the check reports
+============================  ===========================================================  ==========================================
+lna_guardring_open_activ      one grid step cut across the ring's Activ round each pair    no closed p+ loop round 188 of 202 gates
+lna_guardring_open_psd        the same across its pSD                                      no closed p+ loop round 188 of 202 gates
+lna_guardring_open_metal1     the same across its Metal1, a quarter along one side         no closed Metal1 loop round each of the three pairs
+lna_guardring_strap           the upper stage-2 ring's Metal4 strap to the vss rail left   that ring reaches no ground pin
+                              out
+============================  ===========================================================  ==========================================
+
+The cuts are placed away from the block's own ring taps, since a tap's
+Metal1 landing in the top cell would bridge a cut under it. Both
+stage-2 sides are instances of one diffpair cell, so one cut opens both
+rings.

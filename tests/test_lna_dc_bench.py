@@ -267,3 +267,61 @@ def test_the_bench_against_probes_and_stage_gains(tmp_path):
     into_port = found["gmrl2"] / (1 + found["rl2_ohm"] / 50)
     assert into_port / probes["a2"] == pytest.approx(1.0, abs=0.1)
     assert figures["idd_ma"] > 0
+
+
+# ----------------------------------------------------------------------
+# Extracted netlist
+# ----------------------------------------------------------------------
+# The extracted block names its fingers X0, X1 and so on, on nets that
+# keep the schematic's name before '__'; the + side of each stage is found
+# by its nets in the run's cells.spice.
+
+EXTRACTED = """* lna, extracted by Magic
+.subckt lna inp inn outp outn ibn vcn vdd vss
+X0 vss__label6xt1 inp__label2xt3 o1p__a_1_2t0 vss__label6xt2 sg13_lv_nmos w=2u l=0.13u
+X1 o1p__a_1_2t4 inp__label2xt5 vss__label6xt3 vss__label6xt2 sg13_lv_nmos w=2u l=0.13u
+X2 o1n__a_3_4t0 inn__label3xt1 vss__label6xt4 vss__label6xt2 sg13_lv_nmos w=2u l=0.13u
+X3 s2p__a_5_6t1 g2p__a_7_8t1 outp__label4xt1 vss__label6xt2 sg13_lv_nmos w=3u l=0.13u
+X4 outp__label4xt2 g2p__a_7_8t2 s2p__a_5_6t2 vss__label6xt2 sg13_lv_nmos w=3u l=0.13u
+X5 outn__label5xt1 g2n__a_9_8t1 s2n__a_5_7t1 vss__label6xt2 sg13_lv_nmos w=3u l=0.13u
+X6 s2p__a_5_6t3 vss__label6xt5 s2p__a_5_6t4 vss__label6xt2 sg13_lv_nmos w=3u l=0.13u
+.ends lna
+"""
+
+FINGERS = {
+    "xlna.x0": device(0.5e-3, 0.9, 0.2, gm=5e-3),
+    "xlna.x1": device(0.5e-3, 0.9, 0.2, gm=5e-3),
+    "xlna.x2": device(1e-3, 0.9, 0.2, gm=10e-3),
+    "xlna.x3": device(0.8e-3, 0.6, 0.2, gm=10e-3),
+    "xlna.x4": device(0.8e-3, 0.6, 0.2, gm=10e-3),
+    "xlna.x5": device(1.6e-3, 0.6, 0.2, gm=20e-3),
+    "xlna.x6": device(0.0, 0.0, 0.12, gm=0.0),
+}
+
+
+def test_the_extracted_fingers_of_each_plus_side_are_found():
+    found = lna_dc.extracted_fingers(EXTRACTED)
+    assert sorted(found["stage1"]) == ["xlna.x0", "xlna.x1"]
+    assert sorted(found["stage2"]) == ["xlna.x3", "xlna.x4"]
+
+
+def test_the_extracted_fingers_add_up_to_the_schematic_figures(tmp_path):
+    run = folder(tmp_path, FINGERS)
+    (run / "cells.spice").write_text(EXTRACTED)
+    result, _ = lna_dc.figures(run)
+    # 1 mA and 10 mS on stage 1 over (1.2 - 0.9) V, 1.6 mA and 20 mS over (1.2 - 0.96) V
+    assert result["rl1_ohm"] == pytest.approx(300.0)
+    assert result["gmrl1"] == pytest.approx(3.0)
+    assert result["rl2_ohm"] == pytest.approx(150.0)
+    assert result["gmrl2"] == pytest.approx(3.0)
+
+
+def test_an_extracted_block_without_a_stage_2_finger_fails():
+    text = "\n".join(line for line in EXTRACTED.splitlines() if "g2p" not in line)
+    with pytest.raises(BenchError, match="stage2"):
+        lna_dc.extracted_fingers(text)
+
+
+def test_extracted_fingers_without_the_netlist_fail(tmp_path):
+    with pytest.raises(BenchError, match="no cells.spice"):
+        lna_dc.figures(folder(tmp_path, FINGERS))

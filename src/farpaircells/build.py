@@ -43,6 +43,7 @@ def main(argv=None):
         for target in lna.write(args.spice):
             print(f"lna: {target.name}")
         print(f"cgm_bias: {cgm_bias.write_layout(args.gds).name}")
+        print(f"lna: {lna.write_layout(args.gds).name}")
     except (RuleError, KitError) as error:
         print(f"build: {error}", file=sys.stderr)
         return 1

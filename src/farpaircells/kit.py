@@ -51,6 +51,8 @@ LAYERS = {
     "Metal5":   (67, 0),
     "Metal5.pin":  (67, 2),
     "Metal5.text": (67, 25),
+    "MIM":      (36, 0),
+    "Vmim":     (129, 0),
     "TopVia1":  (125, 0),
     "TopMetal1":   (126, 0),
     "TopMetal1.pin":  (126, 2),
@@ -203,3 +205,12 @@ def pcell_library():
         raise KitError("PCell library SG13_dev did not load")
     _library = library
     return library
+
+
+def cmim(layout, w, l):
+    """The kit's cap_cmim PCell of w x l um: MIM and TopMetal1 on top, Metal5 below."""
+    library = pcell_library()
+    cell = layout.create_cell("cmim", library.name(), {"w": f"{w:g}u", "l": f"{l:g}u"})
+    if cell is None:
+        raise KitError(f"cmim PCell of {w:g} x {l:g} um did not load")
+    return cell

@@ -8,6 +8,7 @@ import re
 import sys
 from pathlib import Path
 
+from farpaircells.benches.balance import NetlistError, net
 from farpaircells.benches.values import BenchError
 
 FLOOR = 1e-6                # A; devices under it are off (dummies, start-up)
@@ -19,6 +20,12 @@ STAGE1 = "xlna.xs1.xmp"
 STAGE2 = "xlna.xs2.xmp"
 DEGENERATED = ("xlna.xs2p.xmp", "xlna.xs2p.xmn")    # both halves of the + side
 PAIR = ("xlna.xx1.xmp", "xlna.xx1.xmn")
+
+# Extracted fingers of the + side of each stage: gate net, drain and source nets
+FINGERS = {
+    "stage1": ("inp", frozenset(("o1p", "vss"))),
+    "stage2": ("g2p", frozenset(("outp", "s2p"))),
+}
 
 
 def path(name):
@@ -117,17 +124,59 @@ def need(table, key):
     return table[key]
 
 
-def gain(table, volts):
-    """gm RL of stage 1, stage 2 and, where present, the pair on the stage-1 loads."""
+def extracted_fingers(text):
+    """Instance paths of the extracted fingers of each stage's + side, by
+    stage, from the lna subcircuit of the run's netlist."""
+    from farpaircells.benches import reference
+    try:
+        definitions = reference.subcircuits(text)
+    except NetlistError as error:
+        raise BenchError(f"cells.spice: {error}") from None
+    if "lna" not in definitions:
+        raise BenchError("cells.spice holds no subcircuit lna")
+    found = {stage: [] for stage in FINGERS}
+    for number, line in definitions["lna"][1]:
+        if line[0].lower() != "x":
+            continue
+        name, nodes, model, _ = reference.element(number, line)
+        if not model.startswith("sg13_lv_nmos") or len(nodes) != 4:
+            continue
+        drain, gate, source = (net(node) for node in nodes[:3])
+        for stage, (wanted, ends) in FINGERS.items():
+            if gate == wanted and frozenset((drain, source)) == ends:
+                found[stage].append(f"xlna.{name}")
+    for stage, names in found.items():
+        if not names:
+            raise BenchError(f"cells.spice holds no finger of the {stage} + side")
+    return found
+
+
+def combined(table, keys):
+    """Drain current and gm of fingers in parallel, with the first one's vds."""
+    parts = [need(table, key) for key in keys]
+    return {"ids": sum(part["ids"] for part in parts), "gm": sum(part["gm"] for part in parts),
+            "vds": parts[0]["vds"]}
+
+
+def gain(table, volts, fingers=None):
+    """gm RL of stage 1, stage 2 and, where present, the pair on the stage-1 loads.
+
+    fingers gives the extracted fingers of each stage where the schematic's
+    devices are absent. Stage 1's drain voltage is the vds of its device,
+    whose source is on vss, so no internal node is read.
+    """
     vdd = volts["v(vdd)"]
-    stage1 = need(table, STAGE1)
-    if STAGE2 in table:
-        stage2 = need(table, STAGE2)
+    if fingers is not None:
+        stage1 = combined(table, fingers["stage1"])
+        stage2 = combined(table, fingers["stage2"])
     else:
-        halves = [need(table, key) for key in DEGENERATED]
-        stage2 = {"ids": sum(half["ids"] for half in halves), "gm": sum(half["gm"] for half in halves)}
+        stage1 = need(table, STAGE1)
+        if STAGE2 in table:
+            stage2 = need(table, STAGE2)
+        else:
+            stage2 = combined(table, DEGENERATED)
     pair = [table[key] for key in PAIR if key in table]
-    load1 = (vdd - volts["v(xlna.o1p)"]) / (stage1["ids"] + sum(half["ids"] for half in pair))
+    load1 = (vdd - stage1["vds"]) / (stage1["ids"] + sum(half["ids"] for half in pair))
     load2 = (vdd - volts["v(outp)"]) / stage2["ids"]
     figures = {"gmrl1": stage1["gm"] * load1, "gmrl2": stage2["gm"] * load2,
                "rl1_ohm": load1, "rl2_ohm": load2}
@@ -145,12 +194,19 @@ def figures(folder):
             raise BenchError(f"{name} is missing in {folder}")
     table = devices((folder / "ops.txt").read_text())
     volts = nodes((folder / "nodes.txt").read_text())
-    for key in ("v(vdd)", "v(inp)", "v(xlna.o1p)", "v(outp)", "v(ibn)", "v(vcn)"):
+    for key in ("v(vdd)", "v(inp)", "v(outp)", "v(ibn)", "v(vcn)"):
         if key not in volts:
             raise BenchError(f"{key} is missing in nodes.txt")
     margin, device = headroom(table)
     result = {"headroom_mv": margin * 1e3}
-    result.update(gain(table, volts))
+    fingers = None
+    if STAGE1 not in table:
+        netlist = folder / "cells.spice"
+        if not netlist.is_file():
+            raise BenchError(f"device {STAGE1} is not in the operating points, and "
+                             f"{folder} holds no cells.spice to find the extracted fingers in")
+        fingers = extracted_fingers(netlist.read_text(errors="replace"))
+    result.update(gain(table, volts, fingers))
     result.update({"in_v": volts["v(inp)"], "out_v": volts["v(outp)"],
                    "ibn_v": volts["v(ibn)"], "vcn_v": volts["v(vcn)"]})
     return result, device

@@ -25,6 +25,7 @@ class DiffPair:
     rows: int = 2
     ring: float = 0.36
     model: str = "sg13_lv_nmos"
+    current: float = 0.0            # mA in each device at its highest, for straps, buses and cuts
 
     @property
     def finger(self):
@@ -60,9 +61,20 @@ class DiffPair:
         if self.nf % (2 * self.rows):
             raise RuleError(f"diffpair: {self.nf} fingers cannot be common-centroid in "
                             f"{self.rows} rows (two-finger units, the same count in every row)")
+        if not (self.current >= 0 and self.current < float("inf")):
+            raise RuleError(f"diffpair: current {self.current} mA is not a current")
+        if self.current and self.rows == 1:
+            raise RuleError("diffpair: a single row keeps its straps one finger pitch apart, "
+                            "so it is not sized for a current")
+        if self.current:
+            from ..blocks import ratings
+            ratings.check_cuts(f"{self.name} strip", "Via1", 1, 2 * self.current / self.nf)
         if self.rows % 2 and self.units % 2:
             raise RuleError(f"diffpair: {self.nf} fingers in {self.rows} rows cannot be "
                             f"common-centroid (an odd row count needs an even unit count per row)")
+        if self.current and fingers.bus_span(BUS_NETS, bus_widths(self)) > self.finger - 0.20 + 1e-9:
+            raise RuleError(f"diffpair: buses of {fingers.bus_span(BUS_NETS, bus_widths(self)):.2f} "
+                            f"um for {self.current:g} mA do not fit a {self.finger:g} um finger")
         if strap_span(self) > gate_bus_span(self) + 1e-9:
             raise RuleError(f"diffpair: {self.units} unit(s) per row leave a gate bus of "
                             f"{gate_bus_span(self):.2f} um, under the {strap_span(self):.2f} um "
@@ -97,9 +109,101 @@ def gate_via_pad(pair):
     return STRAP_WIDTH / 2 if pair.rows == 1 else VIA_PAD
 
 
+# ----------------------------------------------------------------------
+# Currents
+# ----------------------------------------------------------------------
+# The drain straps carry one device's current and the tail strap both,
+# gathered from the rows; each row's bus brings its strips' current to the
+# strap from either side. The ratings are the process specification's.
+
+STRAP_NETS = ["gp", "dp", "tail", "dn", "gn"]
+BUS_NETS = ["dn", "tail", "dp"]
+
+def net_current(pair, net):
+    """DC of a strap, mA: the gates carry none."""
+    return {"dp": pair.current, "dn": pair.current, "tail": 2 * pair.current}.get(net, 0.0)
+
+
+def strap_widths(pair):
+    """Width of each Metal3 strap: its current and the Via2 cuts of one row."""
+    from ..blocks import ratings
+    widths = {}
+    for net in STRAP_NETS:
+        current = net_current(pair, net)
+        if not current:
+            widths[net] = STRAP_WIDTH
+            continue
+        cuts = ratings.least_cuts("Via2", current / pair.rows)
+        row = cuts * RULES["Vn.a"] + (cuts - 1) * RULES["Vn.b"] + 2 * RULES["Vn.c1"]
+        widths[net] = geo.snap(max(STRAP_WIDTH, ratings.least_width("Metal3", current),
+                                   row + kit.GRID))
+    return widths
+
+
+def strap_positions(pair, middle):
+    """Left edge of each strap, the set centred on middle."""
+    widths = strap_widths(pair)
+    if pair.rows == 1 or not pair.current:
+        pitch = strap_pitch(pair)
+        start = geo.snap(middle - 2 * pitch - STRAP_WIDTH / 2)
+        return {net: geo.snap(start + k * pitch) for k, net in enumerate(STRAP_NETS)}
+    span = sum(widths.values()) + 4 * STRAP_SPACE
+    x = geo.snap(middle - span / 2)
+    positions = {}
+    for net in STRAP_NETS:
+        positions[net] = x
+        x = geo.snap(x + widths[net] + STRAP_SPACE)
+    return positions
+
+
+def strip_currents(pair):
+    """Current of each source and drain strip of one row, mA, by index."""
+    gates = 4 * pair.units + 2
+    finger = pair.current / pair.nf
+    currents = [0.0] * (gates + 1)
+    for gate in range(1, gates - 1):
+        currents[gate] += finger
+        currents[gate + 1] += finger
+    return currents
+
+
+def bus_widths(pair):
+    """Width of each Metal2 bus, from the larger side's current at its strap
+    over the rows."""
+    from ..blocks import ratings
+    if not pair.current:
+        return {}
+    gates = 4 * pair.units + 2
+    middle = gates / 2
+    positions = strap_positions(pair, middle * gate_pitch(pair))
+    widths = strap_widths(pair)
+    currents = strip_currents(pair)
+    found = {}
+    for net in BUS_NETS:
+        centre = (positions[net] + widths[net] / 2) / gate_pitch(pair)
+        largest = 0.0
+        for row in range(pair.rows):
+            sides = [0.0, 0.0]
+            for index in range(gates + 1):
+                if strip_net(pair, row, index) == net:
+                    sides[index > centre] += currents[index]
+            largest = max(largest, *sides)
+        found[net] = geo.snap(max(BUS_WIDTH, ratings.least_width("Metal2", largest)))
+    return found
+
+
+def strip_net(pair, row, index):
+    gates = 4 * pair.units + 2
+    if index % 2 or index in (0, gates):
+        return "tail"
+    return "dp" if device(pair, row, index // 2 - 1) == "p" else "dn"
+
+
 def strap_span(pair):
     """Five straps and the via landing that overhangs the outer ones."""
-    return 4 * strap_pitch(pair) + STRAP_WIDTH + 2 * (gate_via_pad(pair) - STRAP_WIDTH / 2)
+    if pair.rows == 1 or not pair.current:
+        return 4 * strap_pitch(pair) + STRAP_WIDTH + 2 * (gate_via_pad(pair) - STRAP_WIDTH / 2)
+    return sum(strap_widths(pair).values()) + 4 * STRAP_SPACE + 2 * (VIA_PAD - STRAP_WIDTH / 2)
 
 
 def device(pair, row, unit):
@@ -139,18 +243,17 @@ def draw(layout, pair):
     row_pitch = geo.snap(finger + 2 * GATE_BUS[1] + RULES["Gat.b"] + 0.10)
 
     # buses inside each row, centred
-    bus_y = fingers.bus_rows(["dn", "tail", "dp"], finger)
+    bus_w = bus_widths(pair)
+    bus_y = fingers.bus_rows(BUS_NETS, finger, bus_w)
 
     # strap positions along x
     # A single row has no second row with the devices exchanged, so a gate
     # strap over a drain strip would couple one gate to one drain only. There
     # the straps sit one finger pitch apart round the middle tail strip, which
     # puts both gate straps over tail strips.
-    nets = ["gp", "dp", "tail", "dn", "gn"]
-    pitch = strap_pitch(pair)
     middle = (poly[1].left + poly[-2].right) / 2
-    start = geo.snap(middle - 2 * pitch - STRAP_WIDTH / 2)
-    strap_x = {net: geo.snap(start + k * pitch) for k, net in enumerate(nets)}
+    strap_x = strap_positions(pair, middle)
+    strap_w = strap_widths(pair)
 
     for r in range(pair.rows):
         y0 = r * row_pitch
@@ -167,7 +270,7 @@ def draw(layout, pair):
         fingers.gate_buses(top, poly, y0, finger)
 
         # source and drain buses
-        fingers.buses(top, strips, y0, bus_y)
+        fingers.buses(top, strips, y0, bus_y, bus_w)
         for index, strip in enumerate(strips):
             if index % 2 or index in (0, gates):
                 net = "tail"
@@ -177,7 +280,8 @@ def draw(layout, pair):
 
         # straps down to the buses
         for net in ("tail", "dp", "dn"):
-            fingers.strap_via(top, strap_x[net], y0 + bus_y[net])
+            fingers.strap_via(top, strap_x[net], y0 + bus_y[net], strap_w[net],
+                              bus_w.get(net, BUS_WIDTH))
         # The narrow landing of a single row is made tall enough for M1.d
         # here, because the stack would grow it towards the strip ends.
         pad = gate_via_pad(pair)
@@ -191,8 +295,8 @@ def draw(layout, pair):
     bottom = -GATE_BUS[1] - 0.05
     ceiling = (pair.rows - 1) * row_pitch + finger + GATE_BUS[1] + 0.05
     for net, x in strap_x.items():
-        geo.box(top, "Metal3", x, bottom, x + STRAP_WIDTH, ceiling)
-        geo.pin(top, "Metal3", x, ceiling - 0.30, x + STRAP_WIDTH, ceiling, net)
+        geo.box(top, "Metal3", x, bottom, x + strap_w[net], ceiling)
+        geo.pin(top, "Metal3", x, ceiling - 0.30, x + strap_w[net], ceiling, net)
 
     # guard ring and dummy gate ties
     ring, x0, y0 = guardring.surround(top, ring=pair.ring)

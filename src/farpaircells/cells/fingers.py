@@ -46,11 +46,31 @@ def row_boxes(mos, gates):
     return poly, strips
 
 
-def bus_rows(nets, finger):
-    """Lower edge of each Metal2 bus, centred over a finger, bottom to top."""
-    span = len(nets) * BUS_WIDTH + (len(nets) - 1) * RULES["Mn.b"]
-    first = geo.snap((finger - span) / 2)
-    return {net: geo.snap(first + k * (BUS_WIDTH + RULES["Mn.b"])) for k, net in enumerate(nets)}
+def bus_space(widths):
+    """Mn.b between buses, Mn.e where either is wide."""
+    wide = RULES["Mn.e_w"]
+    return [RULES["Mn.e"] if max(a, b) > wide + 1e-9 else RULES["Mn.b"]
+            for a, b in zip(widths, widths[1:])]
+
+
+def bus_span(nets, widths=None):
+    sizes = [(widths or {}).get(net, BUS_WIDTH) for net in nets]
+    return sum(sizes) + sum(bus_space(sizes))
+
+
+def bus_rows(nets, finger, widths=None):
+    """Lower edge of each Metal2 bus, centred over a finger, bottom to top.
+
+    widths gives a bus of its own width by net, BUS_WIDTH otherwise.
+    """
+    sizes = [(widths or {}).get(net, BUS_WIDTH) for net in nets]
+    first = geo.snap((finger - bus_span(nets, widths)) / 2)
+    rows = {}
+    y = first
+    for net, size, space in zip(nets, sizes, bus_space(sizes) + [0.0]):
+        rows[net] = geo.snap(y)
+        y += size + space
+    return rows
 
 
 def gate_contact(cell, gate, y0, finger, above):
@@ -85,11 +105,12 @@ def gate_buses(cell, poly, y0, finger):
     geo.box(cell, "Metal1", bus_lo, y0 + finger + GATE_BUS[0], bus_hi, y0 + finger + GATE_BUS[1])
 
 
-def buses(cell, strips, y0, rows):
+def buses(cell, strips, y0, rows, widths=None):
     """Metal2 buses along a row at the lower edges of bus_rows."""
-    for y in rows.values():
+    for net, y in rows.items():
+        size = (widths or {}).get(net, BUS_WIDTH)
         geo.box(cell, "Metal2", strips[0].left - 0.10, y0 + y, strips[-1].right + 0.10,
-                y0 + y + BUS_WIDTH)
+                y0 + y + size)
 
 
 def strip_via(cell, strip, y):
@@ -99,9 +120,15 @@ def strip_via(cell, strip, y):
     geo.box(cell, "Via1", centre - 0.095, y + 0.005, centre + 0.095, y + 0.195)
 
 
-def strap_via(cell, x, y):
-    """Via2 from a Metal3 strap whose left edge is x to the bus whose lower edge is y."""
-    geo.box(cell, "Via2", x + 0.055, y + 0.005, x + 0.245, y + 0.195)
+def strap_via(cell, x, y, width=STRAP_WIDTH, bus=BUS_WIDTH):
+    """Via2 from a Metal3 strap whose left edge is x to the bus whose lower edge is y;
+    a wider strap or bus takes a row or array of cuts. Returns the cut count."""
+    if width == STRAP_WIDTH and bus == BUS_WIDTH:
+        geo.box(cell, "Via2", x + 0.055, y + 0.005, x + 0.245, y + 0.195)
+        return 1
+    return geo.cut_array(cell, "Via2", x + RULES["Vn.c1"], y + RULES["Vn.c"],
+                         x + width - RULES["Vn.c1"], y + bus - RULES["Vn.c"],
+                         RULES["Vn.a"], RULES["Vn.b"], dense_space=RULES["Vn.b1"])
 
 
 def dummy_ties(cell, poly, y0, left, right):

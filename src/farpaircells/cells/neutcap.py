@@ -246,7 +246,7 @@ def draw_test(layout, test):
     top = diffpair.draw(layout, test.pair)
     top.name = test.name
     pins = strap_pins(top)
-    axis = pins["tail"].center().x
+    axis = geo.snap(pins["tail"].center().x)
     pitch = pins["dn"].center().x - axis
     ring_top = top.dbbox().top
     half = ROUTE / 2

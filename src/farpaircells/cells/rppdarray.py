@@ -40,6 +40,7 @@ class RppdArray:
     parallel: int = 1       # strings in parallel
     resistors: int = 2      # matched resistors, a and b
     label: str = ""         # short name of a test cell, such as r300
+    current: float = 0.0    # mA in each resistor at its highest, for tracks and cuts
 
     def check(self):
         if not isinstance(self.resistors, int) or self.resistors not in (1, 2):
@@ -54,6 +55,13 @@ class RppdArray:
             if value < RULES[rule] - 1e-9:
                 raise RuleError(f"rppdarray: {name} {value} um is under {rule} "
                                 f"({RULES[rule]} um)")
+        if not (self.current >= 0 and self.current < float("inf")):
+            raise RuleError(f"rppdarray: current {self.current} mA is not a current")
+        if self.current:
+            from ..blocks import ratings
+            string = self.current / self.parallel
+            ratings.check_rppd(f"{self.name} string", self.w, string)
+            ratings.check_cuts(f"{self.name} head", "Cont", head_contacts(self.w), string)
         if self.resistors == 2 and self.units % 2:
             raise RuleError(f"rppdarray: {self.units} units of each resistor cannot be "
                             f"common-centroid in one row (an even count is needed)")
@@ -67,6 +75,14 @@ class RppdArray:
     def ports(self):
         return [f"{letter.lower()}{end}" for letter in LETTERS[:self.resistors]
                 for end in (1, 2)] + ["vss"]
+
+    @property
+    def track(self):
+        """Metal2 track width, for the resistor's whole current."""
+        if not self.current:
+            return TRACK
+        from ..blocks import ratings
+        return geo.snap(max(TRACK, ratings.least_width("Metal2", self.current)))
 
     @property
     def gap(self):
@@ -95,6 +111,16 @@ class RppdArray:
         """Typical resistance of each resistor, ohm."""
         self.check()
         return self.unit_resistance() * self.series / self.parallel
+
+
+def head_contacts(w):
+    """Contacts that a head of width w is rated as.
+
+    The PCell draws one contact bar along each head, which is taken as the
+    square contacts that would fit along it at Cnt.b.
+    """
+    bar = w - 2 * RULES["Cnt.c"]
+    return max(1, int((bar + RULES["Cnt.b"]) / (RULES["Cnt.a"] + RULES["Cnt.b"]) + 1e-9))
 
 
 def plan(array):
@@ -190,7 +216,8 @@ def _side(cell, array, columns, pad, sign):
     """
     pitch = array.pitch
     ports = set(array.ports)
-    space = RULES["Mn.e"] if TRACK > RULES["Mn.e_w"] else RULES["Mn.b"]
+    track = array.track
+    space = RULES["Mn.e"] if track > RULES["Mn.e_w"] else RULES["Mn.b"]
     enclosure = RULES["V1.c1"]
     edge = pad.top if sign > 0 else pad.bottom
 
@@ -212,8 +239,8 @@ def _side(cell, array, columns, pad, sign):
         outer = max(chosen.values())
         chosen = {net: outer - row for net, row in chosen.items()}
     for net, places in tracked.items():
-        near = edge + sign * (CLEAR + chosen[net] * (TRACK + space))
-        far = near + sign * TRACK
+        near = edge + sign * (CLEAR + chosen[net] * (track + space))
+        far = near + sign * track
         x1 = places[0] * pitch + pad.left
         x2 = places[-1] * pitch + pad.right
         geo.box(cell, "Metal2", x1, near, x2, far)
@@ -224,9 +251,14 @@ def _side(cell, array, columns, pad, sign):
                 geo.box(cell, "Metal1", left, pad.bottom, right, high)
             else:
                 geo.box(cell, "Metal1", left, low, right, pad.top)
-            geo.cut_array(cell, "Via1", left + enclosure, low + enclosure, right - enclosure,
-                          high - enclosure, RULES["V1.a"], RULES["V1.b"],
-                          dense_space=RULES["V1.b1"])
+            cuts = geo.cut_array(cell, "Via1", left + enclosure, low + enclosure,
+                                 right - enclosure, high - enclosure, RULES["V1.a"],
+                                 RULES["V1.b"], dense_space=RULES["V1.b1"])
+            if array.current:
+                from ..blocks import ratings
+                string = array.current / array.parallel
+                ratings.check_cuts(f"{array.name} {net} riser", "Via1", cuts, string)
+                ratings.check_track(f"{array.name} {net} riser", "Metal1", right - left, string)
         if net in ports:
             geo.pin(cell, "Metal2", x1, low, x2, high, net)
 
