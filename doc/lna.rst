@@ -2004,9 +2004,10 @@ so that the p half lies above the centre line. The drains leave the ring to
 the right on Metal3 to the stage-1 load. The coupling capacitors lie above
 and below the stage-2 gate-bias array. Stage 2 is one ``diffpair`` in its
 ring for each side, the upper one mirrored into the lower, with its finger
-capacitors between them on the centre line. The source resistors, the
-stage-2 load and the two degeneration capacitors follow, and ``outp`` and
-``outn`` leave at the right edge over the capacitors.
+capacitors between them on the centre line. The two degeneration
+capacitors, the source resistors and the stage-2 load follow, and
+``outp`` and ``outn`` run over the capacitors to the load and the right
+edge.
 
 Every common-centroid cell that holds both halves of a differential net
 (the resistor arrays, the pairs and the capacitor combs) is turned so that
@@ -2035,7 +2036,7 @@ rail. There is one ground net.
 --------------
 
 The placed cells are listed below, with their sizes in the block's frame
-as drawn at COMMIT.
+as drawn at 2a145ac.
 
 ==========================================  ===============  ========================================
 cell                                        size (um)        holds
@@ -2046,13 +2047,13 @@ rppdarray_w2_l19p02_s2_p1_r2                24.26 x 18.48    XB1, 5 kohm from ib
 neutcap_s1_w112                             23.51 x 31.92    XS1 and its finger capacitors, in its ring
 rppdarray_w2_l6p29_s1_p2_r2                 14.65 x 18.48    XL1, 425 ohm from vdd to each drain
 cmim (twice)                                29.20 x 29.20    XK1 and XK2, 28 x 28 um, 1180 fF
-rppdarray_w2_l38p305_s2_p1_r2               43.55 x 18.48    XB2, 10 kohm from ibn to each stage-2 gate
+rppdarray_w2_l38p305_s2_p1_r2               43.54 x 18.48    XB2, 10 kohm from ibn to each stage-2 gate
 neutcap_m2m3_w0p2_s0p21_n10_l8p865          10.49 x 10.38    the stage-2 finger capacitors
 diffpair_w48_nf16 (twice)                   11.52 x 10.26    XS2P and XS2N, each in its ring
+cmim (twice)                                54.70 x 27.95    XCDP and XCDN, 53.5 x 26.75 um each
 rppdarray_w2_l0p965_s1_p4_r2                8.69 x 29.76     XR2, 40 ohm from each source to vss
 rppdarray_w2_l8p295_s1_p2_r2                16.01 x 18.48    XL2, 555 ohm from vdd to each output
-cmim (twice)                                54.70 x 27.95    XCDP and XCDN, 53.5 x 26.75 um each
-lna                                         295.83 x 102.88  all of the above, the rails and pins
+lna                                         298.03 x 102.88  all of the above, the rails and pins
 ==========================================  ===============  ========================================
 
 The stage-1 capacitors are ``neutcap_m2m3_w0p2_s0p21_n10_l10p33``, 10
@@ -2114,7 +2115,7 @@ The stage-2 pair carries half a side in each device, on 0.705 um drain and
 head is one contact bar, rated as the 6 square contacts that fit along it
 at Cnt.b (1.8 mA against 1.16 mA at most in one string).
 
-``python -m farpaircells.blocks.lna --tracks`` lists the 57 tracks and
+``python -m farpaircells.blocks.lna --tracks`` lists the 65 tracks and
 cut arrays of the block that the generator checked, with their current
 and rating. The tightest are listed below.
 
@@ -2125,9 +2126,8 @@ track                layer      width or cuts    current     rating
 stage-1 drains       Metal3     1.16 um          2.316       2.320
 stage-1 tail         Metal3     2.345 um         4.632       4.690
 stage-1 vdd          Metal3     2.32 um          4.632       4.640
-stage-2 sources      Metal3     0.92 um          1.832       1.840
-stage-2 outputs      Metal3     0.92 um          1.832       1.840
 stage-2 vdd          Metal3     1.835 um         3.665       3.670
+source resistors     Metal3     1.835 um         3.665       3.670
 vss and vdd spines   Metal4     2.32 um          4.632       4.640
 rails                Metal3     5 um             8.297       10.000
 stage-1 load ports   Via2       9 cuts           2.316       3.600
@@ -2172,3 +2172,64 @@ The cuts are placed away from the block's own ring taps, since a tap's
 Metal1 landing in the top cell would bridge a cut under it. Both
 stage-2 sides are instances of one diffpair cell, so one cut opens both
 rings.
+
+10.5 Checks and extraction
+--------------------------
+
+In the run ``signoff run signoff/lna.toml`` at 2a145ac, drc found no
+violation in lna on the kit's deck. signoff runs the density rules only
+on a cell marked ``density = true`` and runs no antenna rules, so neither
+was judged. lvs matched 58 devices and the 8 ports with their sizes,
+among them both halves of the degeneration capacitor with their
+orientation. pex (Magic, ``parasitics = "rc"``) wrote 840.2 fF and 1882
+resistors of wiring beside 202 MOS fingers, 40 rppd units and 4
+``cap_cmim``. The area is 30661 um2 (``lna.area_um2``). The faults group
+caught all five faults, the four of section 10.4 and the reference's
+start-up fault.
+
+Every row of the block now runs on the extracted netlists of lna and
+cgm_bias. The worst figure of each limited row over the eight corners
+(40 samples for B6_mc) in that run is listed below.
+
+=========  ================  ==============  ==============  =====
+row        limit             extracted       at              met
+=========  ================  ==============  ==============  =====
+B1         <= 8 mA           6.98 mA         ss_hot_rlow     yes
+B2         >= 14 dB          10.63 dB        ss_hot          no
+B3         >= 2 GHz          1.83 GHz        ss_cold         no
+B4         <= 6 dB           4.99 dB         ss_hot          yes
+B5         >= 1              1.234           ss_cold         yes
+B6         <= -25 dB         -66.5 dB        ff_cold_rhigh   yes
+B6_mc      <= -25 dB         -67.8 dB        tt, sample 4    yes
+HEAD       >= 50 mV          42.5 mV         ss_cold         no
+DCB_S21    >= 14 dB          10.63 dB        ss_hot          no
+DCB_NF     <= 6 dB           4.99 dB         ss_hot          yes
+DCB_MU     >= 1              1.234           ss_cold         yes
+CM_MU      >= 1              1.246           ss_cold         yes
+CM_KICK    <= 0.1            9.2e-4          ss_cold         yes
+=========  ================  ==============  ==============  =====
+
+B3 misses at ss_cold, ss_hot and ff_cold_rhigh (1.83, 1.95 and
+1.96 GHz). HEAD falls under 50 mV at seven corners, every time on the
+replica's mirror device. The reference's rows stand as in section 9.3.
+The misses and their figures are in signoff/pending.
+
+The first drawing read 9.29 dB of S21 and 6.33 dB of NF at ss_hot
+(``signoff run signoff/lna.toml`` on the working sources just before
+2a145ac). Its input and output lines were 0.3 um wide, and its
+degeneration capacitors lay beyond the stage-2 load. Solved over the
+extracted resistor network with every device terminal of the net joined,
+the inputs had 58 ohm from the pin to the stage-1 gates, the outputs
+47 ohm from the drains to the pin, and each degeneration capacitor 12 to
+20 ohm to its sources. With 2 um input, output and source tracks, 1 um
+gate tracks on stage 2 and the capacitors beside the stage-2 cells, these
+are 17.6, 8.5 and 8 ohm, and S21 rose to 10.63 dB and NF fell to
+4.99 dB.
+
+The two-tone and kick benches take 20 ps as their largest step, in
+place of 5 and 10 ps. On the extracted block at tt and ss_hot the
+two-tone figures moved by 0.011 dB at most, and at tt and ss_cold the
+kick figures by 1.2 % at most, from runs at both steps on copies of the
+run folders of the first drawing. The whole lna run took 8.0 minutes on
+8 cores, against 16.7 minutes with the shorter steps on the first
+drawing.

@@ -21,10 +21,12 @@ sizing study (doc/sizing.rst), the source-impedance study
 (doc/source_impedance.rst) and the L9 screen of the capacitor's geometry
 (doc/neutcap_screen.rst). The bias reference is laid out, DRC and LVS
 clean, and its own rows run on its extracted netlist at every corner, with
-a planted fault on its start-up (doc/lna.rst, section 9). The core
-block's layout is not built yet, so its rows run on its schematic with
-the extracted reference. signoff/pending lists every row, cell, fault,
-study and view that is still open.
+a planted fault on its start-up (doc/lna.rst, section 9). The core block
+is laid out from the primitives, DRC and LVS clean, with every DC track
+sized from its branch current and four planted faults on its guard rings
+(doc/lna.rst, section 10), so every row of the block now runs on the
+extracted netlists of both cells. signoff/pending lists every row, cell,
+fault, study and view that is still open.
 
 ## 1 Use
 
@@ -66,10 +68,13 @@ Optuna journal beside it:
 A second worker joins a sizing study on another machine with the same
 `--journal` and `--name` and its own `--worker K`.
 
-The layout picture of the bias reference in doc/figures/ is written from
-its GDS after `make gds`:
+The layout pictures in doc/figures/ are written from the GDS after
+`make gds`, and the branch-current table from the schematics:
 
     python -m farpaircells.picture build/gds/cgm_bias.gds doc/figures/cgm_bias_layout.png
+    python -m farpaircells.picture build/gds/lna.gds doc/figures/lna_layout.png --width 1200
+    python -m farpaircells.blocks.currents
+    python -m farpaircells.blocks.lna --tracks
 
 The third line of the first block writes a study netlist, the block with its neutralization
 capacitors as ideal elements at 1.2 times design.toml's value and its
@@ -116,9 +121,10 @@ The repository is laid out as follows.
 | src/farpaircells/kit.py    | SG13G2 layers, the layout rules used, PCells   |
 | src/farpaircells/geometry.py | drawing helpers                              |
 | src/farpaircells/cells/    | one generator per primitive                    |
-| src/farpaircells/blocks/   | the schematics of lna and cgm_bias, the layout of cgm_bias |
+| src/farpaircells/blocks/   | the schematics and layouts of lna and cgm_bias, the DC current ratings and the branch-current table's writer |
 | src/farpaircells/picture.py | PNG of a layout for the datasheets            |
 | src/farpaircells/design.toml | sizes of both blocks, and the form selected  |
+| src/farpaircells/currents.toml | branch currents at 1.26 V at every corner, written by `python -m farpaircells.blocks.currents` |
 | src/farpaircells/rf.py     | mu, K, Gmax, the -3 dB band and NF at 290 K    |
 | src/farpaircells/study/    | the hand budget of the core block, Cgd of its stage devices, the neutralization and gate-bias sweeps, the Cn cliff, the sizing study, the source-impedance study, the capacitor screen |
 | src/farpaircells/checks/   | the guard-ring check                           |
