@@ -1989,8 +1989,9 @@ before it is scaled. That is open in ``review:reference_mismatch``.
 ``lna`` is drawn by ``blocks/lna.py`` into build/gds/lna.gds (``make
 gds``), beside cells/lna.spice, at the sizes of design.toml and in the
 form it selects. Only the cdeg form is drawn. The picture below is written
-from that GDS by ``python -m farpaircells.picture build/gds/lna.gds
-doc/figures/lna_layout.png --width 1200``, which notes so in the PNG.
+from that GDS at 2a145ac by ``python -m farpaircells.picture
+build/gds/lna.gds doc/figures/lna_layout.png --width 1200``, which notes
+so in the PNG.
 
 .. image:: figures/lna_layout.png
    :width: 100%

@@ -128,6 +128,15 @@ def via_stack(cell, bottom, top, x1, y1, x2, y2):
     return x1, y1, x2, y2
 
 
+def write_gds(layout, gds_folder, name):
+    """Write gds_folder/name.gds and return its path."""
+    folder = Path(gds_folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    target = folder / f"{name}.gds"
+    layout.write(str(target))
+    return target
+
+
 def write_cell(layout, cell, netlist, gds_folder, spice_folder):
     """Write CELL.gds and CELL.spice into their folders."""
     Path(gds_folder).mkdir(parents=True, exist_ok=True)

@@ -3,7 +3,6 @@
 # ----------------------------------------------------------------------
 
 from dataclasses import dataclass
-from pathlib import Path
 
 import klayout.db as db
 
@@ -578,8 +577,4 @@ def write_layout(gds_folder, path=design.DESIGN):
     data = design.load(path)
     layout = geo.new_layout()
     draw(layout, data, data["form"])
-    folder = Path(gds_folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    target = folder / f"{NAME}.gds"
-    layout.write(str(target))
-    return target
+    return geo.write_gds(layout, gds_folder, NAME)
