@@ -86,7 +86,10 @@ The findings of the first review are listed below, most severe first.
      - tests/test_guardring_check.py, with 1 nm and 5 nm gaps in Activ
        alone, pSD alone and Metal1 alone. The fault ``guardring_open`` in
        signoff/primitives.toml, caught on every pair and ring test cell.
-       The same fault on the LNA's rings is not built yet.
+       On the core block the faults ``lna_guardring_open_activ``,
+       ``lna_guardring_open_psd`` and ``lna_guardring_open_metal1`` of
+       signoff/lna.toml open each layer of every pair's ring and are
+       caught (lna and cgm_bias datasheet, section 10.4).
    * - R6
      - One disconnected neutralization capacitor cannot fail B6, since
        S12 stays far under -25 dB with one or both capacitors gone.
@@ -280,9 +283,10 @@ C1 to C4 of this review are the cases of section 2.
        top cell, and labels below the top cell are not read.
      - The cut-strap cases of the two-pair cell and
        ``test_ring_from_a_subcell_with_only_its_own_label_fails`` in
-       tests/test_guardring_check.py. The planted patch that cuts the
-       strap in the core block's layout is not built yet (pending row
-       ``fault:lna_guardring_strap``).
+       tests/test_guardring_check.py. The fault ``lna_guardring_strap`` of
+       signoff/lna.toml leaves out the upper stage-2 ring's strap to vss in
+       the core block's layout and is caught (lna and cgm_bias datasheet,
+       section 10.4).
    * - R15
      - A sentence of the plan read as if rows decided by the kit's models
        gated nothing.

@@ -183,21 +183,31 @@ The devices are written as one ``sg13_lv_nmos`` instance each with
 The generator takes the parameters below. Each bad value raises
 ``RuleError`` naming the rule or the reason, and nothing is written.
 
-==========  =====================================  =========================================
-parameter   meaning                                refused when
-==========  =====================================  =========================================
-``w``       width of each device, um               not above 0
-``nf``      fingers of each device                 not a positive integer
-``rows``    rows of units                          not a positive integer
-``l``       channel length, um                     under Gat.a1 (0.13 um), off the 5 nm grid
-finger      ``w / nf``                             off the 10 nm grid, under Act.a (0.15 um),
-                                                   or under 1.22 um for the three Metal2 buses
-units       ``nf / (2 rows)``                      not an integer, odd with an odd row count,
-                                                   or too few for the five Metal3 straps
-==========  =====================================  =========================================
+===========  =====================================  =========================================
+parameter    meaning                                refused when
+===========  =====================================  =========================================
+``w``        width of each device, um               not above 0
+``nf``       fingers of each device                 not a positive integer
+``rows``     rows of units                          not a positive integer
+``l``        channel length, um                     under Gat.a1 (0.13 um), off the 5 nm grid
+finger       ``w / nf``                             off the 10 nm grid, under Act.a (0.15 um),
+                                                    or under 1.22 um for the three Metal2 buses
+units        ``nf / (2 rows)``                      not an integer, odd with an odd row count,
+                                                    or too few for the five Metal3 straps
+``current``  DC of each device at its highest, mA   negative, or given to a single row, or
+                                                    with buses too wide for the finger
+===========  =====================================  =========================================
 
 The 10 nm finger grid follows from the kit's PCell, which draws fingers
 under 0.3 um that are no multiple of 10 nm without contacts.
+
+Without a current the pair is drawn as its test cells, with 0.3 um straps
+and 0.2 um buses. With one, the generator sizes the drain straps for the
+current and the tail strap for twice it, on Metal3 and with enough Via2
+cuts on each row's bus, and each Metal2 bus for the larger side's current
+at its strap, against the ratings of the SG13G2 Process Specification,
+section 2.15 (the core block's datasheet, section 10.3). The gate straps
+carry no DC and stay 0.3 um wide.
 
 2.4 Test cells
 --------------
@@ -985,7 +995,15 @@ parameter        meaning                              refused when
 ``parallel``     strings in parallel                  not a positive integer
 ``resistors``    matched resistors, 1 or 2            anything else
 units            ``series`` x ``parallel``            odd with two resistors
+``current``      DC of each resistor at its highest,  negative, over 1.2 mA/um of ``w`` in one
+                 mA                                   string, or over its head's contacts
 ===============  ===================================  ========================================
+
+With a current, the Metal2 tracks are widened past their 1 um where the
+current asks it, and each riser's Metal1 and Via1 cuts are checked
+against it. Each head's contact bar is rated as the square contacts
+that would fit along it at Cnt.b, 0.3 mA each (SG13G2 Process
+Specification, sections 2.8 and 2.15).
 
 The generator states each resistor's value at the typical sheet
 resistance from the kit's model, R = series / parallel x (rsh l / (w +

@@ -205,8 +205,9 @@ def test_a_missing_table_fails(tmp_path):
 # The committed table against a run at tt
 # ----------------------------------------------------------------------
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not on the PATH")
 def test_the_committed_table_at_tt(tmp_path):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on the PATH")
     measured = currents.measure("tt", tmp_path)
     committed = currents.load()["tt"]
     for name in currents.BRANCHES:

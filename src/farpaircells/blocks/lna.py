@@ -372,7 +372,7 @@ def write(spice_folder, path=design.DESIGN):
 # along y; Metal5 and TopMetal1 serve the cap_cmim plates and the ibn
 # feed. The rails run along the top and bottom edges, vdd outside vss.
 
-MARGIN = 1.10               # on the table's currents; the table is of the schematic reference
+MARGIN = 1.10               # the table holds the schematic reference and no crossing
 ROUTE = 0.30                # tracks that carry no DC
 GAP = 2.0                   # cell to cell, and cell to a spine
 RAIL = 5.0                  # rail width

@@ -67,8 +67,10 @@ class DiffPair:
             raise RuleError("diffpair: a single row keeps its straps one finger pitch apart, "
                             "so it is not sized for a current")
         if self.current:
+            # a strip carries two fingers, and is taken as one contact and one via
             from ..blocks import ratings
-            ratings.check_cuts(f"{self.name} strip", "Via1", 1, 2 * self.current / self.nf)
+            for cut in ("Cont", "Via1"):
+                ratings.check_cuts(f"{self.name} strip", cut, 1, 2 * self.current / self.nf)
         if self.rows % 2 and self.units % 2:
             raise RuleError(f"diffpair: {self.nf} fingers in {self.rows} rows cannot be "
                             f"common-centroid (an odd row count needs an even unit count per row)")
@@ -118,6 +120,7 @@ def gate_via_pad(pair):
 
 STRAP_NETS = ["gp", "dp", "tail", "dn", "gn"]
 BUS_NETS = ["dn", "tail", "dp"]
+
 
 def net_current(pair, net):
     """DC of a strap, mA: the gates carry none."""
@@ -280,8 +283,12 @@ def draw(layout, pair):
 
         # straps down to the buses
         for net in ("tail", "dp", "dn"):
-            fingers.strap_via(top, strap_x[net], y0 + bus_y[net], strap_w[net],
-                              bus_w.get(net, BUS_WIDTH))
+            cuts = fingers.strap_via(top, strap_x[net], y0 + bus_y[net], strap_w[net],
+                                     bus_w.get(net, BUS_WIDTH))
+            if pair.current:
+                from ..blocks import ratings
+                ratings.check_cuts(f"{pair.name} {net} strap", "Via2", cuts,
+                                   net_current(pair, net) / pair.rows)
         # The narrow landing of a single row is made tall enough for M1.d
         # here, because the stack would grow it towards the strip ends.
         pad = gate_via_pad(pair)
