@@ -139,32 +139,33 @@ The repository is laid out as follows.
 
 The budget for `.ci/run` is 60 minutes on 2 cores, installs included. The
 times below were taken on 2026-12-23 from a clean clone of commit
-609d94e with an empty HOME and PATH set to /usr/local/bin:/usr/bin:/bin,
+5c07156 with an empty HOME and PATH set to /usr/local/bin:/usr/bin:/bin,
 where python3 is 3.13 and the venv is built with python3.11 (design
 review R24). The 2-core column is `.ci/run` pinned to two cores of the
-development machine with `taskset -c 0,1`. The 8-core column is each step
-run alone on the whole machine afterwards, with the venv in place; the
-lna run was taken at d32599d, whose sources differ from 609d94e only in
-the tidied generator.
+development machine with `taskset -c 0,1`. The other column is each step
+run on the six other cores (`taskset -c 2-7`) of the same machine while
+that run went on, with the venv in place.
 
-| step                                      | 2 cores | 8 cores |
+| step                                      | 2 cores | 6 cores |
 |-------------------------------------------|---------|---------|
-| install and `make test`                   | 116 s   |         |
-| `make test`                               |         | 70 s    |
-| `make gds`                                |         | 1.1 s   |
-| `signoff run signoff/primitives.toml`     |         | 47 s    |
-| `signoff run signoff/lna.toml`            |         | 221 s   |
-| `signoff run signoff/neutcap_screen.toml` |         | 7.2 s   |
-| `make` (these four and the screen report) | 943 s   |         |
-| whole `.ci/run`                           | 1059 s  |         |
+| install and `make test`                   | 87 s    |         |
+| `make test`                               |         | 67 s    |
+| `make gds`                                |         | 1.5 s   |
+| `signoff run signoff/primitives.toml`     |         | 51 s    |
+| `signoff run signoff/lna.toml`            |         | 641 s   |
+| `signoff run signoff/neutcap_screen.toml` |         | 8.1 s   |
+| `make` (these four and the screen report) | 1595 s  |         |
+| whole `.ci/run`                           | 1683 s  |         |
 
-The lna run grew from 37 s at 90d038d when the bias reference got its
-layout, because every bench of the block now simulates the extracted
-reference finger by finger. The two-tone and kick transients take the
-largest share, about 96 s and 61 s a corner on one core.
+The lna run grew from 221 s on 8 cores at 609d94e when the core block got
+its layout, because every bench now simulates both cells extracted,
+finger by finger and with wire resistance. On one core the two-tone
+bench takes about 2.5 minutes a corner and the kick bench about 2 minutes,
+with their 20 ps largest step (lna and cgm_bias datasheet, section 10.5),
+and the start-up bench about a minute.
 
-pytest runs in one process, so `make test` takes as long on 8 cores as
-on 2. Of its 70 s, about 27 s are the sizing study's tests, which run
+pytest runs in one process, so `make test` takes as long on 6 cores as
+on 2. Of its 67 s, about 27 s are the sizing study's tests, which run
 the study's decks at tt on design.toml's sizes, two trials of the study
 and two workers on one journal.
 
