@@ -6,7 +6,7 @@ import pytest
 
 from farpaircells import geometry as geo
 from farpaircells.blocks import currents, lna, ratings
-from farpaircells.cells import diffpair, rppdarray
+from farpaircells.cells import diffpair, fingers, rppdarray
 from farpaircells.cells.diffpair import DiffPair
 from farpaircells.cells.rppdarray import RppdArray
 from farpaircells.kit import RuleError
@@ -71,15 +71,23 @@ def test_a_single_row_with_a_current_fails():
         DiffPair(w=112, nf=56, rows=1, current=1.0).check()
 
 
-def drawn(pair):
+def test_no_current_draws_the_straps_and_buses_of_the_test_cells():
+    # the test cells' geometry: five 0.3 um straps at a 0.7 um pitch round
+    # the row's middle, and three 0.2 um buses 0.41 um apart, centred
+    pair = DiffPair(w=60, nf=24, rows=4)
     layout = geo.new_layout()
     cell = diffpair.draw(layout, pair)
-    return {metal: {shape.to_s() for shape in cell.shapes(geo.layer(layout, metal)).each()}
-            for metal in ("Metal2", "Metal3")}
-
-
-def test_no_current_draws_the_pair_as_before():
-    assert drawn(DiffPair(w=60, nf=24, rows=4, current=0.0)) == drawn(DiffPair(w=60, nf=24, rows=4))
+    straps = sorted((box.left, box.width()) for box in
+                    (shape.dbox for shape in cell.shapes(geo.layer(layout, "Metal3")).each())
+                    if box.height() > pair.finger)
+    middle = (straps[0][0] + straps[-1][0] + 0.30) / 2
+    assert [left for left, _ in straps] == pytest.approx(
+        [geo.snap(middle - 1.55) + 0.7 * k for k in range(5)], abs=1e-6)
+    assert all(width == pytest.approx(0.30) for _, width in straps)
+    rows = fingers.bus_rows(diffpair.BUS_NETS, pair.finger, diffpair.bus_widths(pair))
+    first = geo.snap((pair.finger - (3 * 0.2 + 2 * 0.21)) / 2)
+    assert list(rows.values()) == pytest.approx([first, first + 0.41, first + 0.82], abs=1e-6)
+    assert diffpair.bus_widths(pair) == {}
 
 
 # ----------------------------------------------------------------------
