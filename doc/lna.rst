@@ -2116,9 +2116,9 @@ The stage-2 pair carries half a side in each device, on 0.705 um drain and
 head is one contact bar, rated as the 6 square contacts that fit along it
 at Cnt.b (1.8 mA against 1.16 mA at most in one string).
 
-``python -m farpaircells.blocks.lna --tracks`` lists the 65 tracks and
-cut arrays of the block that the generator checked, with their current
-and rating. The tightest are listed below.
+``python -m farpaircells.blocks.lna --tracks`` at 5c07156 lists the 65
+tracks and cut arrays of the block that the generator checked, with their
+current and rating. The tightest are listed below.
 
 ===================  =========  ===============  ==========  ==========
 track                layer      width or cuts    current     rating
@@ -2218,14 +2218,17 @@ The misses and their figures are in signoff/pending.
 The first drawing read 9.29 dB of S21 and 6.33 dB of NF at ss_hot
 (``signoff run signoff/lna.toml`` on the working sources just before
 2a145ac). Its input and output lines were 0.3 um wide, and its
-degeneration capacitors lay beyond the stage-2 load. Solved over the
-extracted resistor network with every device terminal of the net joined,
-the inputs had 58 ohm from the pin to the stage-1 gates, the outputs
-47 ohm from the drains to the pin, and each degeneration capacitor 12 to
-20 ohm to its sources. With 2 um input, output and source tracks, 1 um
-gate tracks on stage 2 and the capacitors beside the stage-2 cells, these
-are 17.6, 8.5 and 8 ohm, and S21 rose to 10.63 dB and NF fell to
-4.99 dB.
+degeneration capacitors lay beyond the stage-2 load. The wire
+resistances of the extracted netlist (the ``Rw`` elements of
+build/signoff/lna/netlists/lna.spice) were solved by a script outside the
+project, with the other device terminals of the net joined. The inputs
+had 58 ohm from the pin to the stage-1 gates, the outputs 47 ohm from the
+drains to the pin, and each degeneration capacitor's terminals 12 to
+20 ohm to the pair's sources and the source resistor. With 2 um input,
+output and source tracks, 1 um gate tracks on stage 2 and the capacitors
+beside the stage-2 cells, the same sums on the netlist of the run at
+2a145ac, and again of the run at 5c07156, are 17.6, 8.5 and 8 ohm, and
+S21 rose to 10.63 dB and NF fell to 4.99 dB.
 
 The two-tone and kick benches take 20 ps as their largest step, in
 place of 5 and 10 ps. On the extracted block at tt and ss_hot the

@@ -69,13 +69,19 @@ def cut_positions(start, stop, size, space):
     return [snap(first + k * (size + space)) for k in range(count)]
 
 
-def cut_array(cell, name, x1, y1, x2, y2, size, space, dense_space=None, dense_after=3):
-    """Square cuts centred in the box, at the dense spacing past dense_after squared."""
+def cut_grid(x1, y1, x2, y2, size, space, dense_space=None, dense_after=3):
+    """Centres along x and y of the cuts that cut_array puts in the box."""
     xs = cut_positions(x1, x2, size, space)
     ys = cut_positions(y1, y2, size, space)
     if dense_space and len(xs) > dense_after and len(ys) > dense_after:
         xs = cut_positions(x1, x2, size, dense_space)
         ys = cut_positions(y1, y2, size, dense_space)
+    return xs, ys
+
+
+def cut_array(cell, name, x1, y1, x2, y2, size, space, dense_space=None, dense_after=3):
+    """Square cuts centred in the box, at the dense spacing past dense_after squared."""
+    xs, ys = cut_grid(x1, y1, x2, y2, size, space, dense_space, dense_after)
     half = size / 2
     for x in xs:
         for y in ys:

@@ -11,6 +11,7 @@ import tomllib
 from pathlib import Path
 
 from .. import kit
+from ..benches.balance import NetlistError
 from ..benches.values import BenchError, printed
 from ..study import cgd, spice
 from .ratings import RatingError
@@ -137,28 +138,26 @@ def strings(netlist=LNA, instance=DEGENERATION):
     """Rppd strings leaving the first terminal of each resistor of an
     rppdarray instance of the lna, as instance paths. Strings in series
     carry the same current, so only the first of each is read."""
-    lines = [line.split() for line in Path(netlist).read_text().splitlines()]
-    inside = False
-    array = None
-    for words in lines:
-        if words[:2] == [".subckt", "lna"]:
-            inside = True
-        elif words[:1] == [".ends"]:
-            inside = False
-        elif inside and words and words[0] == instance:
-            array = words[-1]
-    if array is None:
+    from ..benches import reference
+    try:
+        definitions = reference.subcircuits(Path(netlist).read_text())
+    except (OSError, BenchError, NetlistError) as error:
+        raise CurrentError(f"{Path(netlist).name}: {error}") from None
+    if "lna" not in definitions:
+        raise CurrentError(f"{Path(netlist).name} holds no subcircuit lna")
+    found = [reference.element(number, line) for number, line in definitions["lna"][1]
+             if line.split()[0].lower() == instance.lower()]
+    if not found:
         raise CurrentError(f"{Path(netlist).name} has no {instance} in the lna")
+    array = found[0][2]
+    if array not in definitions:
+        raise CurrentError(f"{Path(netlist).name} has no subcircuit {array} for {instance}")
 
     sides = {"a1": [], "b1": []}
-    inside = False
-    for words in lines:
-        if words[:2] == [".subckt", array]:
-            inside = True
-        elif words[:1] == [".ends"]:
-            inside = False
-        elif inside and len(words) > 1 and words[1] in sides:
-            sides[words[1]].append(f"xlna.{instance.lower()}.{words[0].lower()}")
+    for number, line in definitions[array][1]:
+        name, nodes, _, _ = reference.element(number, line)
+        if nodes and nodes[0] in sides:
+            sides[nodes[0]].append(f"xlna.{instance.lower()}.{name}")
     if not all(sides.values()):
         raise CurrentError(f"{instance} ({array}) has no strings on both a1 and b1")
     return list(sides.values())

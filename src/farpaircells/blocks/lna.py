@@ -427,11 +427,8 @@ def cut_rules(cut):
 
 def cut_count(cut, x1, y1, x2, y2):
     size, space, dense, enclosure = cut_rules(cut)
-    xs = geo.cut_positions(x1 + enclosure, x2 - enclosure, size, space)
-    ys = geo.cut_positions(y1 + enclosure, y2 - enclosure, size, space)
-    if len(xs) > 3 and len(ys) > 3:
-        xs = geo.cut_positions(x1 + enclosure, x2 - enclosure, size, dense)
-        ys = geo.cut_positions(y1 + enclosure, y2 - enclosure, size, dense)
+    xs, ys = geo.cut_grid(x1 + enclosure, y1 + enclosure, x2 - enclosure, y2 - enclosure,
+                          size, space, dense_space=dense)
     return len(xs) * len(ys)
 
 
