@@ -1897,7 +1897,8 @@ vds - vdsat of the reference is also in HEAD, with the block's devices.
 --------------------------------------
 
 The figures below come from the run of section 9.1 on the extracted
-reference. Every limited row is met at every corner.
+reference. Every limited row is met at each of the eight corners. At ff
+and 85 C, outside them, the cascode XC1 fails REF_HEAD.
 
 =============  =====  =====  =====  =====  ======  =======  =======  =====  ====  =====  ======
 corner         iref   in1    ivcn   ibn    err n1  err vcn  err ibn  gm R   head  sens   settle
